@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by working concrete failing cases through it. This table keeps
+each failing case, its severity, the fix or the reason for none, and the test or run that covers it. A case
+stays open in ``signoff/pending`` until what covers it has run and passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Liberty is written with gmin 1e-18 and signoff ``arcs`` re-simulates at ngspice's default of 1e-12. A
+       healthy TH22 then reads 0.20 pA against 7.4 pA at NULL, and every cell fails the leakage comparison.
+     - high
+     - One gmin, 1e-15, set once in ``[spice] options`` of ``signoff/otter_ncl.toml``, which the characteriser
+       and the benches read as well.
+     - In part. The value is set. The characteriser's unit test and signoff ``arcs`` leakage on TH22 wait for
+       "Characterisation and models" (``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+   * - R2
+     - A tapless TH22 has no label on its wells, so it extracts with two unnamed well nodes and the LVS ports
+       cannot match.
+     - high
+     - VPB is labelled on nwell and VNB on pwell, as in sky130_fd_sc_hd, and both are LEF pins.
+     - ``signoff extract`` and signoff ``lvs`` on ``otter_ncl__th22_1``, run: (to be filled).
+   * - R3
+     - Kit pins are not on the li1 tracks (the A pin of inv_1 spans x = 0.32 to 0.65 um), so the grid check
+       in the study on sky130_fd_sc_hd exits 1 and ``make test`` fails on every clone.
+     - high
+     - The study is a report. It reads signoff's report.json and not the verdict, and it exits non-zero only
+       when it could not run.
+     - A test that the study exits 0 with findings and non-zero with a missing kit file. Not built yet
+       ("QA checks", ``spec:report:hd_study``).
+   * - R4
+     - TH23w2 (A branch) and TH22d (reset nfet) hold a single off nfet on a NULL leakage path, which at 100 C
+       leaks as much as the output pfet that the plan counted alone.
+     - medium
+     - Leakage is broken down by device, and every device on a NULL path is sized by a measured sweep at each
+       corner and at 100 C.
+     - The leakage study's table by device, each figure naming its run. Not built yet ("Cells",
+       ``spec:report:leakage_study``).
+   * - R5
+     - The plan dropped the 0.36 um least width, claiming the combined models lack the special devices. They
+       contain ``special_nfet_01v8`` and ``special_pfet_01v8_hvt``, binned from 0.36 to 0.42 um, and Magic picks
+       them by width.
+     - medium
+     - Devices narrower than 0.42 um are named ``sky130_fd_pr__special_nfet_01v8`` and
+       ``sky130_fd_pr__special_pfet_01v8_hvt``. Every cell now uses 0.36 x 0.15 um devices.
+     - signoff ``lvs`` on every cell, run: (to be filled). signoff ``logic`` on these devices follows with the
+       Liberty ("Characterisation and models", ``spec:view:liberty_tt``).
+   * - R6
+     - TH22 without its X-gated hold nfet, held at A = 1, B = 0 from X = 1, keeps X high in a DC run because
+       the floating inner node settles near ground.
+     - high
+     - Every held state is run with a 1 nA test current pulling the inner node toward the other rail. X and the
+       inner node must stay within 10% of their rails.
+     - The ``th22_hold_cut`` fault caught by ``dc_th22`` at tt and ss. Not built yet ("The project's own
+       benches", ``spec:bench:dc_th22``, ``spec:fault:th22_hold_cut``).
+   * - R7
+     - TH22 holds X = 1 at A = 1, B = 0, where a ``function`` of A & B gives 0, so ``logic`` fails every gate.
+     - high
+     - The statetable is placed on an internal node and X is given by ``state_function``, with no
+       ``function``, as the kit's dlclkp_1 does.
+     - signoff ``logic`` and ``liberty`` passing on TH22. Not built yet ("Characterisation and models",
+       ``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+   * - R8
+     - One rail of a register is reset to DATA beside NULL bits. The completion and carry gates see a partial
+       word, hold x in Icarus, and Ko never resolves.
+     - high
+     - Whole words are reset to DATA, only where no gate without a reset sees them mixed with NULL. The
+       testbench starts every gate at x and fails on any x after reset is released.
+     - The block testbench on the routed netlist. Not built yet ("Routed block", ``spec:block:fa``).
+   * - R9
+     - The notch and leakage patches touch shared code, so a plain ``make`` in the faulted copy
+       recharacterises every cell and reroutes the block, 8 to 30 minutes for each fault.
+     - high
+     - Each fault's ``build`` remakes only what its catching check reads.
+     - The time of signoff's ``faults`` stage, printed in CI. Not built yet ("Faults", the ``spec:fault:*``
+       rows).
+   * - R10
+     - The four-input NULL-DATA-NULL run has 748 sequences and 5,576 edges at a 1 ps step, about 33 to 60
+       minutes for TH34w2 at ss.
+     - high
+     - The settling window and largest time step come from the measured delay at ss, and the measured time is
+       recorded, and given to signoff as ``minutes``, before the cell lands.
+     - The measured time of ``ndn_th34w2`` at ss in the README's budget table. Not built yet ("The project's
+       own benches", ``spec:bench:ndn_th34w2``).
+   * - R11
+     - ngspice is started for every arc (about 126 model loads of 10 s and 54 bench starts), and the budget
+       leaves out signoff's own stages, about two hours on 2 cores.
+     - high
+     - One ngspice session for each cell and corner, the hold and leakage benches merged, and a budget in
+       core-minutes for each stage on 2 cores, signoff's stages included.
+     - The core-minutes of each stage printed by ``.ci/run``. Not built yet ("Characterisation and models",
+       "Continuous integration", ``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+   * - S1
+     - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
+       input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state
+       A = 1, B = 0, X = 1, and its release is never checked.
+     - medium
+     - The ndn bench for TH22n and TH22d asserts and releases RESET in every reachable input and output state,
+       and these steps count toward its required minimum.
+     - Not built yet. The bench and both cells wait for "The project's own benches"
+       (``spec:bench:ndn_reset_th22n_th22d``).

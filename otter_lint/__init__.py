@@ -1,0 +1,3 @@
+# otter-lint
+
+__version__ = "0.1.0"

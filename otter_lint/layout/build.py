@@ -1,0 +1,222 @@
+# Cell builder
+
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+import klayout.db as kdb
+
+from .. import template as templates
+from . import lef, placer, router
+from . import primitives as p
+from .primitives import nm
+from .schematic import SchematicError, read
+
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+RULES = {"li1": (170, 170, 56100), "met1": (140, 140, 83000), "mcon": (170, 190, 0)}
+
+
+class BuildError(Exception):
+    pass
+
+
+def cell_folders(library):
+    """{cell: (schematic, recipe)} for every recipe under library/cells."""
+    found = {}
+    for recipe in sorted(Path(library, "cells").glob("*/*.toml")):
+        cell = recipe.stem
+        found[cell] = (recipe.with_suffix(".spice"), recipe)
+    return found
+
+
+def build_cell(cell, library="library", out="build"):
+    """Place, route and write one cell's GDS and LEF. Nothing is written when any step fails."""
+    t = templates.load(Path(library, "template.toml"))
+    folders = cell_folders(library)
+    if cell not in folders:
+        raise BuildError(f"{cell}: no recipe under {library}/cells")
+    schematic_path, recipe_path = folders[cell]
+    schematic = read(schematic_path, cell)
+    recipe = placer.read_recipe(recipe_path, cell)
+    if recipe.get("kind") == "tap":
+        shapes, width, pins = tap_cell(t, cell)
+    else:
+        shapes, width, pins = gate_cell(t, schematic, recipe)
+    problems = check(shapes)
+    if problems:
+        raise BuildError(f"{cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
+    ports = schematic.ports
+    outputs = {port for port in ports if port not in SUPPLIES and _drives(schematic, port)}
+    directions = {port: "OUTPUT" if port in outputs else "INPUT" for port in ports}
+    gds_text = _gds(t, cell, shapes, width, pins)
+    lef_text = _lef(t, cell, shapes, width, pins, ports, directions, recipe.get("kind") == "tap")
+    _write(Path(out, "gds", f"{cell}.gds"), gds_text)
+    _write(Path(out, "lef", f"{cell}.lef"), lef_text.encode())
+    return Path(out, "gds", f"{cell}.gds"), Path(out, "lef", f"{cell}.lef")
+
+
+def _drives(schematic, port):
+    return any(port in (device.drain, device.source) for device in schematic.devices.values())
+
+
+def gate_cell(t, schematic, recipe):
+    placement = placer.place(t, schematic, recipe)
+    first = recipe.get("first_level", "L")
+    nets = sorted({net for layer, rect, net in placement.shapes if net and layer in ("li1",)} - {"VGND", "VPWR"})
+    grid, errors = None, []
+    for level in (first, "H" if first == "L" else "L"):
+        placement = placer.place(t, schematic, dict(recipe, first_level=level))
+        grid = router.Grid(placement)
+        try:
+            drawn = router.route(grid, nets)
+            break
+        except router.RouteError as error:
+            errors.append(str(error))
+    else:
+        raise router.RouteError(errors[0])
+    shapes = list(placement.shapes) + router.shapes(grid, drawn)
+    shapes += router.bridge(shapes)
+
+    # Pins: the poly pad and the grid node under the access point
+    pins = {}
+    for port, column in placement.pins.items():
+        level = 2
+        x = placer.HALF * column.i
+        node = grid.items["li1", column.i, level][0][1]
+        pad = p.box(x, nm(t.rows.poly_low_y if column.level == "L" else t.rows.poly_high_y), 85, 165)
+        shapes.append(("li1", node, port))
+        pins[port] = (p.rect(min(node[0], pad[0]), min(node[1], pad[1]), max(node[2], pad[2]), max(node[3], pad[3])),
+                      (x, router.MET1_CENTRE[level]))
+    return shapes, placement.width, pins
+
+
+def tap_cell(t, cell):
+    """Taps for both wells, ptap under VGND and ntap under VPWR."""
+    width = nm(t.taps.cell_width)
+    height = nm(t.site.height)
+    x = width // 2
+    tap_width, tap_height = nm(t.taps.tap_width), nm(t.taps.tap_height)
+    shapes = placer.frame(t, width, npc=False, implants=False)
+    edge = nm(t.wells.implant_overhang)
+    ptap, ntap = nm(t.taps.ptap_y), nm(t.taps.ntap_y)
+    for y, net, rail_y in ((ptap, "VGND", 0), (ntap, "VPWR", height)):
+        shapes += p.tap(x, y, tap_width, tap_height, net)
+        low, high = (rail_y - 85, y + 165) if net == "VGND" else (y - 165, rail_y + 85)
+        shapes.append(("li1", (x - 85, low, x + 85, high), net))
+        shapes.append(("mcon", p.box(x, rail_y, 85, 85), net))
+
+    # Implants: psdm around the ptap, nsdm around the ntap, bands kept at both edges
+    enclosure = 125
+    ptap_top, ntap_bottom = ptap + tap_height // 2 + enclosure, nm(t.taps.tap_nsdm_bottom)
+    shapes += [("nsdm", (0, -edge, width, edge), None),
+               ("psdm", (0, edge, width, ptap_top), None),
+               ("nsdm", (0, ntap_bottom, width, height - edge), None),
+               ("psdm", (0, height - edge, width, height + edge), None)]
+    if ptap - tap_height // 2 - enclosure < edge or ntap - tap_height // 2 - enclosure < ntap_bottom:
+        raise BuildError(f"{cell}: a tap lies closer than 0.125 um to the edge of its implant")
+    return shapes, width, {}
+
+
+def check(shapes):
+    """Width, spacing (notches too) and area of the routed layers, which the router itself must keep."""
+    problems = []
+    for layer, (width, space, area) in RULES.items():
+        region = kdb.Region()
+        for shape_layer, rect, _ in shapes:
+            if shape_layer == layer:
+                region.insert(kdb.Box(*rect))
+        region.merge()
+        for kind, found in (("width", region.width_check(width)), ("spacing", region.space_check(space))):
+            for pair in found.each():
+                box = pair.bbox()
+                problems.append(f"{layer} {kind} at ({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+        if area:
+            for polygon in region.each():
+                if polygon.area() < area:
+                    box = polygon.bbox()
+                    problems.append(f"{layer} area {polygon.area() / 1e6:.4f} um2 at ({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})")
+    return problems
+
+
+def _gds(t, cell, shapes, width, pins):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell(cell)
+    layers = t.layers
+    for layer, rect, _ in shapes:
+        number, datatype = getattr(layers, layer)
+        top.add(gdstk.rectangle((rect[0] / 1000, rect[1] / 1000), (rect[2] / 1000, rect[3] / 1000), layer=number, datatype=datatype))
+    height = nm(t.site.height)
+
+    # Labels and pin shapes, on the kit's label and pin purposes
+    def label(text, layer, x, y):
+        number, datatype = getattr(layers, layer)
+        top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+
+    def pin(layer, rect):
+        number, datatype = getattr(layers, layer)
+        top.add(gdstk.rectangle((rect[0] / 1000, rect[1] / 1000), (rect[2] / 1000, rect[3] / 1000), layer=number, datatype=datatype))
+
+    rail = nm(t.rails.met1_width) // 2
+    for net, y in (("VGND", 0), ("VPWR", height)):
+        pin("met1_pin", (0, y - rail, width, y + rail))
+        label(net, "met1_label", width // 2, y)
+    pin("nwell_pin", (145, height - 85, 315, height + 85))
+    label("VPB", "nwell_label", 230, height)
+    pin("pwell_pin", (145, -85, 315, 85))
+    label("VNB", "pwell_label", 230, 0)
+    for port, (rect, (x, y)) in sorted(pins.items()):
+        pin("li1_pin", rect)
+        label(port, "li1_label", x, y)
+    handle, name = tempfile.mkstemp(suffix=".gds")
+    os.close(handle)
+    try:
+        library.write_gds(name, timestamp=__import__("datetime").datetime(2000, 1, 1))
+        return Path(name).read_bytes()
+    finally:
+        os.unlink(name)
+
+
+def _lef(t, cell, shapes, width, pins, ports, directions, welltap):
+    height = nm(t.site.height)
+    overhang = nm(t.wells.nwell_overhang)
+    port_shapes = {port: [] for port in ports}
+    obstructions = []
+    for layer, rect, net in shapes:
+        if layer not in ("li1", "met1"):
+            continue
+        if net in port_shapes:
+            port_shapes[net].append((layer, rect))
+        else:
+            obstructions.append((layer, rect))
+    port_shapes["VPB"] = [("nwell", (-overhang, nm(t.wells.nwell_bottom), width + overhang, height + overhang))]
+    port_shapes["VNB"] = [("pwell", (145, -85, 315, 85))]
+    return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, welltap)
+
+
+def _write(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".part")
+    temporary.write_bytes(data)
+    temporary.replace(path)
+
+
+def write_site_lef(path):
+    t = templates.load()
+    _write(Path(path), lef.site(t).encode())
+
+
+def main(args):
+    library = getattr(args, "library", "library")
+    out = getattr(args, "out", "build")
+    cells = list(getattr(args, "cells", []) or cell_folders(library))
+    failed = 0
+    for cell in cells:
+        try:
+            gds, lef_path = build_cell(cell, library, out)
+            print(f"layout {cell}: {gds} {lef_path}", flush=True)
+        except (BuildError, SchematicError, placer.PlaceError, router.RouteError, templates.TemplateError) as error:
+            print(f"layout {cell}: FAILED: {error}", file=sys.stderr, flush=True)
+            failed += 1
+    return 1 if failed else 0

@@ -1,0 +1,67 @@
+# LEF writer
+
+SUPPLIES = {"VPWR": ("INOUT", "POWER"), "VGND": ("INOUT", "GROUND"), "VPB": ("INOUT", "POWER"), "VNB": ("INOUT", "GROUND")}
+
+
+def _um(value):
+    return f"{value / 1000:.3f}"
+
+
+def _rect(rect):
+    return "RECT " + " ".join(_um(value) for value in rect) + " ;"
+
+
+def site(template):
+    name = template.site.name
+    return "\n".join([
+        f"# {name} site, written by otter_lint.layout.lef",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"SITE {name}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {template.site.width:.3f} BY {template.site.height:.3f} ;",
+        f"END {name}",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def macro(template, cell, width, ports, directions, pins, obstructions, welltap=False):
+    """A cell abstract. pins maps a port to [(layer, rect)]; obstructions is [(layer, rect)]."""
+    lines = [
+        f"# {cell}, written by otter_lint.layout.lef",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        f"MACRO {cell}",
+        "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
+        f"  FOREIGN {cell} ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  SIZE {_um(width)} BY {template.site.height:.3f} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.site.name} ;",
+    ]
+    for port in ports:
+        direction, use = SUPPLIES.get(port, (directions.get(port, "INPUT"), "SIGNAL"))
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if port in ("VPB", "VNB"):
+            lines.append("    ANTENNAMODEL OXIDE1 ;")
+        lines.append("    PORT")
+        for layer in sorted({layer for layer, _ in pins[port]}, key=_order):
+            lines.append(f"      LAYER {layer} ;")
+            lines += [f"        {_rect(rect)}" for shape_layer, rect in sorted(pins[port]) if shape_layer == layer]
+        lines += ["    END", f"  END {port}"]
+    if obstructions:
+        lines.append("  OBS")
+        for layer in sorted({layer for layer, _ in obstructions}, key=_order):
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      {_rect(rect)}" for shape_layer, rect in sorted(obstructions) if shape_layer == layer]
+        lines.append("  END")
+    lines += [f"END {cell}", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def _order(layer):
+    return ["nwell", "pwell", "li1", "met1"].index(layer)

@@ -1,0 +1,310 @@
+# In-cell router
+#
+# A channel router on a grid of half-site columns and five levels. li1 runs on
+# every column, met1 on the five inner met1 tracks, and mcon joins them. Each
+# grid piece is drawn as its real rectangle, so a piece is refused when it
+# would come closer than the kit's spacing to a piece of another net. Nets are
+# routed as shortest-path trees by negotiation: each round reroutes every net,
+# and a piece that two nets want costs more each round until none clash.
+
+import heapq
+import itertools
+import random
+
+from .placer import HALF
+
+SPACE = {"li1": 170, "met1": 140, "mcon": 190}
+LI1_CENTRE = [430, 850, 1190, 1530, 1950]
+MET1_CENTRE = [510, 850, 1190, 1530, 1870]
+COST = {"li1": 10, "met1": 15, "via": 30}
+ROUNDS = 300
+HISTORY = 5
+PRESSURE = 30
+
+
+class RouteError(Exception):
+    pass
+
+
+def gap(a, b):
+    """Distance between two rectangles; zero or less where they touch or overlap."""
+    dx = max(a[0] - b[2], b[0] - a[2])
+    dy = max(a[1] - b[3], b[1] - a[3])
+    if dx > 0 and dy > 0:
+        return (dx * dx + dy * dy) ** 0.5
+    return max(dx, dy)
+
+
+class Grid:
+    """Every piece that a route may use, with the pieces it may not sit beside."""
+
+    def __init__(self, placement):
+        self.placement = placement
+        self.columns = range(1, placement.sites * 2)
+        contacts = {c.i for c in placement.contacts}
+        self.items = {}
+        for i in self.columns:
+            x = HALF * i
+            for level in range(5):
+                self.items["li1", i, level] = [("li1", self._li1_node(x, level, i in contacts))]
+                self.items["met1", i, level] = [("met1", (x - 70, MET1_CENTRE[level] - 70, x + 70, MET1_CENTRE[level] + 70))]
+                if level < 4:
+                    self.items["li1v", i, level] = [("li1", (x - 85, LI1_CENTRE[level], x + 85, LI1_CENTRE[level + 1]))]
+                    self.items["met1v", i, level] = [("met1", (x - 70, MET1_CENTRE[level], x + 70, MET1_CENTRE[level + 1]))]
+                if i + 1 in self.columns:
+                    low, high = self._li1_node(x, level, True)[1::2]
+                    self.items["li1h", i, level] = [("li1", (x - 85, low, x + HALF + 85, high))]
+                    y = MET1_CENTRE[level]
+                    self.items["met1h", i, level] = [("met1", (x - 70, y - 70, x + HALF + 70, y + 70))]
+                if level in (1, 2, 3) or i in contacts:
+                    y = MET1_CENTRE[level]
+                    self.items["via", i, level] = [("mcon", (x - 85, y - 85, x + 85, y + 85)),
+                                                   ("met1", (x - 145, y - 115, x + 145, y + 115))]
+
+        # Fixed shapes of the placement, with their nets
+        self.owner = {}
+        for n, (layer, rect, net) in enumerate(placement.shapes):
+            if layer in SPACE and net:
+                self.items["fixed", n] = [(layer, rect)]
+                self.owner["fixed", n] = net
+        for net, column in placement.pins.items():
+            y = MET1_CENTRE[2]
+            x = HALF * column.i
+            self.items["access", net] = [("met1", (x - 145, y - 115, x + 145, y + 115))]
+            self.owner["access", net] = net
+
+        # Pieces that touch, and pieces too close
+        self.touching, self.near = {key: set() for key in self.items}, {key: set() for key in self.items}
+        by_layer = {}
+        for key, pieces in self.items.items():
+            for layer, rect in pieces:
+                by_layer.setdefault(layer, []).append((key, rect))
+        for layer, entries in by_layer.items():
+            entries.sort(key=lambda entry: entry[1][0])
+            for n, (a, ra) in enumerate(entries):
+                for b, rb in entries[n + 1:]:
+                    if rb[0] - ra[2] >= SPACE[layer]:
+                        break
+                    if a == b:
+                        continue
+                    distance = gap(ra, rb)
+                    if distance <= 0:
+                        self.touching[a].add(b)
+                        self.touching[b].add(a)
+                    elif distance < SPACE[layer]:
+                        self.near[a].add(b)
+                        self.near[b].add(a)
+
+        # Grid nodes that lie on a fixed shape belong to its net
+        for key in [key for key in self.owner if key[0] == "fixed"]:
+            for other in self.touching[key]:
+                if other[0] in ("li1", "met1"):
+                    self.owner[other] = self.owner[key]
+
+    def _li1_node(self, x, level, contact_column):
+        if level == 0:
+            return (x - 85, 265, x + 85, 595) if contact_column else (x - 85, 345, x + 85, 515)
+        if level == 4:
+            return (x - 85, 1785, x + 85, 2115) if contact_column else (x - 85, 1865, x + 85, 2035)
+        return (x - 85, LI1_CENTRE[level] - 85, x + 85, LI1_CENTRE[level] + 85)
+
+    def usable(self, key, net, owner):
+        if key not in self.items or owner.get(key, net) != net:
+            return False
+        for other in self.touching[key] | self.near[key]:
+            if owner.get(other, net) != net:
+                return False
+        return True
+
+
+def _moves(grid, state):
+    """Neighbouring grid nodes, with the pieces each step adds and its cost."""
+    kind, i, level = state
+    if kind == "li1":
+        for step in (-1, 1):
+            low = min(i, i + step)
+            yield ("li1", i + step, level), [("li1h", low, level)], COST["li1"]
+        for step in (-1, 1):
+            if 0 <= level + step <= 4:
+                yield ("li1", i, level + step), [("li1v", i, min(level, level + step))], COST["li1"]
+        yield ("met1", i, level), [("via", i, level)], COST["via"]
+    else:
+        for step in (-1, 1):
+            low = min(i, i + step)
+            yield ("met1", i + step, level), [("met1h", low, level)], COST["met1"]
+        for step in (-1, 1):
+            if 0 <= level + step <= 4:
+                yield ("met1", i, level + step), [("met1v", i, min(level, level + step))], COST["met1"]
+        yield ("li1", i, level), [("via", i, level)], COST["via"]
+
+
+def _groups(grid, net, owner):
+    """The net's pieces that are already joined: grid nodes on one fixed shape count as one."""
+    terminals = sorted(key for key, who in owner.items() if who == net and key[0] in ("li1", "met1"))
+    fixed = {key for key, who in grid.owner.items() if who == net and key[0] == "fixed"}
+    parent = {key: key for key in terminals}
+
+    def find(key):
+        while parent[key] != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    for a, b in itertools.combinations(terminals, 2):
+        if b in grid.touching[a] or grid.touching[a] & grid.touching[b] & fixed or _linked(grid, owner, net, a, b):
+            parent[find(a)] = find(b)
+    groups = {}
+    for key in terminals:
+        groups.setdefault(find(key), set()).add(key)
+    return list(groups.values())
+
+
+def _linked(grid, owner, net, a, b):
+    """Two grid nodes joined by a piece of this net already drawn (an edge or a via)."""
+    return any(owner.get(piece) == net for piece in grid.touching[a] & grid.touching[b] if piece[0] in ("li1h", "li1v", "met1h", "met1v", "via"))
+
+
+def _route_net(grid, net, owner, cost):
+    """Join every piece of one net into a tree; returns its pieces, or None if a piece can't be reached."""
+    groups = _groups(grid, net, owner)
+    pieces = set()
+    if len(groups) < 2:
+        return pieces
+    tree, rest = set(groups[0]), groups[1:]
+    while rest:
+        targets = {key: n for n, group in enumerate(rest) for key in group}
+        found = _search(grid, net, owner, tree, targets, cost)
+        if found is None:
+            return None
+        end, path = found
+        pieces |= set(path)
+        tree |= {key for key in path if key[0] in ("li1", "met1")}
+        tree |= rest.pop(targets[end])
+    return pieces
+
+
+def _search(grid, net, owner, sources, targets, cost):
+    frontier = [(0, n, key) for n, key in enumerate(sorted(sources))]
+    best = {key: 0 for key in sources}
+    back = {}
+    counter = itertools.count(len(frontier))
+    heapq.heapify(frontier)
+    while frontier:
+        spent, _, state = heapq.heappop(frontier)
+        if spent > best.get(state, spent):
+            continue
+        if state in targets and state not in sources:
+            path, key = [], state
+            while key in back:
+                previous, pieces = back[key]
+                path += [key, *pieces]
+                key = previous
+            return state, path
+        for following, pieces, step in _moves(grid, state):
+            if following not in grid.items:
+                continue
+            if not all(grid.usable(piece, net, owner) for piece in [following, *pieces]):
+                continue
+            total = spent + step + sum(cost(piece, net) for piece in [following, *pieces])
+            if total < best.get(following, total + 1):
+                best[following] = total
+                back[following] = (state, pieces)
+                heapq.heappush(frontier, (total, next(counter), following))
+    return None
+
+
+def route(grid, nets):
+    """Negotiated routing: nets share pieces at a cost that rises each round until none overlap.
+
+    Returns {piece: net} of the pieces drawn, or raises naming the net left in conflict.
+    """
+    owner = dict(grid.owner)
+    around = {key: grid.touching[key] | grid.near[key] | {key} for key in grid.items}
+    history = {}
+    routes = {net: set() for net in nets}
+    pressure = 0.5
+    conflicts = {}
+    shuffler = random.Random(1)
+    order = sorted(nets)
+    for _ in range(ROUNDS):
+        for net in order:
+            routes[net] = set()
+            users = {}
+            for other, pieces in routes.items():
+                for piece in pieces:
+                    users.setdefault(piece, set()).add(other)
+
+            def cost(piece, net=net, users=users):
+                crowd = sum(1 for near in around[piece] for other in users.get(near, ()) if other != net)
+                return (HISTORY * history.get(piece, 0) + pressure * crowd) * COST["li1"]
+
+            found = _route_net(grid, net, owner, cost)
+            if found is None:
+                raise RouteError(f"{grid.placement.cell}: net {net} can't be routed: one of its pieces is walled in")
+            routes[net] = found
+
+        # Count the pieces that still clash with another net
+        users = {}
+        for net, pieces in routes.items():
+            for piece in pieces:
+                users.setdefault(piece, set()).add(net)
+        conflicts = {}
+        for net, pieces in routes.items():
+            for piece in pieces:
+                if any(other != net for near in around[piece] for other in users.get(near, ())):
+                    conflicts[net] = conflicts.get(net, 0) + 1
+                    history[piece] = history.get(piece, 0) + 1
+        if not conflicts:
+            return {piece: net for net, pieces in routes.items() for piece in pieces}
+        pressure = min(pressure * 1.3, PRESSURE)
+        shuffler.shuffle(order)
+    worst = max(conflicts, key=lambda net: (conflicts[net], net))
+    error = RouteError(f"{grid.placement.cell}: net {worst} can't be routed without crossing another net "
+                       f"({conflicts[worst]} pieces still clash after {ROUNDS} rounds)")
+    error.routes = routes
+    raise error
+
+
+def bridge(shapes):
+    """Fill each notch, and each gap between two pieces of one net that lie closer than the spacing.
+
+    Such gaps come where a route turns beside a contact of its own net. A fill
+    that would come near another net is left out, and the cell's check then fails.
+    """
+    import klayout.db as kdb
+
+    added = []
+    for layer in ("li1", "met1"):
+        space = SPACE[layer]
+        nets = sorted({net for shape_layer, _, net in shapes if shape_layer == layer and net})
+        for net in nets:
+            region = kdb.Region([kdb.Box(*rect) for shape_layer, rect, owner in shapes if shape_layer == layer and owner == net])
+            others = [rect for shape_layer, rect, owner in shapes if shape_layer == layer and owner != net]
+            for _ in range(3):
+                region.merge()
+                fills = []
+                for pair in region.space_check(space).each():
+                    box = pair.bbox()
+                    fill = (box.left, box.bottom, box.right, box.top)
+                    if all(gap(fill, rect) >= space for rect in others):
+                        fills.append(fill)
+                if not fills:
+                    break
+                for fill in fills:
+                    region.insert(kdb.Box(*fill))
+                    added.append((layer, fill, net))
+    return added
+
+
+def shapes(grid, drawn):
+    """The rectangles of the pieces drawn, with the grid nodes at their ends."""
+    pieces = dict(drawn)
+    for key, net in drawn.items():
+        kind, i, level = key
+        if kind in ("li1h", "met1h"):
+            pieces.update({(kind[:-1], i, level): net, (kind[:-1], i + 1, level): net})
+        elif kind in ("li1v", "met1v"):
+            pieces.update({(kind[:-1], i, level): net, (kind[:-1], i, level + 1): net})
+        elif kind == "via":
+            pieces.update({("li1", i, level): net, ("met1", i, level): net})
+    return [(layer, rect, net) for key, net in sorted(pieces.items()) for layer, rect in grid.items[key]]

@@ -1,0 +1,118 @@
+# otter-lint
+
+otter-lint builds and checks standard-cell libraries for the SKY130 PDK. It is proved on otter_ncl, a library
+of NULL Convention Logic (NCL) threshold gates with hysteresis. The cells sit in a row 2.38 um high with 7
+met1 tracks, on their own site `otter7t`, which is 0.46 um wide. The parts built from the library rest in the
+NULL state for most of their life, so the figure that the design minimises is leakage with every input at
+NULL.
+
+Each cell is generated from its schematic and a generator recipe, so the layout follows the schematic and LVS
+checks the generator. The library is signed off by the installed command `signoff`.
+
+## The library
+
+A threshold gate asserts X when its set condition is met and deasserts X when every input is low. Between
+the two it holds X. The cells built now are listed below.
+
+| cell | function | X is asserted when | X is deasserted when |
+|---|---|---|---|
+| `otter_ncl__th22_1` | TH22 | A and B are high | A and B are low |
+| `otter_ncl__th23_1` | TH23 | two of A, B and C are high | A, B and C are low |
+| `otter_ncl__th34w2_1` | TH34w2 (A weighs 2) | A and one of B, C and D are high, or B, C and D are high | every input is low |
+| `otter_ncl__tap_1` | well taps (ntap under VPWR, ptap under VGND) | | |
+
+Every cell has the supplies VPWR, VGND, VPB and VNB. The row cells carry no taps, so every row needs
+`otter_ncl__tap_1` cells as well. The other cells of the specification are not built yet, and each of them
+has a row in `signoff/pending`.
+
+## What you need
+
+These tools must be on your PATH:
+
+| tool | command |
+|---|---|
+| Python 3.11 | `python3` |
+| GNU make, rsync | `make`, `rsync` |
+| sign-off | `signoff` |
+| Magic, Netgen | `magic`, `netgen` |
+| KLayout | `klayout` |
+| ngspice | `ngspice` |
+| Icarus Verilog | `iverilog` |
+| Yosys | `yosys` |
+| OpenROAD, OpenSTA | `openroad`, `sta` |
+
+`PDK_ROOT` must name the folder that holds `sky130A`. The Python packages (gdstk, klayout, numpy,
+liberty-parser and pytest) are pinned in `requirements.txt` and installed into `.venv` by `make`.
+
+The project needs `signoff` for its sign-off, because every check that the library is held to is run by
+`signoff run signoff/otter_ncl.toml`. The last line of that run is the verdict, and only a run whose last line
+is SIGNOFF PASS is signed off.
+
+| last line | exit code | meaning |
+|---|---|---|
+| SIGNOFF PASS | 0 | every check passed, and the library is signed off |
+| SIGNOFF OPEN | 0 | every failure stands on `signoff/pending`, and the library is not signed off |
+| SIGNOFF FAIL | 1 | a check failed that is not on `signoff/pending` |
+| SIGNOFF ERROR | 2 | the configuration could not be read |
+
+Note that `make` passes on SIGNOFF OPEN, because signoff exits 0. The open items are printed at the end of
+every run so that you can see what is still missing.
+
+## Building and testing
+
+On a fresh machine, two commands do all the set-up. Run them from the repository root.
+
+```
+make
+make test
+```
+
+`make` creates the Python environment, builds the GDS and LEF of every cell into `build/`, runs the sign-off
+and prints the open items. `make test` runs the unit tests first and then does the same. It is the command
+that CI runs, through `.ci/run`. That script installs make and rsync when they are missing, fails when `signoff` or
+one of the EDA tools above is not on PATH, and runs `make test` with an empty temporary HOME, so nothing in
+your home folder is read.
+
+| target | what it does |
+|---|---|
+| `all` | the default: `venv`, `layout`, `signoff` and `pending` |
+| `test` | `venv`, `unit`, `layout`, `signoff` and `pending`, in that order, stopping at the first failure |
+| `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
+| `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the site LEF `build/lef/otter7t.lef` |
+| `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
+| `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
+| `signoff` | runs `signoff run signoff/otter_ncl.toml` and fails when it exits non-zero |
+| `pending` | prints `signoff/pending`, and fails when the file is missing |
+| `clean` | removes `build/` |
+
+The files in `views/` are committed, and signoff's `rebuilt` check compares them with the ones just built.
+When you change a cell, run `make views` and commit the new views with it. To build only some cells, name
+them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
+
+## Repository layout
+
+| folder | contains |
+|---|---|
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files and the layout generator (`layout/`) |
+| `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
+| `signoff/` | the sign-off configuration `otter_ncl.toml` and the open items in `pending` |
+| `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
+| `docs/` | the user guide and the table of review findings |
+| `doc/` | the design review |
+| `views/` | the committed LEF |
+
+## Budget
+
+A CI run must end within 60 minutes on a 2-core machine, which gives about 100 core-minutes. Every stage
+prints a line `stage NAME: wall W s, core C s` when it ends, where the core time is the CPU time of all its
+child processes. The figures below are taken from those lines in one CI run, which is named here with them.
+The `venv` stage prints its own line too, and in CI it includes the download of the pinned packages.
+
+| stage | runs | wall | core |
+|---|---|---|---|
+| `unit` | the unit tests | not yet measured | not yet measured |
+| `layout` | the layout generator on every cell, and the site LEF | not yet measured | not yet measured |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | not yet measured | not yet measured |
+| `pending` | printing `signoff/pending` | not yet measured | not yet measured |
+
+Every added cell, drive or corner is charged against this budget before it lands.

@@ -1,0 +1,125 @@
+# otter_ncl user guide
+
+otter_ncl is a library of NULL Convention Logic threshold gates with hysteresis for SKY130, built and checked
+with otter-lint. A THmn gate asserts its output when at least m of its n inputs are asserted, and the output
+then stays asserted until every input is deasserted. In a weighted gate (THmnWw) input A counts w times
+("Design of a Logic Element for Implementing an Asynchronous FPGA", S. C. Smith, 2007, section 2.2). Parts
+built from the library rest in the NULL state, with every input low, so the figure that the library minimises
+is leakage at NULL.
+
+## Row and site
+
+Every cell is placed in a dense row 2.38 um high (seven met1 tracks of 0.34 um) on the library's own site.
+
+| item | value |
+|---|---|
+| site | `otter7t`, 0.46 um by 2.38 um, CLASS CORE, SYMMETRY Y |
+| rails | met1, 0.48 um wide, VGND centred on y = 0 and VPWR on y = 2.38 |
+| met1 tracks | horizontal at y = 0.17 + 0.34 k, tracks 1 to 5 inside the cell |
+| li1 pin tracks | vertical at x = 0.23 + 0.46 k |
+| nwell | from y = 1.19 to 2.57 across the whole width |
+| implants | nsdm below and psdm above y = 1.19, across the whole width |
+| hvtp | over every pfet, across the whole width |
+| transistors | 0.36 um wide and 0.15 um long |
+| taps | only in `otter_ncl__tap_1`, with every diffusion within 15 um of a tap of its well |
+
+Each value is kept once in `library/template.toml`, with the kit rule that bounds it. The layout generator,
+the LEF writer and the checks all read that file, and `otter_lint.template` refuses a value past its bound.
+
+Transistors narrower than 0.42 um are `sky130_fd_pr__special_nfet_01v8` and
+`sky130_fd_pr__special_pfet_01v8_hvt`, because Magic extracts them under those names and the plain `nfet_01v8`
+has no model below that width. The schematics name them the same way. The present size is a starting point.
+The sizes of the devices on every NULL leakage path will be chosen by the leakage study.
+
+## Cells
+
+| cell | inputs | output | supplies |
+|---|---|---|---|
+| `otter_ncl__th22_1` | A, B | X | VPWR, VGND, VPB, VNB |
+| `otter_ncl__th23_1` | A, B, C | X | VPWR, VGND, VPB, VNB |
+| `otter_ncl__th34w2_1` | A (weight 2), B, C, D | X | VPWR, VGND, VPB, VNB |
+| `otter_ncl__tap_1` | none | none | VPWR, VGND, VPB, VNB |
+
+| cell | X is asserted when | X is deasserted when | transistors |
+|---|---|---|---|
+| `otter_ncl__th22_1` | A and B are high | all inputs are low | 12 |
+| `otter_ncl__th23_1` | two of A, B, C are high | all inputs are low | 22 |
+| `otter_ncl__th34w2_1` | A and one of B, C, D are high, or B, C and D are high | all inputs are low | 26 |
+
+VPWR and VGND are the met1 rails. VPB is labelled on nwell and VNB on pwell, and both are LEF pins on those
+layers, so a cell without taps still extracts with four supply ports. The tap cell ties VPB to VPWR and VNB to
+VGND for the cells around it.
+
+Each cell family has a folder under `library/cells/` (for example `library/cells/th22/`). It contains
+`definition.json` with the description and ports, a schematic for each drive (`otter_ncl__th22_1.spice`), a
+recipe for the generator (`otter_ncl__th22_1.toml`) and the family's Verilog model (`otter_ncl__th22.v`), a
+user-defined primitive with the gate's table. The schematic is the source of the cell. The generator takes
+its devices, sizes and nets, places them in the column order that the recipe gives, and routes the cell on li1
+and met1, so the layout always follows the schematic and LVS checks the generator. The GDS and LEF are written
+to `build/gds/` and `build/lef/` and are never committed.
+
+## Threshold gate circuit
+
+Every gate is a static CMOS circuit. An inner node (`xb` in the schematics) is driven by four networks, and an
+output inverter drives X from it.
+
+| network | devices | conducts when | effect |
+|---|---|---|---|
+| set | nfets from `xb` to VGND | the threshold is met | pulls `xb` low, so X rises |
+| hold1 | nfet gated by X, in series with one nfet for each input in parallel | X is high and any input is high | keeps `xb` low while the gate holds DATA |
+| reset | pfets in series from VPWR to `xb`, one for each input | every input is low | pulls `xb` high, so X falls |
+| hold0 | pfet gated by X, in series with the complement of the set network | X is low and the threshold is not met | keeps `xb` high while the gate holds NULL |
+| output inverter | one nfet and one pfet | | drives X from `xb` |
+
+For every input state and every value of X, exactly one of the pull-down side (set and hold1) and the
+pull-up side (reset and hold0) conducts, so `xb` is never left floating. In TH22 the set network is A and B in
+series, and hold0 is the pfet gated by X in series with A and B in parallel. In TH34w2 the set network is A in
+series with B, C and D in parallel, beside B, C and D in series.
+
+At NULL, X is low and `xb` is high. Leakage then flows through the off pfet of the output inverter and through
+every nfet path from `xb` to VGND.
+
+## Sign-off
+
+The library is signed off by the installed `signoff` command, configured in `signoff/otter_ncl.toml` (kind
+`cells`, kit `sky130`). CI rebuilds every cell from source and runs it whole, from the repository root:
+
+```
+signoff run signoff/otter_ncl.toml
+```
+
+CI fails when signoff fails. A whole run takes minutes, so start it in the background when you run it
+yourself. `--only` runs some checks while you work, and ends with SIGNOFF PARTIAL. The last line of the output
+is the verdict.
+
+| verdict | meaning |
+|---|---|
+| SIGNOFF PASS | every check passed, or had nothing to judge and says why |
+| SIGNOFF OPEN | everything that failed is on the open-items list |
+| SIGNOFF PARTIAL | `--only` left checks out |
+| SIGNOFF FAIL | a check failed that is not on the open-items list |
+| SIGNOFF ERROR | the configuration can't be read |
+
+Only SIGNOFF PASS is signed off. The figures and items of the last run are in
+`build/signoff/otter_ncl/report.json`, which is not committed.
+
+`signoff extract signoff/otter_ncl.toml otter_ncl__th22_1` writes the extracted netlist
+`build/extracted/otter_ncl__th22_1.spice` in seconds. Characterisation and the benches will simulate this
+netlist. ngspice's gmin is set once, to 1e-15, in `[spice] options` of `signoff/otter_ncl.toml`. signoff uses it
+in its re-simulation, and the characteriser and the benches will read it from there. The default of 1e-12 would
+add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C.
+
+## Open items
+
+`signoff/pending` is the one list of what is not met. Rows keyed `spec:KIND:ITEM` are parts of the
+specification that are not built yet, such as the cells still to come, Liberty, the benches, the faults and the
+routed block. Rows keyed `otter_ncl:CHECK:ITEM` are signoff items that fail, each with its reason. A signoff row
+under which nothing fails must be removed, and no release is cut while the list holds a row. `make test` prints
+the list after the sign-off run.
+
+## Results
+
+No figure has been measured yet. Liberty for the tt and ss corners will go in `views/lib/`, with the Verilog
+delays written from it into `views/verilog/`. Each cell will get a datasheet in `docs/`, and the comparison
+with sky130_fd_sc_hd, the findings on sky130_fd_sc_hd and the leakage study will go in `docs/reports/`. The
+time of each CI stage will go in the README's budget table.
