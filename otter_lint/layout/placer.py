@@ -142,6 +142,9 @@ def _contacted(row_devices, all_devices, net, ports, rail):
 
 def place(template, schematic, recipe):
     t, cell = template, schematic.cell
+    for name in recipe["nfet"] + recipe["pfet"]:
+        if name not in (BREAK, EMPTY) and name not in schematic.devices:
+            raise PlaceError(f"{cell}: recipe names device {name}, which is not in the schematic")
     missing = set(schematic.devices) - set(recipe["nfet"]) - set(recipe["pfet"])
     if missing:
         raise PlaceError(f"{cell}: the recipe places no column for {', '.join(sorted(missing))}")

@@ -1,0 +1,151 @@
+# Layout generator tests
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from otter_lint import template
+from otter_lint.layout import build, lef, placer, router
+from otter_lint.layout.schematic import SchematicError, read
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = ROOT / "library"
+TH22 = LIBRARY / "cells" / "th22"
+
+
+@pytest.fixture
+def library(tmp_path):
+    """A copy of the library with the TH22 and TAP cells only."""
+    copy = tmp_path / "library"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(LIBRARY / "template.toml", copy / "template.toml")
+    for family in ("th22", "tap"):
+        shutil.copytree(LIBRARY / "cells" / family, copy / "cells" / family)
+    return copy
+
+
+def recipe_text(library):
+    return (library / "cells" / "th22" / "otter_ncl__th22_1.toml").read_text()
+
+
+def write_recipe(library, text):
+    (library / "cells" / "th22" / "otter_ncl__th22_1.toml").write_text(text)
+
+
+def test_th22_builds(library, tmp_path):
+    print("building otter_ncl__th22_1")
+    gds, lef_path = build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    text = lef_path.read_text()
+    assert gds.stat().st_size > 0
+    assert "SITE otter7t ;" in text and "SIZE 4.140 BY 2.380 ;" in text
+    for port in ("A", "B", "X", "VPWR", "VGND", "VPB", "VNB"):
+        assert f"PIN {port}\n" in text
+    assert "OBS" in text
+
+
+def test_build_is_repeatable(library, tmp_path):
+    print("building the tap cell twice")
+    first = build.build_cell("otter_ncl__tap_1", library, tmp_path / "one")
+    second = build.build_cell("otter_ncl__tap_1", library, tmp_path / "two")
+    assert first[0].read_bytes() == second[0].read_bytes()
+    assert first[1].read_text() == second[1].read_text()
+
+
+def test_unknown_device_names_cell_and_device(library, tmp_path):
+    write_recipe(library, recipe_text(library).replace('"MNSB"', '"MNSQ"'))
+    with pytest.raises(placer.PlaceError, match=r"otter_ncl__th22_1: recipe names device MNSQ"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_net_names_cell_and_net(library, tmp_path):
+    schematic = library / "cells" / "th22" / "otter_ncl__th22_1.spice"
+    schematic.write_text(schematic.read_text().replace("MNHA h1 A VGND", "MNHA h1 Q VGND"))
+    with pytest.raises(placer.PlaceError, match=r"otter_ncl__th22_1: column \d joins gates Q \(MNHA\) and A"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_unroutable_net_writes_nothing(library, tmp_path, monkeypatch):
+    print("routing TH22 with one negotiation round, which leaves nets clashing")
+    monkeypatch.setattr(router, "ROUNDS", 1)
+    with pytest.raises(router.RouteError, match=r"otter_ncl__th22_1: net \w+ can't be routed"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    assert not list(tmp_path.glob("out/**/*.gds"))
+
+
+def test_rows_of_unequal_length(library, tmp_path):
+    write_recipe(library, recipe_text(library).replace('"MNO"]', '"MNO", "-"]'))
+    with pytest.raises(placer.PlaceError, match="rows differ in length"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+
+
+def test_device_left_out(library, tmp_path):
+    text = recipe_text(library).replace('"MNHB", ', '"-", ').replace('"MPHB", ', '"-", ')
+    write_recipe(library, text)
+    with pytest.raises(placer.PlaceError, match="places no column for MNHB, MPHB"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+
+
+def test_devices_that_do_not_abut(library, tmp_path):
+    write_recipe(library, recipe_text(library).replace('"MNSB", "MNSA"', '"MNSA", "MNSB"').replace('"MPRB", "MPRA"', '"MPRA", "MPRB"'))
+    with pytest.raises(placer.PlaceError, match="shares no node"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+
+
+def test_missing_and_garbled_recipe(library, tmp_path):
+    (library / "cells" / "th22" / "otter_ncl__th22_1.toml").write_text("cell = [")
+    with pytest.raises(placer.PlaceError, match="is not TOML"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    with pytest.raises(build.BuildError, match="no recipe"):
+        build.build_cell("otter_ncl__th99_1", library, tmp_path / "out")
+
+
+def test_schematic_errors(tmp_path):
+    with pytest.raises(SchematicError, match="no schematic"):
+        read(tmp_path / "none.spice", "otter_ncl__th22_1")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt otter_ncl__th22_1 A X\nMN1 X A 0 0 sky130_fd_pr__special_nfet_01v8 w=0.36\n.ends\n")
+    with pytest.raises(SchematicError, match="MN1 has no w or l"):
+        read(bad, "otter_ncl__th22_1")
+    with pytest.raises(SchematicError, match="has no .subckt otter_ncl__th23_1"):
+        read(TH22 / "otter_ncl__th22_1.spice", "otter_ncl__th23_1")
+
+
+def test_check_finds_a_notch_and_a_short_gap():
+    print("checking li1 pieces 0.16 apart, just inside the 0.17 spacing")
+    close = [("li1", (0, 0, 170, 500), "a"), ("li1", (330, 0, 500, 500), "b")]
+    assert any("li1 spacing" in problem for problem in build.check(close))
+    apart = [("li1", (0, 0, 170, 500), "a"), ("li1", (340, 0, 510, 500), "b")]
+    assert build.check(apart) == []
+    thin = [("met1", (0, 0, 135, 1000), "a")]
+    assert any("met1 width" in problem for problem in build.check(thin))
+    small = [("li1", (0, 0, 170, 320), "a")]
+    assert any("li1 area" in problem for problem in build.check(small))
+
+
+def test_bridge_fills_a_notch_of_one_net():
+    shapes = [("li1", (0, 0, 170, 600), "a"), ("li1", (230, 0, 400, 600), "a"), ("li1", (0, 0, 400, 170), "a")]
+    assert build.check(shapes)
+    shapes += router.bridge(shapes)
+    assert build.check(shapes) == []
+
+
+def test_bridge_leaves_a_gap_beside_another_net():
+    shapes = [("li1", (0, 0, 170, 600), "a"), ("li1", (230, 0, 400, 600), "a"), ("li1", (0, 0, 400, 170), "a"),
+              ("li1", (100, 700, 300, 900), "b")]
+    assert router.bridge(shapes) == []
+
+
+def test_gap_in_both_orders():
+    a, b = (0, 0, 100, 100), (130, 140, 200, 200)
+    assert router.gap(a, b) == router.gap(b, a) == pytest.approx(50.0)
+    assert router.gap(a, (50, 50, 150, 150)) < 0
+
+
+def test_site_lef(tmp_path):
+    t = template.load(LIBRARY / "template.toml")
+    text = lef.site(t)
+    assert text.splitlines()[0].endswith("written by otter_lint.layout.lef")
+    assert "SIZE 0.460 BY 2.380 ;" in text and "SYMMETRY Y ;" in text
