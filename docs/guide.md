@@ -109,6 +109,16 @@ netlist. ngspice's gmin is set once, to 1e-15, in `[spice] options` of `signoff/
 in its re-simulation, and the characteriser and the benches will read it from there. The default of 1e-12 would
 add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C.
 
+## Benches to come
+
+The NULL-DATA-NULL bench of each gate runs every sequence of its inputs from NULL to DATA and back in one
+ngspice session, and the same vectors on the Verilog model in Icarus Verilog. For the gates with a reset
+(TH22n and TH22d) RESET is not an ordinary input, because in a NULL-DATA-NULL sequence every input rises
+before any falls, and RESET would then never rise in a held state. Their bench therefore also asserts and
+releases RESET in every reachable state of the inputs and of X (for TH22n, A=1, B=0, X=1 with RESET rising, and
+X staying low after RESET is released), and these steps count toward the bench's required number of
+sequences. The case is S1 of the design review.
+
 ## Open items
 
 `signoff/pending` is the one list of what is not met. Rows keyed `spec:KIND:ITEM` are parts of the
