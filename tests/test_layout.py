@@ -75,6 +75,15 @@ def test_unroutable_net_writes_nothing(library, tmp_path, monkeypatch):
     assert not list(tmp_path.glob("out/**/*.gds"))
 
 
+def test_walled_in_net_is_named(library, tmp_path, monkeypatch):
+    print("refusing every grid piece to net xb")
+    usable = router.Grid.usable
+    monkeypatch.setattr(router.Grid, "usable", lambda grid, key, net, owner: net != "xb" and usable(grid, key, net, owner))
+    with pytest.raises(router.RouteError, match=r"otter_ncl__th22_1: net xb can't be routed: one of its pieces is walled in"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
 def test_rows_of_unequal_length(library, tmp_path):
     write_recipe(library, recipe_text(library).replace('"MNO"]', '"MNO", "-"]'))
     with pytest.raises(placer.PlaceError, match="rows differ in length"):
@@ -123,6 +132,16 @@ def test_check_finds_a_notch_and_a_short_gap():
     assert any("met1 width" in problem for problem in build.check(thin))
     small = [("li1", (0, 0, 170, 320), "a")]
     assert any("li1 area" in problem for problem in build.check(small))
+
+
+def test_check_finds_an_off_grid_vertex():
+    assert any("off the 5 nm grid" in problem for problem in build.check([("met1", (0, 0, 502, 1000), "a")]))
+    assert build.check([("met1", (0, 0, 505, 1000), "a")]) == []
+
+
+def test_bridge_fills_on_the_grid():
+    shapes = [("met1", (0, 0, 140, 600), "a"), ("met1", (203, 300, 343, 900), "a")]
+    assert all(value % 5 == 0 for _, rect, _ in router.bridge(shapes) for value in rect)
 
 
 def test_bridge_fills_a_notch_of_one_net():

@@ -70,7 +70,7 @@ def gate_cell(t, schematic, recipe):
         placement = placer.place(t, schematic, dict(recipe, first_level=level))
         grid = router.Grid(placement)
         try:
-            drawn = router.route(grid, nets)
+            drawn, access = router.route(grid, nets)
             break
         except router.RouteError as error:
             errors.append(str(error))
@@ -81,8 +81,8 @@ def gate_cell(t, schematic, recipe):
 
     # Pins: the poly pad and the grid node under the access point
     pins = {}
-    for port, column in placement.pins.items():
-        level = 2
+    for port, (i, level) in sorted(access.items()):
+        column = next(column for column in placement.columns if column.i == i)
         x = placer.HALF * column.i
         node = grid.items["li1", column.i, level][0][1]
         pad = p.box(x, nm(t.rows.poly_low_y if column.level == "L" else t.rows.poly_high_y), 85, 165)
@@ -121,7 +121,8 @@ def tap_cell(t, cell):
 
 def check(shapes):
     """Width, spacing (notches too) and area of the routed layers, which the router itself must keep."""
-    problems = []
+    problems = [f"{layer} vertex off the 5 nm grid at ({rect[0] / 1000:.4f}, {rect[1] / 1000:.4f})"
+                for layer, rect, _ in shapes if any(value % 5 for value in rect)]
     for layer, (width, space, area) in RULES.items():
         region = kdb.Region()
         for shape_layer, rect, _ in shapes:

@@ -251,7 +251,7 @@ def _pins(cell, columns, schematic, recipe):
                 raise PlaceError(f"{cell}: pin {port} is given column {chosen[port]}, which is not gated by {port}")
         if not candidates:
             raise PlaceError(f"{cell}: port {port} gates no column, so it has no pin on a pin track")
-        pins[port] = candidates[0]
+        pins[port] = candidates
     return pins
 
 

@@ -14,6 +14,7 @@ import random
 from .placer import HALF
 
 SPACE = {"li1": 170, "met1": 140, "mcon": 190}
+GRID = 5
 LI1_CENTRE = [430, 850, 1190, 1530, 1950]
 MET1_CENTRE = [510, 850, 1190, 1530, 1870]
 COST = {"li1": 10, "met1": 15, "via": 30}
@@ -67,11 +68,13 @@ class Grid:
             if layer in SPACE and net:
                 self.items["fixed", n] = [(layer, rect)]
                 self.owner["fixed", n] = net
-        for net, column in placement.pins.items():
-            y = MET1_CENTRE[2]
-            x = HALF * column.i
-            self.items["access", net] = [("met1", (x - 145, y - 115, x + 145, y + 115))]
-            self.owner["access", net] = net
+        # Places where the block router may land on a pin: an mcon on a met1 track over the pin's pad
+        self.access = {}
+        for net, columns in placement.pins.items():
+            for column in columns:
+                for level in ((1, 2) if column.level == "L" else (2, 3)):
+                    x, y = HALF * column.i, MET1_CENTRE[level]
+                    self.access.setdefault(net, []).append(((column.i, level), (x - 145, y - 115, x + 145, y + 115)))
 
         # Pieces that touch, and pieces too close
         self.touching, self.near = {key: set() for key in self.items}, {key: set() for key in self.items}
@@ -94,6 +97,13 @@ class Grid:
                     elif distance < SPACE[layer]:
                         self.near[a].add(b)
                         self.near[b].add(a)
+
+        # met1 pieces that would crowd each access place
+        self.blockers = {}
+        met1 = [(key, rect) for key, pieces in self.items.items() for layer, rect in pieces if layer == "met1"]
+        for net, places in self.access.items():
+            for place, spot in places:
+                self.blockers[net, place] = {key for key, rect in met1 if gap(spot, rect) < SPACE["met1"]}
 
         # Grid nodes that lie on a fixed shape belong to its net
         for key in [key for key in self.owner if key[0] == "fixed"]:
@@ -248,14 +258,28 @@ def route(grid, nets):
         for net, pieces in routes.items():
             for piece in pieces:
                 users.setdefault(piece, set()).add(net)
-        conflicts = {}
+        conflicts, chosen = {}, {}
         for net, pieces in routes.items():
             for piece in pieces:
                 if any(other != net for near in around[piece] for other in users.get(near, ())):
                     conflicts[net] = conflicts.get(net, 0) + 1
                     history[piece] = history.get(piece, 0) + 1
+        # Every pin keeps one place where the block router can land, clear of other nets' met1
+        for net, places in grid.access.items():
+            free = [place for place, _ in places
+                    if not any(other != net for key in grid.blockers[net, place]
+                               for other in set(users.get(key, ())) | ({grid.owner[key]} if key in grid.owner else set()))]
+            if free:
+                chosen[net] = free[0]
+                continue
+            conflicts[net] = conflicts.get(net, 0) + 1
+            for place, _ in places:
+                for key in grid.blockers[net, place]:
+                    if any(other != net for other in users.get(key, ())):
+                        history[key] = history.get(key, 0) + 1
         if not conflicts:
-            return {piece: net for net, pieces in routes.items() for piece in pieces}
+            drawn = {piece: net for net, pieces in routes.items() for piece in pieces}
+            return drawn, dict(chosen)
         pressure = min(pressure * 1.3, PRESSURE)
         shuffler.shuffle(order)
     worst = max(conflicts, key=lambda net: (conflicts[net], net))
@@ -285,7 +309,8 @@ def bridge(shapes):
                 fills = []
                 for pair in region.space_check(space).each():
                     box = pair.bbox()
-                    fill = (box.left, box.bottom, box.right, box.top)
+                    fill = (GRID * (box.left // GRID), GRID * (box.bottom // GRID),
+                            -GRID * (-box.right // GRID), -GRID * (-box.top // GRID))
                     if all(gap(fill, rect) >= space for rect in others):
                         fills.append(fill)
                 if not fills:
