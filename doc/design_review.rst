@@ -28,7 +28,7 @@ stays open in ``signoff/pending`` until what covers it has run and passed.
      - high
      - VPB is labelled on nwell and VNB on pwell, as in sky130_fd_sc_hd, and both are LEF pins.
      - ``signoff extract`` and signoff ``lvs`` on ``otter_ncl__th22_1``: both passed in ``.ci/run`` on a clean clone
-       of main, 2026-12-20 (``lvs`` 4 of 4 items).
+       of main at commit 23fd693, 2026-12-19 (``lvs`` 6 of 6 items).
    * - R3
      - Kit pins are not on the li1 tracks (the A pin of inv_1 spans x = 0.32 to 0.65 um), so the grid check
        in the study on sky130_fd_sc_hd exits 1 and ``make test`` fails on every clone.
@@ -53,8 +53,8 @@ stays open in ``signoff/pending`` until what covers it has run and passed.
      - Devices narrower than 0.42 um are named ``sky130_fd_pr__special_nfet_01v8`` and
        ``sky130_fd_pr__special_pfet_01v8_hvt``. Every cell now uses 0.36 x 0.15 um devices.
      - signoff ``lvs`` on every built cell and signoff ``logic`` on the extracted TH22 at tt and ss against its
-       Verilog model: both passed in ``.ci/run`` on a clean clone of main, 2026-12-20 (``lvs`` 4 of 4,
-       ``logic`` 3 of 3 items). ``logic`` against the Liberty follows ("Characterisation and models",
+       Verilog model: both passed in ``.ci/run`` on a clean clone of main at commit 23fd693, 2026-12-19
+       (``lvs`` 6 of 6, ``logic`` 5 of 5 items). ``logic`` against the Liberty follows ("Characterisation and models",
        ``spec:view:liberty_tt``).
    * - R6
      - TH22 without its X-gated hold nfet, held at A = 1, B = 0 from X = 1, keeps X high in a DC run because

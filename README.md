@@ -18,8 +18,10 @@ the two it holds X. The cells built now are listed below.
 |---|---|---|---|
 | `otter_ncl__th22_1` | TH22 | A and B are high | A and B are low |
 | `otter_ncl__th23_1` | TH23 | two of A, B and C are high | A, B and C are low |
-| `otter_ncl__th34w2_1` | TH34w2 (A weighs 2) | A and one of B, C and D are high, or B, C and D are high | every input is low |
 | `otter_ncl__tap_1` | well taps (ntap under VPWR, ptap under VGND) | | |
+
+The schematic and model of `otter_ncl__th34w2_1` (TH34w2, A weighs 2) are written, but it has no layout yet,
+because no column order for it routes in the row. It is listed in `signoff/pending`.
 
 Every cell has the supplies VPWR, VGND, VPB and VNB. The row cells carry no taps, so every row needs
 `otter_ncl__tap_1` cells as well. The other cells of the specification are not built yet, and each of them
@@ -110,9 +112,13 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `unit` | the unit tests | not yet measured | not yet measured |
-| `layout` | the layout generator on every cell, and the site LEF | not yet measured | not yet measured |
-| `signoff` | `signoff run signoff/otter_ncl.toml` | not yet measured | not yet measured |
-| `pending` | printing `signoff/pending` | not yet measured | not yet measured |
+| `venv` | creating `.venv` and installing the pinned packages | 45.3 s | 44.5 s |
+| `unit` | the unit tests | 6.2 s | 5.7 s |
+| `layout` | the layout generator on every cell, and the site LEF | 10.3 s | 11.6 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | 13.0 s | 37.6 s |
+| `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
+
+These figures come from `.ci/run` on a clean clone of main at commit 23fd693 on 2026-12-19, on an 8-core
+machine, with TH22, TH23 and the tap cell.
 
 Every added cell, drive or corner is charged against this budget before it lands.

@@ -46,6 +46,10 @@ The sizes of the devices on every NULL leakage path will be chosen by the leakag
 | `otter_ncl__th23_1` | two of A, B, C are high | all inputs are low | 22 |
 | `otter_ncl__th34w2_1` | A and one of B, C, D are high, or B, C and D are high | all inputs are low | 26 |
 
+The schematic and Verilog model of `otter_ncl__th34w2_1` are written, but no recipe for it routes yet, so it
+has no layout and is not in the sign-off configuration. Its row in `signoff/pending` (`spec:cell:th34w2`) says
+why.
+
 VPWR and VGND are the met1 rails. VPB is labelled on nwell and VNB on pwell, and both are LEF pins on those
 layers, so a cell without taps still extracts with four supply ports. The tap cell ties VPB to VPWR and VNB to
 VGND for the cells around it.
@@ -57,6 +61,46 @@ user-defined primitive with the gate's table. The schematic is the source of the
 its devices, sizes and nets, places them in the column order that the recipe gives, and routes the cell on li1
 and met1, so the layout always follows the schematic and LVS checks the generator. The GDS and LEF are written
 to `build/gds/` and `build/lef/` and are never committed.
+
+## Layout generator
+
+The generator reads the row's rules from `library/template.toml`, so every length it draws is given there once,
+with the kit rule that bounds it. A cell is drawn in gate columns on the li1 pin tracks (x = 0.23 + 0.46 k um),
+each holding one nfet and one pfet under a shared poly line, with the diffusion contacts between them on the
+site edges. Each poly line has one contact in the channel between the rows, on a low or a high level, and
+neighbouring columns alternate levels because two pads side by side would break poly.2. Rail nodes are strapped
+on li1 to an mcon on their rail.
+
+The recipe gives the column order of both rows:
+
+```
+cell = "otter_ncl__th22_1"
+nfet = ["MNHB", "MNSB", "MNSA", "-", "MNHX", "MNHA", "MNO"]
+pfet = ["MPHB", "MPRB", "MPRA", "-", "MPHX", "MPHA", "MPO"]
+```
+
+| entry | meaning |
+|---|---|
+| device name | a device of the schematic; the two devices of one column must have the same gate net |
+| `"-"` | no device in this row here; the diffusion goes on, so the nodes on both sides are one node |
+| `"-"` in both rows | a space column with no poly, where a li1 strap can cross from one row to the other |
+| `"\|"` in both rows | a diffusion break, two gate columns wide |
+| `first_level` | `"L"` or `"H"`, the poly contact level of the first column (the generator tries the other too) |
+| `pins` | optional, `{A = 2}` puts a pin on a given column |
+
+Neighbouring devices of a row must share a node, so each row is an Euler path through its devices. The inner
+node `xb` crosses from the nfet row to the pfet row at a space column that has `xb` on both sides in both
+rows, and X crosses at the right-hand margin, so X must be the last node of both rows.
+
+The router wires each cell on li1 and met1 inside the cell by negotiation: every net is routed as a
+shortest-path tree on a grid of half-site columns and five levels, each grid piece drawn as its real
+rectangle, and pieces that come closer to another net than the kit's spacing cost more each round until no two
+nets clash. Each input and output also keeps one place where an mcon on a met1 track lands on its li1 pad
+clear of other nets, and the pin is drawn there. The generator stops with the cell and net named, and writes
+no file, when a recipe names a device that is not in the schematic, when two devices can't abut, or when a net
+can't be routed. It checks its own li1, met1 and mcon widths, spacings, areas and grid before it writes.
+
+Build one cell with `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 ## Threshold gate circuit
 
