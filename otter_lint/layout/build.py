@@ -1,5 +1,6 @@
 # Cell builder
 
+import datetime
 import os
 import sys
 import tempfile
@@ -15,6 +16,9 @@ from .primitives import nm
 from .schematic import SchematicError, read
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+# Fixed GDS time stamp, so that a rebuilt cell is byte for byte the same
+STAMP = datetime.datetime(2000, 1, 1)
 RULES = {"li1": (170, 170, 56100), "met1": (140, 140, 83000), "mcon": (170, 190, 0)}
 
 
@@ -42,11 +46,10 @@ def build_cell(cell, library="library", out="build"):
     recipe = placer.read_recipe(recipe_path, cell)
     if recipe.get("kind") == "tap":
         shapes, width, pins = tap_cell(t, cell)
+        if problems := check(shapes):
+            raise BuildError(f"{cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
     else:
         shapes, width, pins = gate_cell(t, schematic, recipe)
-    problems = check(shapes)
-    if problems:
-        raise BuildError(f"{cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
     ports = schematic.ports
     outputs = {port for port in ports if port not in SUPPLIES and _drives(schematic, port)}
     directions = {port: "OUTPUT" if port in outputs else "INPUT" for port in ports}
@@ -62,34 +65,36 @@ def _drives(schematic, port):
 
 
 def gate_cell(t, schematic, recipe):
-    placement = placer.place(t, schematic, recipe)
+    """Place and route a gate, trying both poly contact levels for the first column."""
     first = recipe.get("first_level", "L")
-    nets = sorted({net for layer, rect, net in placement.shapes if net and layer in ("li1",)} - {"VGND", "VPWR"})
-    grid, errors = None, []
+    errors = []
     for level in (first, "H" if first == "L" else "L"):
         placement = placer.place(t, schematic, dict(recipe, first_level=level))
+        nets = sorted({net for layer, _, net in placement.shapes if net and layer == "li1"} - {"VGND", "VPWR"})
         grid = router.Grid(placement)
         try:
             drawn, access = router.route(grid, nets)
-            break
         except router.RouteError as error:
             errors.append(str(error))
-    else:
-        raise router.RouteError(errors[0])
-    shapes = list(placement.shapes) + router.shapes(grid, drawn)
-    shapes += router.bridge(shapes)
+            continue
+        shapes = list(placement.shapes) + router.shapes(grid, drawn)
 
-    # Pins: the poly pad and the grid node under the access point
-    pins = {}
-    for port, (i, level) in sorted(access.items()):
-        column = next(column for column in placement.columns if column.i == i)
-        x = placer.HALF * column.i
-        node = grid.items["li1", column.i, level][0][1]
-        pad = p.box(x, nm(t.rows.poly_low_y if column.level == "L" else t.rows.poly_high_y), 85, 165)
-        shapes.append(("li1", node, port))
-        pins[port] = (p.rect(min(node[0], pad[0]), min(node[1], pad[1]), max(node[2], pad[2]), max(node[3], pad[3])),
-                      (x, router.MET1_CENTRE[level]))
-    return shapes, placement.width, pins
+        # Pins: the poly pad and the grid node under the access point
+        pins = {}
+        for port, (i, track) in sorted(access.items()):
+            column = next(column for column in placement.columns if column.i == i)
+            x = placer.HALF * column.i
+            node = grid.items["li1", column.i, track][0][1]
+            pad = p.box(x, nm(t.rows.poly_low_y if column.level == "L" else t.rows.poly_high_y), 85, 165)
+            shapes.append(("li1", node, port))
+            pins[port] = (p.rect(min(node[0], pad[0]), min(node[1], pad[1]), max(node[2], pad[2]), max(node[3], pad[3])),
+                          (x, router.MET1_CENTRE[track]))
+        shapes += router.bridge(shapes)
+        problems = check(shapes)
+        if not problems:
+            return shapes, placement.width, pins
+        errors.append(f"{schematic.cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
+    raise router.RouteError(errors[0])
 
 
 def tap_cell(t, cell):
@@ -173,7 +178,7 @@ def _gds(t, cell, shapes, width, pins):
     handle, name = tempfile.mkstemp(suffix=".gds")
     os.close(handle)
     try:
-        library.write_gds(name, timestamp=__import__("datetime").datetime(2000, 1, 1))
+        library.write_gds(name, timestamp=STAMP)
         return Path(name).read_bytes()
     finally:
         os.unlink(name)

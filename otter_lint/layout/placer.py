@@ -1,8 +1,4 @@
 # Row placer
-#
-# Gate columns sit on the li1 pin tracks (x = 0.23 + 0.46 k) and diffusion
-# contacts between them, on the site edges. Column index i counts half sites:
-# x = 230 i nm, gates at odd i from 3, contacts at even i from 2.
 
 import dataclasses
 import tomllib
@@ -11,6 +7,8 @@ from pathlib import Path
 from . import primitives as p
 from .primitives import nm
 
+# Column index i counts half sites (x = 230 i nm): gates on the li1 pin tracks at odd i from 3,
+# diffusion contacts on the site edges at even i from 2
 HALF = 230
 BREAK = "|"
 EMPTY = "-"

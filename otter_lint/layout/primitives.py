@@ -1,8 +1,6 @@
 # Device primitives
-#
-# Every length here is in nm on the 5 nm grid. A primitive returns shapes as
-# (layer, (x0, y0, x1, y1), net); net is None for shapes that carry none.
 
+# Lengths are nm on the 5 nm grid; a primitive returns (layer, (x0, y0, x1, y1), net)
 LICON = 170
 MCON = 170
 

@@ -1,15 +1,10 @@
 # In-cell router
-#
-# A channel router on a grid of half-site columns and five levels. li1 runs on
-# every column, met1 on the five inner met1 tracks, and mcon joins them. Each
-# grid piece is drawn as its real rectangle, so a piece is refused when it
-# would come closer than the kit's spacing to a piece of another net. Nets are
-# routed as shortest-path trees by negotiation: each round reroutes every net,
-# and a piece that two nets want costs more each round until none clash.
 
 import heapq
 import itertools
 import random
+
+import klayout.db as kdb
 
 from .placer import HALF
 
@@ -37,7 +32,12 @@ def gap(a, b):
 
 
 class Grid:
-    """Every piece that a route may use, with the pieces it may not sit beside."""
+    """Every piece that a route may use, with the pieces it may not sit beside.
+
+    The grid has half-site columns and five levels: li1 runs on every column, met1 on the five inner met1
+    tracks, and mcon joins them. Each piece is its real rectangle, so a piece is refused beside a piece of
+    another net that is closer than the kit's spacing.
+    """
 
     def __init__(self, placement):
         self.placement = placement
@@ -161,17 +161,12 @@ def _groups(grid, net, owner):
         return key
 
     for a, b in itertools.combinations(terminals, 2):
-        if b in grid.touching[a] or grid.touching[a] & grid.touching[b] & fixed or _linked(grid, owner, net, a, b):
+        if b in grid.touching[a] or grid.touching[a] & grid.touching[b] & fixed:
             parent[find(a)] = find(b)
     groups = {}
     for key in terminals:
         groups.setdefault(find(key), set()).add(key)
     return list(groups.values())
-
-
-def _linked(grid, owner, net, a, b):
-    """Two grid nodes joined by a piece of this net already drawn (an edge or a via)."""
-    return any(owner.get(piece) == net for piece in grid.touching[a] & grid.touching[b] if piece[0] in ("li1h", "li1v", "met1h", "met1v", "via"))
 
 
 def _route_net(grid, net, owner, cost):
@@ -224,9 +219,11 @@ def _search(grid, net, owner, sources, targets, cost):
 
 
 def route(grid, nets):
-    """Negotiated routing: nets share pieces at a cost that rises each round until none overlap.
+    """Route every net as a shortest-path tree, by negotiation.
 
-    Returns {piece: net} of the pieces drawn, or raises naming the net left in conflict.
+    Each round reroutes every net. A piece that two nets want costs more each round, and more again for
+    each round it was fought over, until none clash. Returns ({piece: net}, {pin: access place}), or
+    raises naming the net left in conflict.
     """
     owner = dict(grid.owner)
     around = {key: grid.touching[key] | grid.near[key] | {key} for key in grid.items}
@@ -283,10 +280,8 @@ def route(grid, nets):
         pressure = min(pressure * 1.3, PRESSURE)
         shuffler.shuffle(order)
     worst = max(conflicts, key=lambda net: (conflicts[net], net))
-    error = RouteError(f"{grid.placement.cell}: net {worst} can't be routed without crossing another net "
-                       f"({conflicts[worst]} pieces still clash after {ROUNDS} rounds)")
-    error.routes = routes
-    raise error
+    raise RouteError(f"{grid.placement.cell}: net {worst} can't be routed without crossing another net "
+                     f"({conflicts[worst]} pieces still clash after {ROUNDS} rounds)")
 
 
 def bridge(shapes):
@@ -295,8 +290,6 @@ def bridge(shapes):
     Such gaps come where a route turns beside a contact of its own net. A fill
     that would come near another net is left out, and the cell's check then fails.
     """
-    import klayout.db as kdb
-
     added = []
     for layer in ("li1", "met1"):
         space = SPACE[layer]
