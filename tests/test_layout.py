@@ -163,6 +163,28 @@ def test_gap_in_both_orders():
     assert router.gap(a, (50, 50, 150, 150)) < 0
 
 
+def test_break_in_one_row(library):
+    print("placing TH34w2 with a diffusion break in the nfet row only")
+    t = template.load(LIBRARY / "template.toml")
+    cell = "otter_ncl__th34w2_1"
+    schematic = read(LIBRARY / "cells" / "th34w2" / f"{cell}.spice", cell)
+    recipe = placer.read_recipe(ROOT / "tests" / "cases" / f"{cell}.unrouted.toml", cell)
+    placement = placer.place(t, schematic, recipe)
+    islands = sorted(rect for layer, rect, _ in placement.shapes if layer == "diff")
+    nfet_islands = [rect for rect in islands if rect[3] < 1000]
+    pfet_islands = [rect for rect in islands if rect[1] > 1000]
+    assert len(nfet_islands) == 2 and len(pfet_islands) == 1
+    gap = nfet_islands[1][0] - nfet_islands[0][2]
+    assert gap >= 270
+    print(f"nfet islands {gap} nm apart")
+
+
+def test_break_beside_a_device_is_refused(library, tmp_path):
+    write_recipe(library, recipe_text(library).replace('"MNO"]', '"|", "MNO"]').replace('"MPO"]', '"MPO", "-"]'))
+    with pytest.raises(placer.PlaceError, match="a diffusion break in one row needs a break or an empty column"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+
+
 def test_site_lef(tmp_path):
     t = template.load(LIBRARY / "template.toml")
     text = lef.site(t)

@@ -150,8 +150,8 @@ def place(template, schematic, recipe):
     if len(named) != len(set(named)):
         raise PlaceError(f"{cell}: the recipe places a device twice")
     for k, (a, b) in enumerate(zip(recipe["nfet"], recipe["pfet"])):
-        if (a == BREAK) != (b == BREAK):
-            raise PlaceError(f"{cell}: a diffusion break must be in both rows (column {k})")
+        if BREAK in (a, b) and not {a, b} <= {BREAK, EMPTY}:
+            raise PlaceError(f"{cell}: a diffusion break in one row needs a break or an empty column in the other (column {k})")
 
     # Orient the rows
     ndevices, nnodes = _chain(cell, "n", recipe["nfet"], schematic, "VGND")
@@ -162,7 +162,7 @@ def place(template, schematic, recipe):
     columns, i = [], 3
     positions = []
     for k, (nd, pd) in enumerate(zip(ndevices, pdevices)):
-        if nd == BREAK:
+        if BREAK in (nd, pd):
             positions.append(("break", i))
             i += 4
             continue
@@ -209,30 +209,18 @@ def place(template, schematic, recipe):
                 else:
                     contacts[key] = Contact(side, row, node, wanted, node == rail)
 
-    # A node that spans an empty column keeps one contact
-    for row in "np":
-        spans = {}
-        for (side, r), contact in sorted(contacts.items()):
-            if r == row and contact.contacted:
-                spans.setdefault(contact.net, []).append(contact)
-        for net, found in spans.items():
-            for a, b in zip(found, found[1:]):
-                if b.i - a.i == 2 and not a.rail and _same_island(positions, recipe, row, a.i, b.i):
-                    b.contacted = False
+    # A node that spans empty columns is one stretch of diffusion, so it keeps one contact
+    for row, devices in (("n", ndevices), ("p", pdevices)):
+        gates = {i for k, (kind, i) in enumerate(positions) if devices[k] not in (BREAK, EMPTY)}
+        found = sorted((contact for (side, r), contact in contacts.items() if r == row and contact.contacted), key=lambda c: c.i)
+        for a, b in zip(found, found[1:]):
+            if a.net == b.net and not a.rail and not any(a.i < i < b.i for i in gates):
+                b.contacted = False
 
     shapes = _draw(t, cell, columns, contacts.values(), positions, recipe, width, ndevices, pdevices)
     pins = _pins(cell, columns, schematic, recipe)
     return Placement(cell, sites, width, columns, sorted(contacts.values(), key=lambda c: (c.row, c.i)), shapes, pins,
                      {"n": "VGND", "p": "VPWR"})
-
-
-def _same_island(positions, recipe, row, left, right):
-    """True when the empty column between two contacts of one node is in this row."""
-    devices = recipe["nfet" if row == "n" else "pfet"]
-    for k, (kind, i) in enumerate(positions):
-        if kind in ("gate", "space") and i == left + 1:
-            return devices[k] == EMPTY
-    return False
 
 
 def _pins(cell, columns, schematic, recipe):
@@ -265,18 +253,22 @@ def _draw(t, cell, columns, contacts, positions, recipe, width, ndevices, pdevic
     length = nm(t.device.length)
     endcap = 130
 
-    # Diffusion islands
+    # Diffusion islands, which run on through empty columns
     for row, devices in (("n", ndevices), ("p", pdevices)):
-        start = None
+        start = end = None
         for k, (kind, i) in enumerate(positions):
-            present = kind == "gate" and devices[k] not in (EMPTY, BREAK)
-            continued = kind in ("gate", "space") and devices[k] == EMPTY and start is not None
-            if present or continued:
+            if devices[k] == BREAK:
+                if start is not None:
+                    shapes += p.diffusion(HALF * start - 145, HALF * end + 145, bottom[row], top[row])
+                start = None
+            elif devices[k] == EMPTY:
+                if start is not None:
+                    end = i + (3 if kind == "break" else 1)
+            else:
                 start = i - 1 if start is None else start
                 end = i + 1
-            if (kind == "break" or k == len(positions) - 1) and start is not None:
-                shapes += p.diffusion(HALF * start - 145, HALF * end + 145, bottom[row], top[row])
-                start = None
+        if start is not None:
+            shapes += p.diffusion(HALF * start - 145, HALF * end + 145, bottom[row], top[row])
 
     # Gates and poly contacts
     for column in columns:
