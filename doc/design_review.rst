@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete failing cases through it. This table keeps
-each failing case, its severity, the fix or the reason for none, and the test or run that covers it. A case
-stays open in ``signoff/pending`` until what covers it has run and passed.
+Before any design work, the design review of the first plan worked concrete failing cases through it, and a
+second reading of the plan and the specification added case S1. This table keeps each failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. A case stays open in
+``signoff/pending`` until what covers it has run and passed.
 
 .. list-table::
    :header-rows: 1
