@@ -112,13 +112,13 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 45.3 s | 44.5 s |
-| `unit` | the unit tests | 6.2 s | 5.7 s |
-| `layout` | the layout generator on every cell, and the site LEF | 10.3 s | 11.6 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml` | 13.0 s | 37.6 s |
+| `venv` | creating `.venv` and installing the pinned packages | 42.7 s | 42.0 s |
+| `unit` | the unit tests | 5.8 s | 5.2 s |
+| `layout` | the layout generator on every cell, and the site LEF | 8.9 s | 9.6 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | 14.0 s | 36.0 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit 23fd693 on 2026-12-19, on an 8-core
+These figures come from `.ci/run` on a clean clone of main at commit da9093b on 2026-12-19, on an 8-core
 machine, with TH22, TH23 and the tap cell.
 
 Every added cell, drive or corner is charged against this budget before it lands.
