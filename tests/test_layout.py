@@ -185,6 +185,15 @@ def test_break_beside_a_device_is_refused(library, tmp_path):
         build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
 
 
+def test_lef_rectangles_cover_the_same_area():
+    print("merging three overlapping li1 rectangles of one pin")
+    shapes = [("li1", (0, 0, 170, 500)), ("li1", (0, 330, 400, 500)), ("li1", (230, 0, 400, 500)), ("met1", (0, 0, 140, 140))]
+    merged = build._merged(shapes)
+    area = sum((rect[2] - rect[0]) * (rect[3] - rect[1]) for layer, rect in merged if layer == "li1")
+    assert area == 170 * 500 + 60 * 170 + 170 * 500
+    assert ("met1", (0, 0, 140, 140)) in merged
+
+
 def test_site_lef(tmp_path):
     t = template.load(LIBRARY / "template.toml")
     text = lef.site(t)

@@ -196,9 +196,23 @@ def _lef(t, cell, shapes, width, pins, ports, directions, welltap):
             port_shapes[net].append((layer, rect))
         else:
             obstructions.append((layer, rect))
+    port_shapes = {port: _merged(found) for port, found in port_shapes.items()}
+    obstructions = _merged(obstructions)
     port_shapes["VPB"] = [("nwell", (-overhang, nm(t.wells.nwell_bottom), width + overhang, height + overhang))]
     port_shapes["VNB"] = [("pwell", (145, -85, 315, 85))]
     return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, welltap)
+
+
+def _merged(shapes):
+    """The same area as fewer rectangles: each layer merged and cut into horizontal bands."""
+    result = []
+    for layer in sorted({layer for layer, _ in shapes}):
+        region = kdb.Region([kdb.Box(*rect) for shape_layer, rect in shapes if shape_layer == layer])
+        region.merge()
+        for polygon in region.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+            box = polygon.bbox()
+            result.append((layer, (box.left, box.bottom, box.right, box.top)))
+    return result
 
 
 def _write(path, data):
