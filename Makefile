@@ -43,9 +43,9 @@ views: layout
 unit: $(VENV)
 	$(STAGE) unit -- $(PY) -m pytest -q tests
 
-# Sign-off
+# Sign-off; the open items are printed even when it fails
 signoff: $(VENV)
-	$(STAGE) signoff -- signoff run signoff/otter_ncl.toml
+	$(STAGE) signoff -- signoff run signoff/otter_ncl.toml || { $(MAKE) --no-print-directory pending; exit 1; }
 
 # Open items
 pending: $(VENV)
