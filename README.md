@@ -83,7 +83,7 @@ your home folder is read.
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the site LEF `build/lef/otter7t.lef` |
 | `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
-| `signoff` | runs `signoff run signoff/otter_ncl.toml` and fails when it exits non-zero |
+| `signoff` | runs `signoff run signoff/otter_ncl.toml`, and when that exits non-zero prints the open items and fails |
 | `pending` | prints `signoff/pending`, and fails when the file is missing |
 | `clean` | removes `build/` |
 
