@@ -194,6 +194,26 @@ def test_lef_rectangles_cover_the_same_area():
     assert ("met1", (0, 0, 140, 140)) in merged
 
 
+def test_schematic_without_recipe_must_be_pending(library, tmp_path, monkeypatch, capsys):
+    print("a th34w2 schematic with no recipe, first unlisted, then listed")
+    shutil.copytree(LIBRARY / "cells" / "th34w2", library / "cells" / "th34w2")
+    for recipe in (library / "cells" / "th34w2").glob("*.toml"):
+        recipe.unlink()
+    monkeypatch.chdir(tmp_path)
+    args = type("Args", (), {"library": str(library), "out": str(tmp_path / "out"), "cells": []})
+    assert build.main(args) == 1
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("spec:cell:th34w2 not routed\n")
+    assert build.main(args) == 0
+    assert "otter_ncl__th34w2_1: not built" in capsys.readouterr().out
+
+
+def test_no_recipe_fails(tmp_path):
+    (tmp_path / "cells").mkdir()
+    args = type("Args", (), {"library": str(tmp_path), "out": str(tmp_path / "out"), "cells": []})
+    assert build.main(args) == 1
+
+
 def test_site_lef(tmp_path):
     t = template.load(LIBRARY / "template.toml")
     text = lef.site(t)

@@ -227,11 +227,33 @@ def write_site_lef(path):
     _write(Path(path), lef.site(t).encode())
 
 
+def unbuilt(library, pending="signoff/pending"):
+    """Cells with a schematic and no recipe, each with whether signoff/pending lists its family as not built."""
+    rows = Path(pending).read_text().split() if Path(pending).exists() else []
+    found = []
+    for schematic in sorted(Path(library, "cells").glob("*/*.spice")):
+        if not schematic.with_suffix(".toml").exists():
+            found.append((schematic.stem, f"spec:cell:{schematic.parent.name}" in rows))
+    return found
+
+
 def main(args):
     library = getattr(args, "library", "library")
     out = getattr(args, "out", "build")
-    cells = list(getattr(args, "cells", []) or cell_folders(library))
+    named = list(getattr(args, "cells", []) or [])
+    cells = named or list(cell_folders(library))
     failed = 0
+    if not cells:
+        print(f"layout: FAILED: no recipe under {library}/cells", file=sys.stderr, flush=True)
+        return 1
+
+    # A schematic without a recipe is a cell not built; it must stand on the pending list
+    for cell, listed in ([] if named else unbuilt(library)):
+        if listed:
+            print(f"layout {cell}: not built, no recipe (listed in signoff/pending)", flush=True)
+        else:
+            print(f"layout {cell}: FAILED: a schematic with no recipe, and no spec:cell row in signoff/pending", file=sys.stderr, flush=True)
+            failed += 1
     for cell in cells:
         try:
             gds, lef_path = build_cell(cell, library, out)

@@ -100,7 +100,9 @@ clear of other nets, and the pin is drawn there. The generator stops with the ce
 no file, when a recipe names a device that is not in the schematic, when two devices can't abut, or when a net
 can't be routed. It checks its own li1, met1 and mcon widths, spacings, areas and grid before it writes.
 
-Build one cell with `.venv/bin/otter-lint layout otter_ncl__th22_1`.
+Build one cell with `.venv/bin/otter-lint layout otter_ncl__th22_1`. Without cell names it builds every cell
+that has a recipe, and it fails when it finds no recipe at all, or a schematic with no recipe whose family has
+no `spec:cell` row in `signoff/pending`.
 
 ## Threshold gate circuit
 
