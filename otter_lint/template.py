@@ -13,6 +13,9 @@ LAYER = "layer"
 BOUND_NAMES = ("min", "max", "exact")
 ENTRY_FIELDS = ("value", "rule") + BOUND_NAMES
 STACK_FIELDS = ("cell", "items")
+
+# Each stack table and the site table whose height holds it
+STACKS = {"stack": "site", "double_stack": "double"}
 STACK_ITEM_FIELDS = ("name", "value", "rule")
 
 # Compare lengths after rounding to 1e-9 um, well below the 0.005 um grid.
@@ -29,6 +32,7 @@ SCHEMA = {
     "kit": {"pdk": TEXT, "tech_lef": TEXT, "grid": BOUNDED},
     "layers": {name: LAYER for name in LAYER_NAMES},
     "site": {"name": TEXT, "width": BOUNDED, "height": BOUNDED},
+    "double": {"name": TEXT, "height": BOUNDED, "max_sites": BOUNDED},
     "tracks": {
         "met1_pitch": BOUNDED,
         "met1_offset": BOUNDED,
@@ -107,13 +111,20 @@ class Table:
 
 
 class Template:
-    def __init__(self, path, tables, rules, bounds, stack_cell, stack):
+    def __init__(self, path, tables, rules, bounds, stacks):
         self.path = path
         self.tables = {name: Table(name, values) for name, values in tables.items()}
-        self.stack_cell = stack_cell
-        self.stack = list(stack)
+        self.stacks = {name: (cell, list(items)) for name, (cell, items) in stacks.items()}
         self._rules = dict(rules)
         self._bounds = dict(bounds)
+
+    @property
+    def stack_cell(self):
+        return self.stacks["stack"][0]
+
+    @property
+    def stack(self):
+        return self.stacks["stack"][1]
 
     def __getattr__(self, name):
         tables = self.__dict__.get("tables", {})
@@ -217,26 +228,26 @@ def _off_grid(value, grid):
     return _difference(value, steps * grid) != 0
 
 
-def _parse_stack(raw):
+def _parse_stack(table, raw):
     if not isinstance(raw, dict):
-        raise TemplateError("[stack] must be a table")
+        raise TemplateError(f"[{table}] must be a table")
 
     unknown = sorted(set(raw) - set(STACK_FIELDS))
     if unknown:
-        raise TemplateError(f"stack.{unknown[0]} is not a known key ({', '.join(unknown)})")
+        raise TemplateError(f"{table}.{unknown[0]} is not a known key ({', '.join(unknown)})")
     for field in STACK_FIELDS:
         if field not in raw:
-            raise TemplateError(f"stack.{field} is missing")
+            raise TemplateError(f"{table}.{field} is missing")
 
-    cell = _parse_text("stack.cell", raw["cell"])
+    cell = _parse_text(f"{table}.cell", raw["cell"])
     items = raw["items"]
     if not isinstance(items, list) or not items:
-        raise TemplateError("stack.items must be a non-empty list of { name, value, rule }")
+        raise TemplateError(f"{table}.items must be a non-empty list of {{ name, value, rule }}")
 
     # Read each item of the stack
     stack = []
     for index, item in enumerate(items, 1):
-        where = f"stack.items[{index}]"
+        where = f"{table}.items[{index}]"
         if not isinstance(item, dict):
             raise TemplateError(f"{where} must be a table {{ name, value, rule }}, not {item!r}")
         unknown = sorted(set(item) - set(STACK_ITEM_FIELDS))
@@ -255,10 +266,12 @@ def _parse_stack(raw):
     return cell, stack
 
 
-def vertical_budget(template):
-    total = round(sum(value for _, value, _ in template.stack), DIGITS)
-    slack = round(template.site.height - total, DIGITS)
-    return total, slack
+def vertical_budget(template, table="stack"):
+    """Total and slack of one stack against the height of its site."""
+    _, items = template.stacks[table]
+    height = getattr(template, STACKS[table]).height
+    total = round(sum(value for _, value, _ in items), DIGITS)
+    return total, round(height - total, DIGITS)
 
 
 def _read(path):
@@ -280,7 +293,7 @@ def load(path=DEFAULT_PATH):
 
     # Check the table names
     for name in document:
-        if name not in SCHEMA and name != "stack":
+        if name not in SCHEMA and name not in STACKS:
             problems.append(f"[{name}] is not a known table")
 
     # Parse every table against the schema
@@ -330,28 +343,41 @@ def load(path=DEFAULT_PATH):
                     f"{table}.{key} = {_format(value)} is off the {_format(grid)} um manufacturing grid"
                 )
 
-    # Parse the stack
-    stack_cell, stack = None, []
-    if "stack" not in document:
-        problems.append("table [stack] is missing")
-    else:
+    # Hold the two-row site to two rows of whole sites
+    site, double = tables.get("site", {}), tables.get("double", {})
+    if "height" in site and "height" in double and _difference(double["height"], 2 * site["height"]) != 0:
+        problems.append(
+            f"double.height = {_format(double['height'])} is not twice site.height = {_format(site['height'])}"
+        )
+    if "max_sites" in double and (double["max_sites"] < 1 or double["max_sites"] != round(double["max_sites"])):
+        problems.append(f"double.max_sites = {_format(double['max_sites'])} is not a whole number of sites")
+
+    # Parse the stacks
+    stacks = {}
+    for table in STACKS:
+        if table not in document:
+            problems.append(f"table [{table}] is missing")
+            continue
         try:
-            stack_cell, stack = _parse_stack(document["stack"])
+            stacks[table] = _parse_stack(table, document[table])
         except TemplateError as error:
             problems.append(str(error))
 
     if problems:
         raise TemplateError(f"{path}: " + "; ".join(problems), problems)
 
-    template = Template(path, tables, rules, bounds, stack_cell, stack)
+    template = Template(path, tables, rules, bounds, stacks)
 
-    # Fit the densest stack in the row
-    total, slack = vertical_budget(template)
-    if slack < 0:
-        message = (
-            f"stack of {stack_cell} totals {_format(total)} um, "
-            f"above the site height {_format(template.site.height)} um by {_format(-slack)} um"
-        )
-        raise TemplateError(f"{path}: {message}", [message])
+    # Fit each stack in its site
+    for table, site_table in STACKS.items():
+        total, slack = vertical_budget(template, table)
+        if slack < 0:
+            cell = template.stacks[table][0]
+            height = getattr(template, site_table).height
+            message = (
+                f"{table} of {cell} totals {_format(total)} um, "
+                f"above the {site_table} height {_format(height)} um by {_format(-slack)} um"
+            )
+            raise TemplateError(f"{path}: {message}", [message])
 
     return template

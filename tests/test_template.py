@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from otter_lint.template import SCHEMA, TemplateError, load, vertical_budget
+from otter_lint.template import SCHEMA, STACKS, TemplateError, load, vertical_budget
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TEMPLATE = REPOSITORY / "library" / "template.toml"
@@ -116,15 +116,19 @@ def test_real_template_loads():
     assert template.kit.grid == 0.005
     assert template.rule("rows", "ndiff_top").startswith("li.3")
     assert template.bounds("rows", "poly_high_y") == {"max": 1.51}
-    assert template.stack_cell == "otter_ncl__th34w2_1"
+    assert template.stack_cell == "otter_ncl__th23_1"
     assert template.stack[0] == ("endcap below the nfet row", 0.235, "poly.8 and poly.2")
+    assert template.double.name == "otter7t2"
+    assert template.double.height == 4.76
+    assert template.double.max_sites == 12
+    assert template.stacks["double_stack"][0] == "otter_ncl__th34w2_1"
 
 
 def test_real_template_keys_match_schema():
     document = tomllib.loads(TEMPLATE.read_text())
     for table, keys in SCHEMA.items():
         assert set(document[table]) == set(keys), table
-    assert set(document) == set(SCHEMA) | {"stack"}
+    assert set(document) == set(SCHEMA) | set(STACKS)
 
 
 def test_stack_slack():
@@ -132,6 +136,13 @@ def test_stack_slack():
     print(f"stack {total} um, slack {slack} um")
     assert total == pytest.approx(2.258, abs=1e-9)
     assert slack == pytest.approx(0.122, abs=1e-9)
+
+
+def test_double_stack_slack():
+    total, slack = vertical_budget(load(TEMPLATE), "double_stack")
+    print(f"two-row stack {total} um, slack {slack} um")
+    assert total == pytest.approx(4.516, abs=1e-9)
+    assert slack == pytest.approx(0.244, abs=1e-9)
 
 
 def test_attribute_miss_names_key():
@@ -156,6 +167,16 @@ def test_missing_table(tmp_path, text):
 def test_missing_stack_table(tmp_path, text):
     stack = text.index("[stack]")
     expect_refusal(write(tmp_path, text[:stack]), "table [stack] is missing")
+
+
+def test_missing_double_stack_table(tmp_path, text):
+    stack = text.index("[double_stack]")
+    expect_refusal(write(tmp_path, text[:stack]), "table [double_stack] is missing")
+
+
+def test_missing_double_key(tmp_path, text):
+    line = next(line for line in text.splitlines() if line.startswith("max_sites = "))
+    expect_refusal(write(tmp_path, replace_once(text, line + "\n", "")), "double.max_sites is missing")
 
 
 def test_unknown_key(tmp_path, text):
@@ -187,6 +208,13 @@ def test_garbled_number(tmp_path, text):
 def test_garbled_bound(tmp_path, text):
     edited = replace_in_entry(text, "rows", "poly_high_y", "max = 1.51", 'max = "1.51"')
     expect_refusal(write(tmp_path, edited), "rows.poly_high_y", "max", "not a number")
+
+
+def test_garbled_double_site(tmp_path, text):
+    edited = replace_in_entry(text, "double", "max_sites", "value = 12,", 'value = "twelve",')
+    expect_refusal(write(tmp_path, edited), "double.max_sites", "'twelve'", "not a number")
+    edited = replace_once(text, 'name = "otter7t2"', "name = 2")
+    expect_refusal(write(tmp_path, edited), "double.name")
 
 
 def test_plain_number_for_bounded_entry(tmp_path, text):
@@ -268,6 +296,22 @@ def test_every_limit_met_exactly(tmp_path, text, table, key, value):
     assert getattr(getattr(template, table), key) == pytest.approx(value, abs=1e-9)
 
 
+def test_double_site_one_past_its_widest(tmp_path, text):
+    edited = set_field(text, "double", "max_sites", "value", "13")
+    expect_refusal(write(tmp_path, edited), "double.max_sites = 13 is above its max 12 (LU.2 and LU.3")
+
+
+def test_double_site_part_of_a_site(tmp_path, text):
+    edited = set_field(text, "double", "max_sites", "value", "11.5")
+    expect_refusal(write(tmp_path, edited), "double.max_sites = 11.5 is not a whole number of sites")
+
+
+def test_double_height_not_twice_the_row(tmp_path, text):
+    edited = set_field(text, "site", "height", "value", "2.385")
+    edited = set_field(edited, "site", "height", "exact", "2.385")
+    expect_refusal(write(tmp_path, edited), "double.height = 4.76 is not twice site.height = 2.385")
+
+
 def test_min_above_max(tmp_path, text):
     edited = replace_in_entry(text, "wells", "nwell_bottom", "min = 0.935", "min = 1.7")
     expect_refusal(write(tmp_path, edited), "wells.nwell_bottom has its min 1.7 above its max 1.605")
@@ -283,7 +327,7 @@ def test_off_grid(tmp_path, text):
 def test_stack_past_height(tmp_path, text):
     edited = replace_once(text, '"endcap below the nfet row", value = 0.235',
                           f'"endcap below the nfet row", value = {number(0.235 + 0.122 + STEP)}')
-    expect_refusal(write(tmp_path, edited), "otter_ncl__th34w2_1", "2.385", "2.38", "0.005")
+    expect_refusal(write(tmp_path, edited), "stack of otter_ncl__th23_1", "2.385", "2.38", "0.005")
 
 
 def test_stack_at_height(tmp_path, text):
@@ -292,6 +336,20 @@ def test_stack_at_height(tmp_path, text):
     total, slack = vertical_budget(load(write(tmp_path, edited)))
     print(f"stack at the height: {total} um, slack {slack} um")
     assert total == pytest.approx(2.38, abs=1e-9)
+    assert slack == pytest.approx(0.0, abs=1e-9)
+
+
+def test_double_stack_past_height(tmp_path, text):
+    edited = replace_once(text, '"endcap above the upper nfet row", value = 0.235',
+                          f'"endcap above the upper nfet row", value = {number(0.235 + 0.244 + STEP)}')
+    expect_refusal(write(tmp_path, edited), "double_stack of otter_ncl__th34w2_1", "4.765", "4.76", "0.005")
+
+
+def test_double_stack_at_height(tmp_path, text):
+    edited = replace_once(text, '"endcap above the upper nfet row", value = 0.235',
+                          f'"endcap above the upper nfet row", value = {number(0.235 + 0.244)}')
+    total, slack = vertical_budget(load(write(tmp_path, edited)), "double_stack")
+    print(f"two-row stack at the height: {total} um, slack {slack} um")
     assert slack == pytest.approx(0.0, abs=1e-9)
 
 
