@@ -13,8 +13,8 @@ def parser():
     layout.add_argument("--library", default="library", help="library folder (default: %(default)s)")
     layout.add_argument("--out", default="build", help="output folder (default: %(default)s)")
 
-    site = commands.add_parser("site-lef", help="write the LEF of the site otter7t")
-    site.add_argument("--out", default="build/lef/otter7t.lef", help="LEF file (default: %(default)s)")
+    site = commands.add_parser("site-lef", help="write the LEF of the sites otter7t and otter7t2")
+    site.add_argument("--out", default="build/lef/otter_ncl_sites.lef", help="LEF file (default: %(default)s)")
 
     return top
 

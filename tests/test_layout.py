@@ -164,10 +164,10 @@ def test_gap_in_both_orders():
 
 
 def test_break_in_one_row(library):
-    print("placing TH34w2 with a diffusion break in the nfet row only")
+    print("placing the four-network TH34w2 with a diffusion break in the nfet row only")
     t = template.load(LIBRARY / "template.toml")
     cell = "otter_ncl__th34w2_1"
-    schematic = read(LIBRARY / "cells" / "th34w2" / f"{cell}.spice", cell)
+    schematic = read(ROOT / "tests" / "cases" / f"{cell}.four_networks.spice", cell)
     recipe = placer.read_recipe(ROOT / "tests" / "cases" / f"{cell}.unrouted.toml", cell)
     placement = placer.place(t, schematic, recipe)
     islands = sorted(rect for layer, rect, _ in placement.shapes if layer == "diff")
@@ -218,4 +218,132 @@ def test_site_lef(tmp_path):
     t = template.load(LIBRARY / "template.toml")
     text = lef.site(t)
     assert text.splitlines()[0].endswith("written by otter_lint.layout.lef")
-    assert "SIZE 0.460 BY 2.380 ;" in text and "SYMMETRY Y ;" in text
+    assert "SITE otter7t\n" in text and "SIZE 0.460 BY 2.380 ;" in text and "SYMMETRY Y ;" in text
+    assert "SITE otter7t2\n" in text and "SIZE 0.460 BY 4.760 ;" in text
+
+
+# Two-row cells
+
+TH34W2 = "otter_ncl__th34w2_1"
+
+
+@pytest.fixture
+def double(tmp_path):
+    """A copy of the library with the two-row TH34w2 only."""
+    copy = tmp_path / "library"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(LIBRARY / "template.toml", copy / "template.toml")
+    shutil.copytree(LIBRARY / "cells" / "th34w2", copy / "cells" / "th34w2")
+    return copy
+
+
+def double_recipe(library):
+    return library / "cells" / "th34w2" / f"{TH34W2}.toml"
+
+
+def place_double(library):
+    t = template.load(library / "template.toml")
+    schematic = read(library / "cells" / "th34w2" / f"{TH34W2}.spice", TH34W2)
+    return t, placer.place(t, schematic, placer.read_recipe(double_recipe(library), TH34W2))
+
+
+def test_two_row_placement(double):
+    print("placing TH34w2 on two rows")
+    t, placement = place_double(double)
+    assert placement.halves == 2 and placement.height == 4760 and placement.site == "otter7t2"
+    assert placement.sites <= t.double.max_sites
+    diffusion = sorted({(rect[1], rect[3]) for layer, rect, _ in placement.shapes if layer == "diff"})
+    print(f"diffusion rows {diffusion}")
+    assert diffusion == [(235, 595), (1785, 2145), (2615, 2975), (4165, 4525)]
+    rails = sorted((rect[1] + rect[3]) // 2 for layer, rect, net in placement.shapes if layer == "met1" and net in ("VGND", "VPWR"))
+    assert rails == [0, 2380, 4760]
+    wells = [rect for layer, rect, _ in placement.shapes if layer == "nwell"]
+    assert len(wells) == 1 and (wells[0][1], wells[0][3]) == (1190, 3570)
+
+
+def test_gate_columns_run_through_both_halves(double):
+    _, placement = place_double(double)
+    joined = sorted(rect for layer, rect, _ in placement.shapes if layer == "poly" and rect[1] < 2380 < rect[3])
+    print(f"{len(joined)} poly lines cross the middle rail, {len(placement.joins)} pad pairs joined")
+    assert len(joined) == len(placement.joins) == 5
+    assert all(rect[1] == 2275 and rect[3] == 2485 for rect in joined)
+
+
+def test_node_at_both_ends_of_a_row_is_contacted(double):
+    print("the upper nfet row of TH34w2 begins and ends on n3, which its two devices reach from opposite ends")
+    _, placement = place_double(double)
+    ends = [contact for contact in placement.contacts if contact.half == 1 and contact.row == "n" and contact.net == "n3"]
+    assert len(ends) == 2 and all(contact.contacted for contact in ends)
+    inner = [contact for contact in placement.contacts if contact.half == 1 and contact.row == "n" and contact.net == "n4"]
+    assert inner and not any(contact.contacted for contact in inner)
+
+
+def test_only_li1_crosses_the_middle_rail(double):
+    _, placement = place_double(double)
+    grid = router.Grid(placement)
+    assert grid.levels == 10 and grid.li1_y[4] < 2380 < grid.li1_y[5]
+    assert all(("li1v", i, 4) in grid.items for i in grid.columns)
+    assert not any(("met1v", i, 4) in grid.items for i in grid.columns)
+
+
+def test_two_row_cell_builds_and_crosses_the_rail(double, tmp_path):
+    print("building TH34w2 on two rows")
+    gds, lef_path = build.build_cell(TH34W2, double, tmp_path / "out")
+    text = lef_path.read_text()
+    assert "SITE otter7t2 ;" in text and "SIZE 4.140 BY 4.760 ;" in text and "SYMMETRY X Y ;" in text
+    vgnd = text[text.index("PIN VGND"):text.index("END VGND")]
+    assert "RECT 0.000 -0.240 4.140 0.240 ;" in vgnd and "RECT 0.000 4.520 4.140 5.000 ;" in vgnd
+    vpwr = text[text.index("PIN VPWR"):text.index("END VPWR")]
+    assert "RECT 0.000 2.140 4.140 2.620 ;" in vpwr
+    vpb = text[text.index("PIN VPB"):text.index("END VPB")]
+    assert "RECT -0.190 1.190 4.330 3.570 ;" in vpb
+
+    # Find xb on li1 under the VPWR rail
+    import gdstk
+    cell = gdstk.read_gds(gds).cells[0]
+    t = template.load(double / "template.toml")
+    li1 = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == t.layers.li1]
+    crossing = [box for box in li1 if box[0][1] <= 1.95 and box[1][1] >= 2.81]
+    print(f"{len(crossing)} li1 piece(s) cross the middle rail")
+    assert crossing
+    met1 = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == t.layers.met1]
+    assert not [box for box in met1 if 2.14 < box[0][1] < 2.62 and box[1][0] - box[0][0] < 4.0]
+
+
+def test_two_row_order_without_a_crossing_writes_nothing(double, tmp_path):
+    print("routing TH34w2 with no space column, where xb has no column to cross the rail")
+    text = double_recipe(double).read_text().replace('"MNPA", "-", "MNPB"', '"MNPA", "MNPB"').replace(
+        '"MPPA", "-", "MPPB"', '"MPPA", "MPPB"').replace('"MNSA", "-", "MNSB"', '"MNSA", "MNSB"').replace(
+        '"MPSA", "-", "MPSB"', '"MPSA", "MPSB"')
+    double_recipe(double).write_text(text)
+    with pytest.raises(router.RouteError, match=r"otter_ncl__th34w2_1: net xb can't be routed"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_two_row_cell_one_site_past_the_widest(double, tmp_path):
+    text = double_recipe(double).read_text()
+    widest = template.load(double / "template.toml").double.max_sites
+    spaces = int(widest) - 9 + 1
+    text = text.replace('"MNO"]', '"MNO"' + ', "-"' * spaces + "]").replace('"MPO"]', '"MPO"' + ', "-"' * spaces + "]")
+    double_recipe(double).write_text(text)
+    with pytest.raises(placer.PlaceError, match=rf"13 sites wide, past the widest two-row cell of {widest:g} sites"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+
+
+def test_two_row_recipe_errors(double, tmp_path):
+    path = double_recipe(double)
+    text = path.read_text()
+    path.write_text(text[:text.index("[upper]")])
+    with pytest.raises(placer.PlaceError, match=r"gives a site, so it needs tables \[lower\] and \[upper\]"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+    path.write_text(text.replace("[upper]\n", "[upper]\nrows = 2\n"))
+    with pytest.raises(placer.PlaceError, match=r"\[upper\] has unknown keys \['rows'\]"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+    path.write_text(text.replace('site = "otter7t2"', 'site = "nosite"'))
+    with pytest.raises(placer.PlaceError, match="recipe site 'nosite' is neither otter7t nor otter7t2"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+    path.write_text(text.replace('"MNSB"]', '"MNSB", "MNSB"]').replace('"MPSB"]', '"MPSB", "MPSB"]'))
+    with pytest.raises(placer.PlaceError, match="places a device twice"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+    assert not (tmp_path / "out").exists()

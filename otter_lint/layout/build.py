@@ -1,6 +1,7 @@
 # Cell builder
 
 import datetime
+import itertools
 import os
 import sys
 import tempfile
@@ -46,15 +47,16 @@ def build_cell(cell, library="library", out="build"):
     recipe = placer.read_recipe(recipe_path, cell)
     if recipe.get("kind") == "tap":
         shapes, width, pins = tap_cell(t, cell)
+        halves = 1
         if problems := check(shapes):
             raise BuildError(f"{cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
     else:
-        shapes, width, pins = gate_cell(t, schematic, recipe)
+        shapes, width, pins, halves = gate_cell(t, schematic, recipe)
     ports = schematic.ports
     outputs = {port for port in ports if port not in SUPPLIES and _drives(schematic, port)}
     directions = {port: "OUTPUT" if port in outputs else "INPUT" for port in ports}
-    gds_text = _gds(t, cell, shapes, width, pins)
-    lef_text = _lef(t, cell, shapes, width, pins, ports, directions, recipe.get("kind") == "tap")
+    gds_text = _gds(t, cell, shapes, width, pins, halves)
+    lef_text = _lef(t, cell, shapes, width, pins, ports, directions, recipe.get("kind") == "tap", halves)
     _write(Path(out, "gds", f"{cell}.gds"), gds_text)
     _write(Path(out, "lef", f"{cell}.lef"), lef_text.encode())
     return Path(out, "gds", f"{cell}.gds"), Path(out, "lef", f"{cell}.lef")
@@ -65,11 +67,17 @@ def _drives(schematic, port):
 
 
 def gate_cell(t, schematic, recipe):
-    """Place and route a gate, trying both poly contact levels for the first column."""
-    first = recipe.get("first_level", "L")
+    """Place and route a gate, trying both poly contact levels for the first column of each row pair."""
+    rows, _ = placer.rows_of(t, schematic.cell, recipe)
+    choices = []
+    for row in rows:
+        first = row.get("first_level", "L")
+        choices.append((first, "H" if first == "L" else "L"))
     errors = []
-    for level in (first, "H" if first == "L" else "L"):
-        placement = placer.place(t, schematic, dict(recipe, first_level=level))
+    for levels in itertools.product(*choices):
+        trial = [dict(row, first_level=level) for row, level in zip(rows, levels)]
+        trial_recipe = trial[0] if len(trial) == 1 else dict(recipe, **dict(zip(placer.HALVES, trial)))
+        placement = placer.place(t, schematic, trial_recipe)
         nets = sorted({net for layer, _, net in placement.shapes if net and layer == "li1"} - {"VGND", "VPWR"})
         grid = router.Grid(placement)
         try:
@@ -82,17 +90,18 @@ def gate_cell(t, schematic, recipe):
         # Pins: the poly pad and the grid node under the access point
         pins = {}
         for port, (i, track) in sorted(access.items()):
-            column = next(column for column in placement.columns if column.i == i)
+            half = grid.split(track)[0]
+            column = next(column for column in placement.columns if column.i == i and column.half == half)
             x = placer.HALF * column.i
             node = grid.items["li1", column.i, track][0][1]
-            pad = p.box(x, nm(t.rows.poly_low_y if column.level == "L" else t.rows.poly_high_y), 85, 165)
+            pad = placer.pad(t, column, placement.height)
             shapes.append(("li1", node, port))
             pins[port] = (p.rect(min(node[0], pad[0]), min(node[1], pad[1]), max(node[2], pad[2]), max(node[3], pad[3])),
-                          (x, router.MET1_CENTRE[track]))
+                          (x, grid.met1_y[track]))
         shapes += router.bridge(shapes)
         problems = check(shapes)
         if not problems:
-            return shapes, placement.width, pins
+            return shapes, placement.width, pins, placement.halves
         errors.append(f"{schematic.cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
     raise router.RouteError(errors[0])
 
@@ -146,7 +155,7 @@ def check(shapes):
     return problems
 
 
-def _gds(t, cell, shapes, width, pins):
+def _gds(t, cell, shapes, width, pins, halves=1):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(cell)
     layers = t.layers
@@ -165,7 +174,7 @@ def _gds(t, cell, shapes, width, pins):
         top.add(gdstk.rectangle((rect[0] / 1000, rect[1] / 1000), (rect[2] / 1000, rect[3] / 1000), layer=number, datatype=datatype))
 
     rail = nm(t.rails.met1_width) // 2
-    for net, y in (("VGND", 0), ("VPWR", height)):
+    for net, y in _rails(height, halves):
         pin("met1_pin", (0, y - rail, width, y + rail))
         label(net, "met1_label", width // 2, y)
     pin("nwell_pin", (145, height - 85, 315, height + 85))
@@ -184,9 +193,15 @@ def _gds(t, cell, shapes, width, pins):
         os.unlink(name)
 
 
-def _lef(t, cell, shapes, width, pins, ports, directions, welltap):
+def _rails(row, halves):
+    """Each rail's net and centre: VGND, VPWR and, in a two-row cell, VGND again on top."""
+    return [("VGND", 0), ("VPWR", row)] + ([("VGND", 2 * row)] if halves == 2 else [])
+
+
+def _lef(t, cell, shapes, width, pins, ports, directions, welltap, halves=1):
     height = nm(t.site.height)
     overhang = nm(t.wells.nwell_overhang)
+    well_top = height + overhang if halves == 1 else 2 * height - nm(t.wells.nwell_bottom)
     port_shapes = {port: [] for port in ports}
     obstructions = []
     for layer, rect, net in shapes:
@@ -198,9 +213,10 @@ def _lef(t, cell, shapes, width, pins, ports, directions, welltap):
             obstructions.append((layer, rect))
     port_shapes = {port: _merged(found) for port, found in port_shapes.items()}
     obstructions = _merged(obstructions)
-    port_shapes["VPB"] = [("nwell", (-overhang, nm(t.wells.nwell_bottom), width + overhang, height + overhang))]
+    port_shapes["VPB"] = [("nwell", (-overhang, nm(t.wells.nwell_bottom), width + overhang, well_top))]
     port_shapes["VNB"] = [("pwell", (145, -85, 315, 85))]
-    return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, welltap)
+    site = t.site if halves == 1 else t.double
+    return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, welltap, site)
 
 
 def _merged(shapes):

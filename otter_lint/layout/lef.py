@@ -12,24 +12,27 @@ def _rect(rect):
 
 
 def site(template):
-    name = template.site.name
-    return "\n".join([
-        f"# {name} site, written by otter_lint.layout.lef",
+    """Both sites: the one-row otter7t and the two-row otter7t2."""
+    lines = [
+        f"# {template.site.name} and {template.double.name} sites, written by otter_lint.layout.lef",
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
-        f"SITE {name}",
-        "  CLASS CORE ;",
-        "  SYMMETRY Y ;",
-        f"  SIZE {template.site.width:.3f} BY {template.site.height:.3f} ;",
-        f"END {name}",
-        "END LIBRARY",
-        "",
-    ])
+    ]
+    for name, height in ((template.site.name, template.site.height), (template.double.name, template.double.height)):
+        lines += [
+            f"SITE {name}",
+            "  CLASS CORE ;",
+            "  SYMMETRY Y ;",
+            f"  SIZE {template.site.width:.3f} BY {height:.3f} ;",
+            f"END {name}",
+        ]
+    return "\n".join(lines + ["END LIBRARY", ""])
 
 
-def macro(template, cell, width, ports, directions, pins, obstructions, welltap=False):
+def macro(template, cell, width, ports, directions, pins, obstructions, welltap=False, site=None):
     """A cell abstract. pins maps a port to [(layer, rect)]; obstructions is [(layer, rect)]."""
+    site = template.site if site is None else site
     lines = [
         f"# {cell}, written by otter_lint.layout.lef",
         "VERSION 5.7 ;",
@@ -39,9 +42,9 @@ def macro(template, cell, width, ports, directions, pins, obstructions, welltap=
         "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
         f"  FOREIGN {cell} ;",
         "  ORIGIN 0.000 0.000 ;",
-        f"  SIZE {_um(width)} BY {template.site.height:.3f} ;",
+        f"  SIZE {_um(width)} BY {site.height:.3f} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {template.site.name} ;",
+        f"  SITE {site.name} ;",
     ]
     for port in ports:
         direction, use = SUPPLIES.get(port, (directions.get(port, "INPUT"), "SIGNAL"))

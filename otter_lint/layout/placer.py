@@ -12,6 +12,9 @@ from .primitives import nm
 HALF = 230
 BREAK = "|"
 EMPTY = "-"
+ENDCAP = 130
+HALVES = ("lower", "upper")
+ROW_KEYS = {"nfet", "pfet", "pins", "first_level"}
 
 
 class PlaceError(Exception):
@@ -27,6 +30,7 @@ class Column:
     nfet: object
     pfet: object
     level: str = ""
+    half: int = 0
 
 
 @dataclasses.dataclass
@@ -37,6 +41,7 @@ class Contact:
     net: str
     contacted: bool
     rail: bool
+    half: int = 0
 
 
 @dataclasses.dataclass
@@ -49,6 +54,10 @@ class Placement:
     shapes: list
     pins: dict
     rails: dict
+    halves: int = 1
+    height: int = 2380
+    site: str = "otter7t"
+    joins: list = dataclasses.field(default_factory=list)
 
     def x(self, i):
         return HALF * i
@@ -64,14 +73,24 @@ def read_recipe(path, cell):
         raise PlaceError(f"{cell}: recipe {path.name} is not TOML: {error}") from None
     if recipe.get("cell") != cell:
         raise PlaceError(f"{cell}: recipe {path.name} is for {recipe.get('cell')!r}")
-    for key in ("nfet", "pfet"):
-        if not isinstance(recipe.get(key), list):
-            raise PlaceError(f"{cell}: recipe {path.name} has no list '{key}'")
-    if len(recipe["nfet"]) != len(recipe["pfet"]):
-        raise PlaceError(f"{cell}: recipe rows differ in length ({len(recipe['nfet'])} nfet, {len(recipe['pfet'])} pfet columns)")
-    known = {"cell", "kind", "nfet", "pfet", "pins", "first_level"}
+    halves = [(recipe[name], f"[{name}] ") for name in HALVES if isinstance(recipe.get(name), dict)]
+    if "site" in recipe:
+        known, row_keys = {"cell", "site"} | set(HALVES), ROW_KEYS
+        if len(halves) != 2:
+            raise PlaceError(f"{cell}: recipe {path.name} gives a site, so it needs tables [lower] and [upper]")
+    else:
+        known, row_keys = {"cell", "kind"} | ROW_KEYS, None
+        halves = [(recipe, "")]
     if unknown := set(recipe) - known:
         raise PlaceError(f"{cell}: recipe {path.name} has unknown keys {sorted(unknown)}")
+    for row, where in halves:
+        if row_keys and (unknown := set(row) - row_keys):
+            raise PlaceError(f"{cell}: recipe {path.name} {where}has unknown keys {sorted(unknown)}")
+        for key in ("nfet", "pfet"):
+            if not isinstance(row.get(key), list):
+                raise PlaceError(f"{cell}: recipe {path.name} {where}has no list '{key}'")
+        if len(row["nfet"]) != len(row["pfet"]):
+            raise PlaceError(f"{cell}: recipe {where}rows differ in length ({len(row['nfet'])} nfet, {len(row['pfet'])} pfet columns)")
     return recipe
 
 
@@ -129,26 +148,101 @@ def _chain(cell, row, names, schematic, rail):
     return devices, nodes
 
 
-def _contacted(row_devices, all_devices, net, ports, rail):
+def _contacted(abutting, all_devices, net, ports, rail):
     """A node needs a contact unless it only joins the two devices that abut on it."""
     if net == rail or net in ports:
         return True
-    touching = [d for d in all_devices if net in (d.drain, d.source)]
+    touching = {d.name for d in all_devices if net in (d.drain, d.source)}
     gated = [d for d in all_devices if d.gate == net]
-    return not (len(touching) == 2 and not gated and all(d in row_devices for d in touching))
+    return not (len(touching) == 2 and not gated and touching == {d.name for d in abutting})
+
+
+def _abutting(devices, k, step):
+    """The device met from column k going one way along the diffusion, past empty columns; None at a break or end."""
+    k += step
+    while 0 <= k < len(devices) and devices[k] == EMPTY:
+        k += step
+    if 0 <= k < len(devices) and devices[k] != BREAK:
+        return devices[k]
+    return None
+
+
+def rows_of(template, cell, recipe):
+    """The row recipes of a cell, lower half first, and the site that it takes."""
+    site = recipe.get("site", template.site.name)
+    if site == template.site.name and "lower" not in recipe:
+        return [recipe], site
+    if site != template.double.name:
+        raise PlaceError(f"{cell}: recipe site {site!r} is neither {template.site.name} nor {template.double.name}")
+    return [recipe[name] for name in HALVES], site
 
 
 def place(template, schematic, recipe):
     t, cell = template, schematic.cell
-    for name in recipe["nfet"] + recipe["pfet"]:
+    rows, site = rows_of(t, cell, recipe)
+    names = [n for row in rows for n in row["nfet"] + row["pfet"]]
+    for name in names:
         if name not in (BREAK, EMPTY) and name not in schematic.devices:
             raise PlaceError(f"{cell}: recipe names device {name}, which is not in the schematic")
-    missing = set(schematic.devices) - set(recipe["nfet"]) - set(recipe["pfet"])
+    missing = set(schematic.devices) - set(names)
     if missing:
         raise PlaceError(f"{cell}: the recipe places no column for {', '.join(sorted(missing))}")
-    named = [n for n in recipe["nfet"] + recipe["pfet"] if n not in (BREAK, EMPTY)]
+    named = [n for n in names if n not in (BREAK, EMPTY)]
     if len(named) != len(set(named)):
         raise PlaceError(f"{cell}: the recipe places a device twice")
+
+    # Place each half as a one-row cell
+    placed = [_place_row(t, schematic, row, half) for half, row in enumerate(rows)]
+    sites = max(row_sites for _, _, _, row_sites in placed)
+    if len(rows) > 1 and sites > t.double.max_sites:
+        raise PlaceError(f"{cell}: {sites} sites wide, past the widest two-row cell of {t.double.max_sites:g} sites")
+    width = sites * 2 * HALF
+    row_height = nm(t.site.height)
+    height = row_height * len(rows)
+    columns = [column for row_columns, _, _, _ in placed for column in row_columns]
+    contacts = [contact for _, row_contacts, _, _ in placed for contact in row_contacts]
+
+    # Mirror the upper half about the middle rail
+    shapes = []
+    for half, (_, _, row_shapes, _) in enumerate(placed):
+        shapes += [mirror(shape, height) for shape in row_shapes] if half else row_shapes
+
+    # Run one poly line through both halves where their pfet columns share a gate net
+    joins = []
+    if len(rows) > 1:
+        endcap = nm(t.rows.pdiff_top) + ENDCAP
+        upper = {column.i: column for column in columns if column.half == 1}
+        for column in columns:
+            partner = upper.get(column.i)
+            if column.half or not partner or partner.net != column.net or not (column.pfet and partner.pfet):
+                continue
+            x = HALF * column.i
+            length = nm(t.device.length)
+            shapes += p.gate(x, length, endcap, height - endcap, column.net)
+            joins.append((pad(t, column, height), pad(t, partner, height)))
+
+    shapes += frame(t, width, npc=True, halves=len(rows))
+    pins = _pins(cell, columns, schematic, rows)
+    return Placement(cell, sites, width, columns, sorted(contacts, key=lambda c: (c.half, c.row, c.i)), shapes, pins,
+                     {"n": "VGND", "p": "VPWR"}, len(rows), height, site, joins)
+
+
+def mirror(shape, height):
+    """A shape of the lower half turned into the upper half, about the middle rail."""
+    layer, rect, net = shape
+    return layer, (rect[0], height - rect[3], rect[2], height - rect[1]), net
+
+
+def pad(t, column, height):
+    """The li1 of a column's poly contact, in the cell's own coordinates."""
+    y = nm(t.rows.poly_low_y if column.level == "L" else t.rows.poly_high_y)
+    rect = p.box(HALF * column.i, y, p.LICON // 2, p.LICON // 2 + 80)
+    return mirror(("li1", rect, column.net), height)[1] if column.half else rect
+
+
+def _place_row(t, schematic, recipe, half):
+    """Columns, contacts, shapes and width in sites of one row pair, drawn as a one-row cell."""
+    cell = schematic.cell
     for k, (a, b) in enumerate(zip(recipe["nfet"], recipe["pfet"])):
         if BREAK in (a, b) and not {a, b} <= {BREAK, EMPTY}:
             raise PlaceError(f"{cell}: a diffusion break in one row needs a break or an empty column in the other (column {k})")
@@ -176,7 +270,7 @@ def place(template, schematic, recipe):
             raise PlaceError(f"{cell}: column {k} joins gates {gate_n} ({nd.name}) and {gate_p} ({pd.name}) on one poly line")
         if not gate_n and not gate_p:
             raise PlaceError(f"{cell}: column {k} has no device")
-        columns.append(Column(k, i, gate_n or gate_p, nd if nd != EMPTY else None, pd if pd != EMPTY else None))
+        columns.append(Column(k, i, gate_n or gate_p, nd if nd != EMPTY else None, pd if pd != EMPTY else None, half=half))
         positions.append(("gate", i))
         i += 2
     sites = (i + 1) // 2
@@ -197,17 +291,17 @@ def place(template, schematic, recipe):
     contacts = {}
     ports = set(schematic.ports)
     for row, devices, nodes, rail in (("n", ndevices, nnodes, "VGND"), ("p", pdevices, pnodes, "VPWR")):
-        row_devices = [d for d in devices if d not in (BREAK, EMPTY)]
         for k, (kind, i) in enumerate(positions):
             if kind == "break" or devices[k] == EMPTY:
                 continue
-            for side, node in ((i - 1, nodes[k]), (i + 1, nodes[k + 1])):
+            for side, node, step in ((i - 1, nodes[k], -1), (i + 1, nodes[k + 1], 1)):
                 key = (side, row)
-                wanted = _contacted(row_devices, all_devices, node, ports, rail)
+                abutting = [device for device in (devices[k], _abutting(devices, k, step)) if device]
+                wanted = _contacted(abutting, all_devices, node, ports, rail)
                 if key in contacts:
                     contacts[key].contacted |= wanted
                 else:
-                    contacts[key] = Contact(side, row, node, wanted, node == rail)
+                    contacts[key] = Contact(side, row, node, wanted, node == rail, half)
 
     # A node that spans empty columns is one stretch of diffusion, so it keeps one contact
     for row, devices in (("n", ndevices), ("p", pdevices)):
@@ -218,23 +312,22 @@ def place(template, schematic, recipe):
                 b.contacted = False
 
     shapes = _draw(t, cell, columns, contacts.values(), positions, recipe, width, ndevices, pdevices)
-    pins = _pins(cell, columns, schematic, recipe)
-    return Placement(cell, sites, width, columns, sorted(contacts.values(), key=lambda c: (c.row, c.i)), shapes, pins,
-                     {"n": "VGND", "p": "VPWR"})
+    return columns, list(contacts.values()), shapes, sites
 
 
-def _pins(cell, columns, schematic, recipe):
+def _pins(cell, columns, schematic, rows):
     """Signal ports reach the block router through a poly contact pad on a pin track."""
-    chosen = recipe.get("pins", {})
+    chosen = {port: (half, index) for half, row in enumerate(rows) for port, index in row.get("pins", {}).items()}
     pins = {}
     for port in schematic.ports:
         if port in ("VPWR", "VGND", "VPB", "VNB"):
             continue
         candidates = [column for column in columns if column.net == port]
         if port in chosen:
-            candidates = [column for column in columns if column.index == chosen[port]]
+            half, index = chosen[port]
+            candidates = [column for column in columns if column.half == half and column.index == index]
             if not candidates or candidates[0].net != port:
-                raise PlaceError(f"{cell}: pin {port} is given column {chosen[port]}, which is not gated by {port}")
+                raise PlaceError(f"{cell}: pin {port} is given column {index}, which is not gated by {port}")
         if not candidates:
             raise PlaceError(f"{cell}: port {port} gates no column, so it has no pin on a pin track")
         pins[port] = candidates
@@ -251,7 +344,7 @@ def _draw(t, cell, columns, contacts, positions, recipe, width, ndevices, pdevic
     level_y = {"L": nm(rows.poly_low_y), "H": nm(rows.poly_high_y)}
     height = nm(t.site.height)
     length = nm(t.device.length)
-    endcap = 130
+    endcap = ENDCAP
 
     # Diffusion islands, which run on through empty columns
     for row, devices in (("n", ndevices), ("p", pdevices)):
@@ -290,29 +383,40 @@ def _draw(t, cell, columns, contacts, positions, recipe, width, ndevices, pdevic
             shapes.append(("li1", p.rect(x - 85, rail_y - 85 if contact.row == "n" else y - 165,
                                          x + 85, y + 165 if contact.row == "n" else rail_y + 85), contact.net))
             shapes.append(("mcon", p.box(x, rail_y, 85, 85), contact.net))
-
-    shapes += frame(t, width, npc=True)
     return shapes
 
 
-def frame(t, width, npc=True, implants=True):
-    """Rails, wells, implants, hvtp, npc and the cell markers, each across the whole width."""
-    height = nm(t.site.height)
+def frame(t, width, npc=True, implants=True, halves=1):
+    """Rails, wells, implants, hvtp, npc and the cell markers, each across the whole width.
+
+    A two-row cell has VGND on both edges and VPWR in the middle, with one nwell, hvtp and psdm band across the
+    middle rail for the pfets of both halves.
+    """
+    row = nm(t.site.height)
+    height = row * halves
     rail = nm(t.rails.met1_width) // 2
     well = nm(t.wells.nwell_bottom)
     overhang = nm(t.wells.nwell_overhang)
     implant = nm(t.wells.implant_overhang)
+    top = {1: row + overhang, 2: height - well}[halves]
     shapes = [
         ("met1", (0, -rail, width, rail), "VGND"),
-        ("met1", (0, height - rail, width, height + rail), "VPWR"),
-        ("nwell", (-overhang, well, width + overhang, height + overhang), "VPB"),
-        ("hvtp", (0, nm(t.wells.hvtp_bottom), width, height), None),
+        ("met1", (0, row - rail, width, row + rail), "VPWR"),
+        ("nwell", (-overhang, well, width + overhang, top), "VPB"),
+        ("hvtp", (0, nm(t.wells.hvtp_bottom), width, row if halves == 1 else height - nm(t.wells.hvtp_bottom)), None),
         ("areaid_sc", (0, 0, width, height), None),
         ("prboundary", (0, 0, width, height), None),
     ]
+    if halves == 2:
+        shapes.append(("met1", (0, height - rail, width, height + rail), "VGND"))
     if implants:
+        psdm_top = row + implant if halves == 1 else height - nm(t.wells.psdm_bottom)
         shapes += [("nsdm", (0, -implant, width, nm(t.wells.nsdm_top)), None),
-                   ("psdm", (0, nm(t.wells.psdm_bottom), width, height + implant), None)]
+                   ("psdm", (0, nm(t.wells.psdm_bottom), width, psdm_top), None)]
+        if halves == 2:
+            shapes.append(("nsdm", (0, height - nm(t.wells.nsdm_top), width, height + implant), None))
     if npc:
         shapes.append(("npc", (0, nm(t.wells.npc_bottom), width, nm(t.wells.npc_top)), None))
+        if halves == 2:
+            shapes.append(mirror(("npc", (0, nm(t.wells.npc_bottom), width, nm(t.wells.npc_top)), None), height))
     return shapes

@@ -34,31 +34,40 @@ def gap(a, b):
 class Grid:
     """Every piece that a route may use, with the pieces it may not sit beside.
 
-    The grid has half-site columns and five levels: li1 runs on every column, met1 on the five inner met1
-    tracks, and mcon joins them. Each piece is its real rectangle, so a piece is refused beside a piece of
-    another net that is closer than the kit's spacing.
+    The grid has half-site columns and five levels in each row pair: li1 runs on every column, met1 on the five
+    inner met1 tracks, and mcon joins them. A two-row cell stacks a mirrored second set of levels above the
+    first, and only li1 crosses the middle rail between them. Each piece is its real rectangle, so a piece is
+    refused beside a piece of another net that is closer than the kit's spacing.
     """
 
     def __init__(self, placement):
         self.placement = placement
         self.columns = range(1, placement.sites * 2)
-        contacts = {c.i for c in placement.contacts}
+        halves = getattr(placement, "halves", 1)
+        self.levels = 5 * halves
+        self.li1_y = [self._y(LI1_CENTRE, level) for level in range(self.levels)]
+        self.met1_y = [self._y(MET1_CENTRE, level) for level in range(self.levels)]
+        contacts = [{c.i for c in placement.contacts if getattr(c, "half", 0) == half} for half in range(halves)]
         self.items = {}
         for i in self.columns:
             x = HALF * i
-            for level in range(5):
-                self.items["li1", i, level] = [("li1", self._li1_node(x, level, i in contacts))]
-                self.items["met1", i, level] = [("met1", (x - 70, MET1_CENTRE[level] - 70, x + 70, MET1_CENTRE[level] + 70))]
-                if level < 4:
-                    self.items["li1v", i, level] = [("li1", (x - 85, LI1_CENTRE[level], x + 85, LI1_CENTRE[level + 1]))]
-                    self.items["met1v", i, level] = [("met1", (x - 70, MET1_CENTRE[level], x + 70, MET1_CENTRE[level + 1]))]
+            for level in range(self.levels):
+                half, row_level = self.split(level)
+                contact_column = i in contacts[half]
+                self.items["li1", i, level] = [("li1", self._li1_node(x, level, contact_column))]
+                y = self.met1_y[level]
+                self.items["met1", i, level] = [("met1", (x - 70, y - 70, x + 70, y + 70))]
+                if level + 1 < self.levels:
+                    low, high = sorted((self.li1_y[level], self.li1_y[level + 1]))
+                    self.items["li1v", i, level] = [("li1", (x - 85, low, x + 85, high))]
+                    if self.split(level + 1)[0] == half:
+                        low, high = sorted((y, self.met1_y[level + 1]))
+                        self.items["met1v", i, level] = [("met1", (x - 70, low, x + 70, high))]
                 if i + 1 in self.columns:
                     low, high = self._li1_node(x, level, True)[1::2]
                     self.items["li1h", i, level] = [("li1", (x - 85, low, x + HALF + 85, high))]
-                    y = MET1_CENTRE[level]
                     self.items["met1h", i, level] = [("met1", (x - 70, y - 70, x + HALF + 70, y + 70))]
-                if level in (1, 2, 3) or i in contacts:
-                    y = MET1_CENTRE[level]
+                if row_level in (1, 2, 3) or contact_column:
                     self.items["via", i, level] = [("mcon", (x - 85, y - 85, x + 85, y + 85)),
                                                    ("met1", (x - 145, y - 115, x + 145, y + 115))]
 
@@ -68,12 +77,20 @@ class Grid:
             if layer in SPACE and net:
                 self.items["fixed", n] = [(layer, rect)]
                 self.owner["fixed", n] = net
+
+        # Poly pads that one poly line already joins
+        self.links = []
+        for first, second in getattr(placement, "joins", []):
+            keys = [key for key in self.owner if self.items[key][0] in (("li1", first), ("li1", second))]
+            self.links.append(keys)
+
         # Places where the block router may land on a pin: an mcon on a met1 track over the pin's pad
         self.access = {}
         for net, columns in placement.pins.items():
             for column in columns:
-                for level in ((1, 2) if column.level == "L" else (2, 3)):
-                    x, y = HALF * column.i, MET1_CENTRE[level]
+                for row_level in ((1, 2) if column.level == "L" else (2, 3)):
+                    level = self.level(getattr(column, "half", 0), row_level)
+                    x, y = HALF * column.i, self.met1_y[level]
                     self.access.setdefault(net, []).append(((column.i, level), (x - 145, y - 115, x + 145, y + 115)))
 
         # Pieces that touch, and pieces too close
@@ -111,12 +128,31 @@ class Grid:
                 if other[0] in ("li1", "met1"):
                     self.owner[other] = self.owner[key]
 
+    @staticmethod
+    def split(level):
+        """The half of a level, and its level in that half counted from the half's own VGND rail."""
+        half, row_level = divmod(level, 5)
+        return half, 4 - row_level if half else row_level
+
+    @staticmethod
+    def level(half, row_level):
+        return 9 - row_level if half else row_level
+
+    def _y(self, centres, level):
+        half, row_level = self.split(level)
+        return self.placement.height - centres[row_level] if half else centres[row_level]
+
     def _li1_node(self, x, level, contact_column):
-        if level == 0:
-            return (x - 85, 265, x + 85, 595) if contact_column else (x - 85, 345, x + 85, 515)
-        if level == 4:
-            return (x - 85, 1785, x + 85, 2115) if contact_column else (x - 85, 1865, x + 85, 2035)
-        return (x - 85, LI1_CENTRE[level] - 85, x + 85, LI1_CENTRE[level] + 85)
+        half, row_level = self.split(level)
+        if row_level == 0:
+            low, high = (265, 595) if contact_column else (345, 515)
+        elif row_level == 4:
+            low, high = (1785, 2115) if contact_column else (1865, 2035)
+        else:
+            low, high = LI1_CENTRE[row_level] - 85, LI1_CENTRE[row_level] + 85
+        if half:
+            low, high = self.placement.height - high, self.placement.height - low
+        return (x - 85, low, x + 85, high)
 
     def usable(self, key, net, owner):
         if key not in self.items or owner.get(key, net) != net:
@@ -135,7 +171,7 @@ def _moves(grid, state):
             low = min(i, i + step)
             yield ("li1", i + step, level), [("li1h", low, level)], COST["li1"]
         for step in (-1, 1):
-            if 0 <= level + step <= 4:
+            if 0 <= level + step < grid.levels:
                 yield ("li1", i, level + step), [("li1v", i, min(level, level + step))], COST["li1"]
         yield ("met1", i, level), [("via", i, level)], COST["via"]
     else:
@@ -143,16 +179,17 @@ def _moves(grid, state):
             low = min(i, i + step)
             yield ("met1", i + step, level), [("met1h", low, level)], COST["met1"]
         for step in (-1, 1):
-            if 0 <= level + step <= 4:
+            if 0 <= level + step < grid.levels:
                 yield ("met1", i, level + step), [("met1v", i, min(level, level + step))], COST["met1"]
         yield ("li1", i, level), [("via", i, level)], COST["via"]
 
 
 def _groups(grid, net, owner):
-    """The net's pieces that are already joined: grid nodes on one fixed shape count as one."""
+    """The net's pieces that are already joined: grid nodes on one fixed shape, or on shapes that one poly
+    line links, count as one."""
     terminals = sorted(key for key, who in owner.items() if who == net and key[0] in ("li1", "met1"))
     fixed = {key for key, who in grid.owner.items() if who == net and key[0] == "fixed"}
-    parent = {key: key for key in terminals}
+    parent = {key: key for key in terminals + sorted(fixed)}
 
     def find(key):
         while parent[key] != key:
@@ -161,8 +198,15 @@ def _groups(grid, net, owner):
         return key
 
     for a, b in itertools.combinations(terminals, 2):
-        if b in grid.touching[a] or grid.touching[a] & grid.touching[b] & fixed:
+        if b in grid.touching[a]:
             parent[find(a)] = find(b)
+    for key in terminals:
+        for shape in grid.touching[key] & fixed:
+            parent[find(key)] = find(shape)
+    for keys in grid.links:
+        for a, b in zip(keys, keys[1:]):
+            if a in fixed and b in fixed:
+                parent[find(a)] = find(b)
     groups = {}
     for key in terminals:
         groups.setdefault(find(key), set()).add(key)

@@ -1,34 +1,31 @@
 * otter_ncl__th34w2_1 schematic
 .subckt otter_ncl__th34w2_1 A B C D VGND VNB VPB VPWR X
-* set, A with one of B C D
-MNSA xb A sa VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSAB sa B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSAC sa C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSAD sa D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* set, B C D together
-MNSB xb B sb VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSC sb C sc VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSD sc D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* hold1
-MNHX xb X h1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNHA h1 A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNHB h1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNHC h1 C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNHD h1 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* reset
-MPRA xb A ra VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPRB ra B rb VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPRC rb C rc VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPRD rc D VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-* hold0, open while set is false: A low with one of B C D low, or B C D low
-MPHX xb X h0 VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHA h0 A pm VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHB pm B VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHC pm C VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHD pm D VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHSB h0 B pb VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHSC pb C pc VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
-MPHSD pc D VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+* pull-down (A+X)(B+C+D)
+MNPX xb X n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNPA xb A n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNPB n1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNPC n1 C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNPD n1 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+* pull-down AX
+MNSA xb A n2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNSX n2 X VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+* pull-down BCD
+MNSB xb B n3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNSC n3 C n4 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNSD n4 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+* pull-up (B'+C'+D')
+MPPB m1 B VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPPC m1 C VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPPD m1 D VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+* pull-up (A'+X')
+MPPX m2 X m1 VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPPA m2 A m1 VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+* pull-up (A'X' + B'C'D')
+MPSX pa X m2 VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPSA xb A pa VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPSB xb B pb VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPSC pb C pc VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
+MPSD pc D m2 VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
 * output inverter
 MNO X xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 MPO X xb VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
