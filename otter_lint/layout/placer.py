@@ -197,8 +197,7 @@ def place(template, schematic, recipe):
     if len(rows) > 1 and sites > t.double.max_sites:
         raise PlaceError(f"{cell}: {sites} sites wide, past the widest two-row cell of {t.double.max_sites:g} sites")
     width = sites * 2 * HALF
-    row_height = nm(t.site.height)
-    height = row_height * len(rows)
+    height = nm(t.site.height) * len(rows)
     columns = [column for row_columns, _, _, _ in placed for column in row_columns]
     contacts = [contact for _, row_contacts, _, _ in placed for contact in row_contacts]
 
@@ -210,15 +209,13 @@ def place(template, schematic, recipe):
     # Run one poly line through both halves where their pfet columns share a gate net
     joins = []
     if len(rows) > 1:
-        endcap = nm(t.rows.pdiff_top) + ENDCAP
+        endcap, length = nm(t.rows.pdiff_top) + ENDCAP, nm(t.device.length)
         upper = {column.i: column for column in columns if column.half == 1}
         for column in columns:
             partner = upper.get(column.i)
             if column.half or not partner or partner.net != column.net or not (column.pfet and partner.pfet):
                 continue
-            x = HALF * column.i
-            length = nm(t.device.length)
-            shapes += p.gate(x, length, endcap, height - endcap, column.net)
+            shapes += p.gate(HALF * column.i, length, endcap, height - endcap, column.net)
             joins.append((pad(t, column, height), pad(t, partner, height)))
 
     shapes += frame(t, width, npc=True, halves=len(rows))
