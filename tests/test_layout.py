@@ -270,12 +270,14 @@ def test_gate_columns_run_through_both_halves(double):
 
 
 def test_node_at_both_ends_of_a_row_is_contacted(double):
-    print("the upper nfet row of TH34w2 begins and ends on n3, which its two devices reach from opposite ends")
+    print("an upper nfet row that begins and ends on n3, which its two devices reach from opposite ends")
+    shutil.copy(ROOT / "tests" / "cases" / f"{TH34W2}.cycle.toml", double_recipe(double))
     _, placement = place_double(double)
-    ends = [contact for contact in placement.contacts if contact.half == 1 and contact.row == "n" and contact.net == "n3"]
-    assert len(ends) == 2 and all(contact.contacted for contact in ends)
-    inner = [contact for contact in placement.contacts if contact.half == 1 and contact.row == "n" and contact.net == "n4"]
-    assert inner and not any(contact.contacted for contact in inner)
+    for row, net, inner in (("n", "n3", "n4"), ("p", "pb", "pc")):
+        ends = [contact for contact in placement.contacts if contact.half == 1 and contact.row == row and contact.net == net]
+        assert len(ends) == 2 and all(contact.contacted for contact in ends)
+        between = [contact for contact in placement.contacts if contact.half == 1 and contact.row == row and contact.net == inner]
+        assert between and not any(contact.contacted for contact in between)
 
 
 def test_only_li1_crosses_the_middle_rail(double):
@@ -312,10 +314,9 @@ def test_two_row_cell_builds_and_crosses_the_rail(double, tmp_path):
 
 def test_two_row_order_without_a_crossing_writes_nothing(double, tmp_path):
     print("routing TH34w2 with no space column, where xb has no column to cross the rail")
-    text = double_recipe(double).read_text().replace('"MNPA", "-", "MNPB"', '"MNPA", "MNPB"').replace(
-        '"MPPA", "-", "MPPB"', '"MPPA", "MPPB"').replace('"MNSA", "-", "MNSB"', '"MNSA", "MNSB"').replace(
-        '"MPSA", "-", "MPSB"', '"MPSA", "MPSB"')
-    double_recipe(double).write_text(text)
+    text = double_recipe(double).read_text()
+    assert text.count('"-", ') == 4
+    double_recipe(double).write_text(text.replace('"-", ', ""))
     with pytest.raises(router.RouteError, match=r"otter_ncl__th34w2_1: net xb can't be routed"):
         build.build_cell(TH34W2, double, tmp_path / "out")
     assert not (tmp_path / "out").exists()
@@ -343,7 +344,7 @@ def test_two_row_recipe_errors(double, tmp_path):
     path.write_text(text.replace('site = "otter7t2"', 'site = "nosite"'))
     with pytest.raises(placer.PlaceError, match="recipe site 'nosite' is neither otter7t nor otter7t2"):
         build.build_cell(TH34W2, double, tmp_path / "out")
-    path.write_text(text.replace('"MNSB"]', '"MNSB", "MNSB"]').replace('"MPSB"]', '"MPSB", "MPSB"]'))
+    path.write_text(text.replace('"MNPD"]', '"MNPD", "MNPD"]').replace('"MPSD"]', '"MPSD", "MPSD"]'))
     with pytest.raises(placer.PlaceError, match="places a device twice"):
         build.build_cell(TH34W2, double, tmp_path / "out")
     assert not (tmp_path / "out").exists()
