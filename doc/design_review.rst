@@ -1,10 +1,17 @@
 Design review
 =============
 
-Before any design work, the design review of the first plan worked concrete failing cases through it, and a
-second reading of the plan and the specification added case S1. This table keeps each failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. A case stays open in
-``signoff/pending`` until what covers it has run and passed.
+Before any design work, the design review of the first plan worked concrete failing cases through it (R1 to
+R11), and a second reading of the plan and the specification added case S1. When TH34w2 did not route in one
+row, the plan changed to two-row cells, two gate forms and a sizing study, and the changed plan had a review of
+its own (R12 to R15). This table keeps each failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. A case stays open in ``signoff/pending`` until what covers it has run and passed.
+
+The second review also found that a two-row cell must fit between the taps of both of its rows. With taps
+every 7 um an OpenROAD probe found 12 sites free in both rows of the first and last row pairs, so
+``library/template.toml`` bounds a two-row cell at 12 sites. The loader refuses 13
+(``test_double_site_one_past_its_widest``), and the placer refuses a recipe one site past it
+(``test_two_row_cell_one_site_past_the_widest``).
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +62,9 @@ severity, the fix or the reason for none, and the test or run that covers it. A 
        ``sky130_fd_pr__special_pfet_01v8_hvt``. Every cell now uses 0.36 x 0.15 um devices.
      - signoff ``lvs`` on every built cell and signoff ``logic`` on the extracted TH22 at tt and ss against its
        Verilog model: both passed in ``.ci/run`` on a clean clone of main at commit 23fd693, 2026-12-19
-       (``lvs`` 6 of 6, ``logic`` 5 of 5 items). ``logic`` against the Liberty follows ("Characterisation and models",
-       ``spec:view:liberty_tt``).
+       (``lvs`` 6 of 6, ``logic`` 5 of 5 items), and again with the two-row TH34w2 in ``.ci/run`` on a clean
+       clone of main at commit 7b1d512, 2026-12-20 (``lvs`` 8 of 8, ``logic`` 7 of 7 items). ``logic`` against
+       the Liberty follows ("Characterisation and models", ``spec:view:liberty_tt``).
    * - R6
      - TH22 without its X-gated hold nfet, held at A = 1, B = 0 from X = 1, keeps X high in a DC run because
        the floating inner node settles near ground.
@@ -102,6 +110,44 @@ severity, the fix or the reason for none, and the test or run that covers it. A 
        core-minutes for each stage on 2 cores, signoff's stages included.
      - The core-minutes of each stage printed by ``.ci/run``. Not built yet ("Characterisation and models",
        "Continuous integration", ``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+   * - R12
+     - A reading of OpenROAD's rail code suggested that an ``otter7t2`` row at y = 0 would take VPWR at
+       y = 4.76. An OpenROAD probe with six two-row cells among 46 one-row cells found the rails correct with
+       ``otter7t2`` as an additional floorplan site, and with ``otter7t`` alone the placer put two of the six
+       with VPWR at their bottom edge. ``check_placement`` and detailed route missed it, and only
+       ``check_power_grid`` caught it.
+     - high
+     - ``otter7t2`` is an additional floorplan site, so that its rows exist only where the bottom rail is
+       VGND, and ``check_power_grid`` runs on VPWR and VGND after placement and stops the flow when it fails.
+     - In part. Both sites are in ``build/lef/otter_ncl_sites.lef`` (``test_site_lef``), and TH34w2 gives SITE
+       ``otter7t2`` (``test_two_row_cell_builds_and_crosses_the_rail``). The first block with TH34w2, with
+       ``check_power_grid`` clean and signoff ``routed`` passing, waits for "Routed block"
+       (``spec:block:fa``).
+   * - R13
+     - Every net of the first block starts at x. The environment drives the acknowledges from the outputs,
+       which are x, so each TH22 register sees (0, x) from x and stays x, and the block deadlocks.
+     - high
+     - The environment holds every acknowledge at request-for-NULL until every register output reads 0, and
+       only then closes the loop.
+     - The block testbench, with no x before the first DATA wave. Not built yet ("Routed block",
+       ``spec:block:fa``).
+   * - R14
+     - The plan said that one nfet and one pfet share 1.36 um of a column. With both poly pad levels in the
+       channel a column holds 0.84 um of nfet plus pfet, so the sizing study could pick a 0.52 plus 0.84 um
+       output stage that can't be drawn.
+     - medium
+     - A column holds about 0.84 um of nfet plus pfet, and a wider device is drawn as fingers or with space
+       columns, whose area is charged to the choice.
+     - The sizing study sweeping only sizes that the generator draws. Not built yet ("Cells",
+       ``spec:report:leakage_study``). The row's vertical stack is in ``library/template.toml``
+       (``test_stack_slack``, ``test_double_stack_slack``).
+   * - R15
+     - TH22 reads 0.045 pW at NULL at tt 25 C with gmin 1e-15 and 0.0345 pW at 1e-18. Every check agrees
+       with every other because all use one gmin, so nothing flags that a quarter of the figure is gmin.
+     - medium
+     - gmin 1e-18 in ``[spice] options`` where the runs converge, with the shift from 1e-15 reported once.
+     - The sizing study's report. Not built yet ("Cells", ``spec:report:leakage_study``).
+       ``signoff/otter_ncl.toml`` still sets gmin 1e-15.
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

@@ -14,18 +14,20 @@ checks the generator. The library is signed off by the installed command `signof
 A threshold gate asserts X when its set condition is met and deasserts X when every input is low. Between
 the two it holds X. The cells built now are listed below.
 
-| cell | function | X is asserted when | X is deasserted when |
-|---|---|---|---|
-| `otter_ncl__th22_1` | TH22 | A and B are high | A and B are low |
-| `otter_ncl__th23_1` | TH23 | two of A, B and C are high | A, B and C are low |
-| `otter_ncl__tap_1` | well taps (ntap under VPWR, ptap under VGND) | | |
+| cell | function | X is asserted when | X is deasserted when | site |
+|---|---|---|---|---|
+| `otter_ncl__th22_1` | TH22 | A and B are high | A and B are low | `otter7t` |
+| `otter_ncl__th23_1` | TH23 | two of A, B and C are high | A, B and C are low | `otter7t` |
+| `otter_ncl__th34w2_1` | TH34w2 (A weighs 2) | A and one of B, C and D are high, or B, C and D are high | A, B, C and D are low | `otter7t2` |
+| `otter_ncl__tap_1` | well taps (ntap under VPWR, ptap under VGND) | | | `otter7t` |
 
-The schematic and model of `otter_ncl__th34w2_1` (TH34w2, A weighs 2) are written, but it has no layout yet,
-because no column order for it routes in the row. It is listed in `signoff/pending`.
+TH34w2 does not route in one row, so it is drawn two rows high on the site `otter7t2` (0.46 um by 4.76 um),
+with VGND at the bottom and top edges and VPWR in the middle. When you floorplan a block, give `otter7t2` as
+an additional site beside `otter7t`.
 
 Every cell has the supplies VPWR, VGND, VPB and VNB. The row cells carry no taps, so every row needs
 `otter_ncl__tap_1` cells as well. The other cells of the specification are not built yet, and each of them
-has a row in `signoff/pending`.
+has a row in `signoff/pending`. The user guide is `doc/guide.md`.
 
 ## What you need
 
@@ -80,7 +82,7 @@ your home folder is read.
 | `all` | the default: `venv`, `layout`, `signoff` and `pending` |
 | `test` | `venv`, `unit`, `layout`, `signoff` and `pending`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
-| `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the site LEF `build/lef/otter7t.lef` |
+| `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
 | `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml`, and when that exits non-zero prints the open items and fails |
@@ -99,8 +101,7 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 | `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
 | `signoff/` | the sign-off configuration `otter_ncl.toml` and the open items in `pending` |
 | `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
-| `docs/` | the user guide and the table of review findings |
-| `doc/` | the design review |
+| `doc/` | the user guide (`guide.md`) and the design review table (`design_review.rst`) |
 | `views/` | the committed LEF |
 
 ## Budget
@@ -112,13 +113,13 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 42.7 s | 42.0 s |
-| `unit` | the unit tests | 5.8 s | 5.2 s |
-| `layout` | the layout generator on every cell, and the site LEF | 8.9 s | 9.6 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml` | 14.0 s | 36.0 s |
+| `venv` | creating `.venv` and installing the pinned packages | 48.7 s | 46.0 s |
+| `unit` | the unit tests | 10.5 s | 9.8 s |
+| `layout` | the layout generator on every cell, and the site LEF | 10.4 s | 11.9 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | 15.7 s | 53.0 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit da9093b on 2026-12-19, on an 8-core
-machine, with TH22, TH23 and the tap cell.
+These figures come from `.ci/run` on a clean clone of main at commit 7b1d512 on 2026-12-20, on an 8-core
+machine, with TH22, TH23, TH34w2 and the tap cell. The whole run took 86 s of wall time and 121 s of CPU time.
 
 Every added cell, drive or corner is charged against this budget before it lands.

@@ -1,0 +1,276 @@
+# otter_ncl user guide
+
+otter_ncl is a library of NULL Convention Logic threshold gates with hysteresis for SKY130, built and checked
+with otter-lint. A THmn gate asserts its output when at least m of its n inputs are asserted, and the output
+then stays asserted until every input is deasserted. In a weighted gate (THmnWw) input A counts w times
+("Design of a Logic Element for Implementing an Asynchronous FPGA", S. C. Smith, 2007, section 2.2). Parts
+built from the library rest in the NULL state, with every input low, so the figure that the library minimises
+is leakage at NULL.
+
+## Row and sites
+
+Every cell is placed in a dense row 2.38 um high (seven met1 tracks of 0.34 um) on the library's own site.
+A gate that does not route in one row is drawn two rows high on a second site.
+
+| item | value |
+|---|---|
+| site | `otter7t`, 0.46 um by 2.38 um, CLASS CORE, SYMMETRY Y |
+| two-row site | `otter7t2`, 0.46 um by 4.76 um, CLASS CORE, SYMMETRY Y, at most 12 sites wide |
+| rails | met1, 0.48 um wide, VGND centred on y = 0 and VPWR on y = 2.38; a two-row cell has VGND on y = 4.76 as well |
+| met1 tracks | horizontal at y = 0.17 + 0.34 k, tracks 1 to 5 inside each row |
+| li1 pin tracks | vertical at x = 0.23 + 0.46 k |
+| nwell | from y = 1.19 to 2.57 across the whole width; from 1.19 to 3.57 in a two-row cell |
+| implants | nsdm below and psdm above y = 1.19, across the whole width |
+| hvtp | over every pfet, across the whole width |
+| transistors | 0.36 um wide and 0.15 um long |
+| taps | only in `otter_ncl__tap_1`, with every diffusion within 15 um of a tap of its well |
+
+Each value is kept once in `library/template.toml`, with the kit rule that bounds it. The layout generator,
+the LEF writer and the checks all read that file, and `otter_lint.template` refuses a value past its bound.
+The file also holds the vertical stack of a one-row gate (2.258 um of the 2.38 um row) and of a two-row gate
+(4.516 um of 4.76 um), and the loader refuses a stack that does not fit its site.
+
+The upper half of a two-row cell is the lower half mirrored about the VPWR rail, so the pfets of both halves
+sit in one nwell under that rail and VGND runs along the bottom and top edges. The width limit of 12 sites
+comes from the block. With taps every 7 um, an OpenROAD probe found 12 sites free in both rows of the first
+and last row pairs of a block, and 13 inside. In a floorplan, give `otter7t2` as an additional site beside
+`otter7t`, so that its rows exist only where the bottom rail is VGND. With `otter7t` alone the probe's placer
+put two of six two-row cells with VPWR at their bottom edge (finding R12 of the design review).
+`build/lef/otter_ncl_sites.lef` holds both sites.
+
+Transistors narrower than 0.42 um are `sky130_fd_pr__special_nfet_01v8` and
+`sky130_fd_pr__special_pfet_01v8_hvt`, because Magic extracts them under those names and the plain `nfet_01v8`
+has no model below that width. The schematics name them the same way. The present size is a starting point.
+The sizes of the devices on every NULL leakage path will be chosen by the leakage study.
+
+## Cells
+
+| cell | inputs | output | supplies | site |
+|---|---|---|---|---|
+| `otter_ncl__th22_1` | A, B | X | VPWR, VGND, VPB, VNB | `otter7t` |
+| `otter_ncl__th23_1` | A, B, C | X | VPWR, VGND, VPB, VNB | `otter7t` |
+| `otter_ncl__th34w2_1` | A (weight 2), B, C, D | X | VPWR, VGND, VPB, VNB | `otter7t2` |
+| `otter_ncl__tap_1` | none | none | VPWR, VGND, VPB, VNB | `otter7t` |
+
+| cell | X is asserted when | X is deasserted when | form | transistors |
+|---|---|---|---|---|
+| `otter_ncl__th22_1` | A and B are high | all inputs are low | four networks | 12 |
+| `otter_ncl__th23_1` | two of A, B, C are high | all inputs are low | four networks | 22 |
+| `otter_ncl__th34w2_1` | A and one of B, C, D are high, or B, C and D are high | all inputs are low | complementary | 22 |
+
+VPWR and VGND are the met1 rails. VPB is labelled on nwell and VNB on pwell, and both are LEF pins on those
+layers, so a cell without taps still extracts with four supply ports. The tap cell ties VPB to VPWR and VNB to
+VGND for the cells around it. The two VGND rails of a two-row cell are one port, which the block's rails join.
+
+Each cell family has a folder under `library/cells/` (for example `library/cells/th22/`). It contains
+`definition.json` with the description and ports, a schematic for each drive (`otter_ncl__th22_1.spice`), a
+recipe for the generator (`otter_ncl__th22_1.toml`) and the family's Verilog model (`otter_ncl__th22.v`), a
+user-defined primitive with the gate's table. The schematic is the source of the cell. The generator takes
+its devices, sizes and nets, places them in the column order that the recipe gives, and routes the cell on li1
+and met1, so the layout always follows the schematic and LVS checks the generator. The GDS and LEF are written
+to `build/gds/` and `build/lef/` and are never committed.
+
+## Threshold gate circuit
+
+Every gate is a static CMOS circuit. An inner node (`xb` in the schematics) is pulled low by an nfet network
+and high by a pfet network, and an output inverter drives X from it. The nfet network conducts exactly when
+the set condition holds, or when X is high and any input is high. The pfet network conducts exactly in the
+other states, so `xb` is always driven and never fought. Two forms of the networks are used.
+
+In the four-network form (TH22 and TH23) each network is built apart.
+
+| network | devices | conducts when | effect |
+|---|---|---|---|
+| set | nfets from `xb` to VGND | the threshold is met | pulls `xb` low, so X rises |
+| hold1 | nfet gated by X, in series with one nfet for each input in parallel | X is high and any input is high | keeps `xb` low while the gate holds DATA |
+| reset | pfets in series from VPWR to `xb`, one for each input | every input is low | pulls `xb` high, so X falls |
+| hold0 | pfet gated by X, in series with the complement of the set network | X is low and the threshold is not met | keeps `xb` high while the gate holds NULL |
+| output inverter | one nfet and one pfet | | drives X from `xb` |
+
+In TH22 the set network is A and B in series, and hold0 is the pfet gated by X in series with A and B in
+parallel.
+
+In the complementary form the nfet network is factored so that set and hold1 share devices, and the pfet
+network is its exact series-parallel dual. TH34w2 takes this form. Its nfet network is
+(A+X)(B+C+D) + AX + BCD, which equals the set condition A(B+C+D) + BCD when X is low and A+B+C+D when X is high.
+
+| part of TH34w2 | devices | between |
+|---|---|---|
+| (A+X)(B+C+D) | `MNPA`, `MNPX` in parallel, then `MNPB`, `MNPC`, `MNPD` in parallel | `xb`, `n1`, VGND |
+| AX | `MNSA`, `MNSX` in series | `xb`, VGND |
+| BCD | `MNSB`, `MNSC`, `MNSD` in series | `xb`, VGND |
+| B'+C'+D' | `MPPB`, `MPPC`, `MPPD` in parallel | VPWR, `m1` |
+| A'+X' | `MPPA`, `MPPX` in parallel | `m1`, `m2` |
+| A'X' + B'C'D' | `MPSA`, `MPSX` in series, beside `MPSB`, `MPSC`, `MPSD` in series | `m2`, `xb` |
+| output inverter | `MNO`, `MPO` | `xb`, X |
+
+When every input is low, `xb` is pulled high through five pfets in series (`MPPB`, `MPPA`, `MPSB`, `MPSC`,
+`MPSD` or an equivalent path), against three in the four-network reset of TH23, so the NULL wave is slower
+through this gate. The sizing study measures that delay and the NULL leakage of both forms.
+
+At NULL, X is low and `xb` is high. Leakage then flows through the off pfet of the output inverter and through
+every nfet path from `xb` to VGND.
+
+## Two-row cells
+
+TH34w2 does not route in one row in either form. The two poly contact levels fill the channel between the
+nfet and pfet rows, so every horizontal wire of a one-row cell runs on the five inner met1 tracks, and the
+column orders tried for TH34w2 needed six to nine nets across one cut. TH34w2 is therefore drawn on
+`otter7t2`, 9 sites (4.14 um) wide.
+
+| half | nfet row | pfet row |
+|---|---|---|
+| lower (y = 0 to 2.38) | (A+X)(B+C+D) | A'X' + B'C'D' |
+| upper (y = 2.38 to 4.76, mirrored) | AX, BCD and `MNO` | B'+C'+D', A'+X' and `MPO` |
+
+The gate columns of X, A, B, C and D lie at the same x in both halves, and each runs as one poly line through
+both halves, so the inputs and the fed-back X need no wire across the middle rail. Two nets cross on li1 under
+the VPWR rail, `m2` and `xb`. li1 can cross only at a column where the pfet rows of both halves hold no contact
+of another net, so each half has a space column at the same place, which frees a column for `xb`.
+
+The order was chosen by a search run on 2026-12-20 with the generator's own placer and router. It kept the
+nfet parts (A+X)(B+C+D) and AX with BCD in different halves, gave each half one of the pfet parts
+(B'+C'+D')(A'+X') and A'X' + B'C'D', put the output inverter in either half, and took every pair of row orders
+whose five gate columns line up. None of the 10 such orders without a space column routed, because `xb` had
+no place to cross the middle rail. With one space column at the same place in both halves, 28 of 40 orders
+routed, every one at 9 sites, and the recipe below has the least signal met1 of them (2.03 um2 and 13 mcons).
+Orders whose gate columns do not line up were not searched, because each input whose columns differ would
+need a crossing of its own. The complementary form needs 11 gate columns against 13 for the four networks,
+which would need at least 7 columns in one half and so also 9 sites, with four more transistors. TH34w2
+therefore takes the complementary form. The sizing study may still choose the other form by leakage and delay.
+
+## Layout generator
+
+The generator reads the row's rules from `library/template.toml`, so every length it draws is given there once,
+with the kit rule that bounds it. A cell is drawn in gate columns on the li1 pin tracks (x = 0.23 + 0.46 k um),
+each holding one nfet and one pfet under a shared poly line, with the diffusion contacts between them on the
+site edges. Each poly line has one contact in the channel between the rows, on a low or a high level, and
+neighbouring columns alternate levels because two pads side by side would break poly.2. Rail nodes are strapped
+on li1 to an mcon on their rail.
+
+The recipe gives the column order of both rows:
+
+```
+cell = "otter_ncl__th22_1"
+nfet = ["MNHB", "MNSB", "MNSA", "-", "MNHX", "MNHA", "MNO"]
+pfet = ["MPHB", "MPRB", "MPRA", "-", "MPHX", "MPHA", "MPO"]
+```
+
+A two-row recipe names the site and gives the rows of each half in the tables `[lower]` and `[upper]`:
+
+```
+cell = "otter_ncl__th34w2_1"
+site = "otter7t2"
+
+[lower]
+nfet = ["MNPX", "-", "MNPA", "MNPB", "MNPC", "MNPD"]
+pfet = ["MPSX", "-", "MPSA", "MPSB", "MPSC", "MPSD"]
+
+[upper]
+nfet = ["MNSX", "-", "MNSA", "MNSB", "MNSC", "MNSD", "MNO"]
+pfet = ["MPPX", "-", "MPPA", "MPPB", "MPPC", "MPPD", "MPO"]
+```
+
+| entry | meaning |
+|---|---|
+| device name | a device of the schematic; the two devices of one column must have the same gate net |
+| `"-"` | no device in this row here; the diffusion goes on, so the nodes on both sides are one node |
+| `"-"` in both rows | a space column with no poly, where a li1 strap can cross from one row to the other |
+| `"\|"` in both rows | a diffusion break, two gate columns wide |
+| `first_level` | `"L"` or `"H"`, the poly contact level of the first column (the generator tries the other too) |
+| `pins` | optional, `{A = 2}` puts a pin on a given column |
+| `site` | `"otter7t2"` for a two-row cell, whose rows are then given in `[lower]` and `[upper]` |
+
+`first_level` and `pins` go in the table of their half in a two-row recipe. Neighbouring devices of a row must
+share a node, so each row is an Euler path through its devices. A node gets a diffusion contact unless it
+joins only the two devices that abut on it. The inner node `xb` crosses from the nfet row to the pfet row at a
+space column that has `xb` on both sides in both rows, and X crosses at the right-hand margin, so X must be the
+last node of both rows.
+
+The placer draws a two-row cell as two one-row cells, the upper one mirrored about the middle rail, on a frame
+with three rails, one nwell, hvtp and psdm band across the middle, and an nsdm band at each edge. Where a
+column of each half has a pfet gated by the same net at the same x, one poly line runs through both halves. No
+two-row cell may be wider than the template's 12 sites.
+
+The router wires each cell on li1 and met1 inside the cell by negotiation: every net is routed as a
+shortest-path tree on a grid of half-site columns and five levels in each row, each grid piece drawn as its
+real rectangle, and pieces that come closer to another net than the kit's spacing cost more each round until
+no two nets clash. In a two-row cell the two sets of levels form one grid, and only li1 joins them under the
+middle rail. Each input and output also keeps one place where an mcon on a met1 track lands on its li1 pad
+clear of other nets, and the pin is drawn there. The generator stops with the cell and net named, and writes
+no file, when a recipe names a device that is not in the schematic, when two devices can't abut, when a
+two-row cell is too wide, or when a net can't be routed. It checks its own li1, met1 and mcon widths,
+spacings, areas and grid before it writes.
+
+Build one cell with `.venv/bin/otter-lint layout otter_ncl__th22_1`. Without cell names it builds every cell
+that has a recipe, and it fails when it finds no recipe at all, or a schematic with no recipe whose family has
+no `spec:cell` row in `signoff/pending`.
+
+## Sign-off
+
+The library is signed off by the installed `signoff` command, configured in `signoff/otter_ncl.toml` (kind
+`cells`, kit `sky130`). CI rebuilds every cell from source and runs it whole, from the repository root:
+
+```
+signoff run signoff/otter_ncl.toml
+```
+
+CI fails when signoff fails. A whole run takes minutes, so start it in the background when you run it
+yourself. `--only` runs some checks while you work, and ends with SIGNOFF PARTIAL. The last line of the output
+is the verdict.
+
+| verdict | meaning |
+|---|---|
+| SIGNOFF PASS | every check passed, or had nothing to judge and says why |
+| SIGNOFF OPEN | everything that failed is on the open-items list |
+| SIGNOFF PARTIAL | `--only` left checks out |
+| SIGNOFF FAIL | a check failed that is not on the open-items list |
+| SIGNOFF ERROR | the configuration can't be read |
+
+Only SIGNOFF PASS is signed off. The figures and items of the last run are in
+`build/signoff/otter_ncl/report.json`, which is not committed.
+
+signoff judges the two-row cell like the others. Its `drc` places TH34w2 between taps in both rows, and its
+`abutment` places it in rows 4.76 um high beside itself and beside one-row cells stacked two high.
+
+`signoff extract signoff/otter_ncl.toml otter_ncl__th22_1` writes the extracted netlist
+`build/extracted/otter_ncl__th22_1.spice` in seconds. Characterisation and the benches will simulate this
+netlist. ngspice's gmin is set once, to 1e-15, in `[spice] options` of `signoff/otter_ncl.toml`. signoff uses it
+in its re-simulation, and the characteriser and the benches will read it from there. The default of 1e-12 would
+add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C.
+
+## Benches to come
+
+The NULL-DATA-NULL bench of each gate runs every sequence of its inputs from NULL to DATA and back in one
+ngspice session, and the same vectors on the Verilog model in Icarus Verilog. For the gates with a reset
+(TH22n and TH22d) RESET is not an ordinary input, because in a NULL-DATA-NULL sequence every input rises
+before any falls, and RESET would then never rise in a held state. Their bench therefore also asserts and
+releases RESET in every reachable state of the inputs and of X (for TH22n, A=1, B=0, X=1 with RESET rising, and
+X staying low after RESET is released), and these steps count toward the bench's required number of
+sequences. The case is S1 of the design review.
+
+## Open items
+
+`signoff/pending` is the one list of what is not met. Rows keyed `spec:KIND:ITEM` are parts of the
+specification that are not built yet, such as the cells still to come, Liberty, the benches, the faults and the
+routed block. Rows keyed `otter_ncl:CHECK:ITEM` are signoff items that fail, each with its reason. A signoff row
+under which nothing fails must be removed, and no release is cut while the list holds a row. `make test` prints
+the list after the sign-off run.
+
+## Results
+
+The areas below are signoff's `area_um2` figures from `.ci/run` on a clean clone of main at commit 7b1d512
+on 2026-12-20.
+
+| cell | site | sites | area (um2) |
+|---|---|---|---|
+| `otter_ncl__th22_1` | `otter7t` | 9 | 9.8532 |
+| `otter_ncl__th23_1` | `otter7t` | 15 | 16.422 |
+| `otter_ncl__th34w2_1` | `otter7t2` | 9 | 19.706 |
+| `otter_ncl__tap_1` | `otter7t` | 2 | 2.1896 |
+
+Liberty for the tt and ss corners will go in `views/lib/`, with the Verilog delays written from it into
+`views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd, the
+findings on sky130_fd_sc_hd and the leakage study will go in `doc/reports/`. The time of each CI stage is in the
+README's budget table. The design review and the run or test that closes each of its findings are in
+`doc/design_review.rst`.
