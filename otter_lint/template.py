@@ -13,10 +13,10 @@ LAYER = "layer"
 BOUND_NAMES = ("min", "max", "exact")
 ENTRY_FIELDS = ("value", "rule") + BOUND_NAMES
 STACK_FIELDS = ("cell", "items")
+STACK_ITEM_FIELDS = ("name", "value", "rule")
 
 # Each stack table and the site table whose height holds it
 STACKS = {"stack": "site", "double_stack": "double"}
-STACK_ITEM_FIELDS = ("name", "value", "rule")
 
 # Compare lengths after rounding to 1e-9 um, well below the 0.005 um grid.
 DIGITS = 9

@@ -3,6 +3,7 @@
 import shutil
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from otter_lint import template
@@ -288,6 +289,15 @@ def test_only_li1_crosses_the_middle_rail(double):
     assert not any(("met1v", i, 4) in grid.items for i in grid.columns)
 
 
+def test_poly_line_without_its_two_pads_is_refused(double):
+    print("joining a pad pair of which one pad is not drawn")
+    _, placement = place_double(double)
+    first, second = placement.joins[0]
+    placement.joins[0] = (first, (second[0] + 5, second[1], second[2] + 5, second[3]))
+    with pytest.raises(router.RouteError, match=r"otter_ncl__th34w2_1: a poly line through both halves has 1 pads, not 2"):
+        router.Grid(placement)
+
+
 def test_two_row_cell_builds_and_crosses_the_rail(double, tmp_path):
     print("building TH34w2 on two rows")
     gds, lef_path = build.build_cell(TH34W2, double, tmp_path / "out")
@@ -301,7 +311,6 @@ def test_two_row_cell_builds_and_crosses_the_rail(double, tmp_path):
     assert "RECT -0.190 1.190 4.330 3.570 ;" in vpb
 
     # Find xb on li1 under the VPWR rail
-    import gdstk
     cell = gdstk.read_gds(gds).cells[0]
     t = template.load(double / "template.toml")
     li1 = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == t.layers.li1]
@@ -340,6 +349,9 @@ def test_two_row_recipe_errors(double, tmp_path):
         build.build_cell(TH34W2, double, tmp_path / "out")
     path.write_text(text.replace("[upper]\n", "[upper]\nrows = 2\n"))
     with pytest.raises(placer.PlaceError, match=r"\[upper\] has unknown keys \['rows'\]"):
+        build.build_cell(TH34W2, double, tmp_path / "out")
+    path.write_text(text.replace('site = "otter7t2"', 'site = "otter7t"'))
+    with pytest.raises(placer.PlaceError, match=r"site otter7t is one row high, so it takes no \[lower\] and \[upper\]"):
         build.build_cell(TH34W2, double, tmp_path / "out")
     path.write_text(text.replace('site = "otter7t2"', 'site = "nosite"'))
     with pytest.raises(placer.PlaceError, match="recipe site 'nosite' is neither otter7t nor otter7t2"):

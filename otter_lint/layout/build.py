@@ -199,9 +199,6 @@ def _rails(row, halves):
 
 
 def _lef(t, cell, shapes, width, pins, ports, directions, welltap, halves=1):
-    height = nm(t.site.height)
-    overhang = nm(t.wells.nwell_overhang)
-    well_top = height + overhang if halves == 1 else 2 * height - nm(t.wells.nwell_bottom)
     port_shapes = {port: [] for port in ports}
     obstructions = []
     for layer, rect, net in shapes:
@@ -213,7 +210,7 @@ def _lef(t, cell, shapes, width, pins, ports, directions, welltap, halves=1):
             obstructions.append((layer, rect))
     port_shapes = {port: _merged(found) for port, found in port_shapes.items()}
     obstructions = _merged(obstructions)
-    port_shapes["VPB"] = [("nwell", (-overhang, nm(t.wells.nwell_bottom), width + overhang, well_top))]
+    port_shapes["VPB"] = [(layer, rect) for layer, rect, _ in shapes if layer == "nwell"]
     port_shapes["VNB"] = [("pwell", (145, -85, 315, 85))]
     site = t.site if halves == 1 else t.double
     return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, welltap, site)

@@ -170,7 +170,9 @@ def _abutting(devices, k, step):
 def rows_of(template, cell, recipe):
     """The row recipes of a cell, lower half first, and the site that it takes."""
     site = recipe.get("site", template.site.name)
-    if site == template.site.name and "lower" not in recipe:
+    if site == template.site.name:
+        if "lower" in recipe:
+            raise PlaceError(f"{cell}: recipe site {site} is one row high, so it takes no [lower] and [upper]")
         return [recipe], site
     if site != template.double.name:
         raise PlaceError(f"{cell}: recipe site {site!r} is neither {template.site.name} nor {template.double.name}")

@@ -43,11 +43,11 @@ class Grid:
     def __init__(self, placement):
         self.placement = placement
         self.columns = range(1, placement.sites * 2)
-        halves = getattr(placement, "halves", 1)
+        halves = placement.halves
         self.levels = 5 * halves
         self.li1_y = [self._y(LI1_CENTRE, level) for level in range(self.levels)]
         self.met1_y = [self._y(MET1_CENTRE, level) for level in range(self.levels)]
-        contacts = [{c.i for c in placement.contacts if getattr(c, "half", 0) == half} for half in range(halves)]
+        contacts = [{c.i for c in placement.contacts if c.half == half} for half in range(halves)]
         self.items = {}
         for i in self.columns:
             x = HALF * i
@@ -80,8 +80,11 @@ class Grid:
 
         # Poly pads that one poly line already joins
         self.links = []
-        for first, second in getattr(placement, "joins", []):
+        for first, second in placement.joins:
             keys = [key for key in self.owner if self.items[key][0] in (("li1", first), ("li1", second))]
+            if len(keys) != 2:
+                raise RouteError(f"{placement.cell}: a poly line through both halves has {len(keys)} pads, not 2, "
+                                 f"at x = {(first[0] + first[2]) / 2000:.3f} um")
             self.links.append(keys)
 
         # Places where the block router may land on a pin: an mcon on a met1 track over the pin's pad
@@ -89,7 +92,7 @@ class Grid:
         for net, columns in placement.pins.items():
             for column in columns:
                 for row_level in ((1, 2) if column.level == "L" else (2, 3)):
-                    level = self.level(getattr(column, "half", 0), row_level)
+                    level = self.level(column.half, row_level)
                     x, y = HALF * column.i, self.met1_y[level]
                     self.access.setdefault(net, []).append(((column.i, level), (x - 145, y - 115, x + 145, y + 115)))
 
