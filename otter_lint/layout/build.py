@@ -11,12 +11,15 @@ import gdstk
 import klayout.db as kdb
 
 from .. import template as templates
-from . import lef, placer, router
+from . import antenna, lef, placer, router
 from . import primitives as p
 from .primitives import nm
 from .schematic import SchematicError, read
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+
+# LEF class of each recipe kind
+CLASSES = {"gate": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 # Fixed GDS time stamp, so that a rebuilt cell is byte for byte the same
 STAMP = datetime.datetime(2000, 1, 1)
@@ -45,8 +48,11 @@ def build_cell(cell, library="library", out="build"):
     schematic_path, recipe_path = folders[cell]
     schematic = read(schematic_path, cell)
     recipe = placer.read_recipe(recipe_path, cell)
-    if recipe.get("kind") == "tap":
-        shapes, width, pins = tap_cell(t, cell)
+    kind = recipe.get("kind", "gate")
+    if kind not in CLASSES:
+        raise BuildError(f"{cell}: recipe kind {kind!r} is none of {', '.join(sorted(CLASSES))}")
+    if kind in ("tap", "fill"):
+        shapes, width, pins = tap_cell(t, cell) if kind == "tap" else fill_cell(t, cell, recipe)
         halves = 1
         if problems := check(shapes):
             raise BuildError(f"{cell}: the drawn cell breaks its own rules: {'; '.join(problems[:4])}")
@@ -56,7 +62,7 @@ def build_cell(cell, library="library", out="build"):
     outputs = {port for port in ports if port not in SUPPLIES and _drives(schematic, port)}
     directions = {port: "OUTPUT" if port in outputs else "INPUT" for port in ports}
     gds_text = _gds(t, cell, shapes, width, pins, halves)
-    lef_text = _lef(t, cell, shapes, width, pins, ports, directions, recipe.get("kind") == "tap", halves)
+    lef_text = _lef(t, cell, shapes, width, pins, ports, directions, CLASSES[kind], halves)
     _write(Path(out, "gds", f"{cell}.gds"), gds_text)
     _write(Path(out, "lef", f"{cell}.lef"), lef_text.encode())
     return Path(out, "gds", f"{cell}.gds"), Path(out, "lef", f"{cell}.lef")
@@ -133,6 +139,15 @@ def tap_cell(t, cell):
     return shapes, width, {}
 
 
+def fill_cell(t, cell, recipe):
+    """The row's rails, wells, implants and hvtp across a whole number of sites, and no device."""
+    sites = recipe.get("sites")
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise BuildError(f"{cell}: a fill recipe needs 'sites', a whole number of at least 1, not {sites!r}")
+    width = sites * nm(t.site.width)
+    return placer.frame(t, width, npc=False, implants=True), width, {}
+
+
 def check(shapes):
     """Width, spacing (notches too) and area of the routed layers, which the router itself must keep."""
     problems = [f"{layer} vertex off the 5 nm grid at ({rect[0] / 1000:.4f}, {rect[1] / 1000:.4f})"
@@ -198,11 +213,11 @@ def _rails(row, halves):
     return [("VGND", 0), ("VPWR", row)] + ([("VGND", 2 * row)] if halves == 2 else [])
 
 
-def _lef(t, cell, shapes, width, pins, ports, directions, welltap, halves=1):
+def _lef(t, cell, shapes, width, pins, ports, directions, cls, halves=1):
     port_shapes = {port: [] for port in ports}
     obstructions = []
     for layer, rect, net in shapes:
-        if layer not in ("li1", "met1"):
+        if layer not in ("li1", "mcon", "met1"):
             continue
         if net in port_shapes:
             port_shapes[net].append((layer, rect))
@@ -213,7 +228,14 @@ def _lef(t, cell, shapes, width, pins, ports, directions, welltap, halves=1):
     port_shapes["VPB"] = [(layer, rect) for layer, rect, _ in shapes if layer == "nwell"]
     port_shapes["VNB"] = [("pwell", (145, -85, 315, 85))]
     site = t.site if halves == 1 else t.double
-    return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, welltap, site)
+
+    # Measure the signal pins' antenna areas on the drawn cell
+    signals = {port: direction for port, direction in directions.items() if port not in SUPPLIES}
+    try:
+        antennas = antenna.areas(shapes, signals)
+    except antenna.AntennaError as error:
+        raise BuildError(f"{cell}: {error}") from None
+    return lef.macro(t, cell, width, ports, directions, port_shapes, obstructions, cls, site, antennas)
 
 
 def _merged(shapes):

@@ -7,6 +7,10 @@ def _um(value):
     return f"{value / 1000:.3f}"
 
 
+def _area(value):
+    return f"{value / 1e6:.6f}"
+
+
 def _rect(rect):
     return "RECT " + " ".join(_um(value) for value in rect) + " ;"
 
@@ -30,16 +34,18 @@ def site(template):
     return "\n".join(lines + ["END LIBRARY", ""])
 
 
-def macro(template, cell, width, ports, directions, pins, obstructions, welltap=False, site=None):
-    """A cell abstract. pins maps a port to [(layer, rect)]; obstructions is [(layer, rect)]."""
+def macro(template, cell, width, ports, directions, pins, obstructions, cls="CORE", site=None, antennas=None):
+    """A cell abstract. pins maps a port to [(layer, rect)]; obstructions is [(layer, rect)]; antennas maps a port
+    to (keyword, area in nm2)."""
     site = template.site if site is None else site
+    antennas = antennas or {}
     lines = [
         f"# {cell}, written by otter_lint.layout.lef",
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         f"MACRO {cell}",
-        "  CLASS CORE WELLTAP ;" if welltap else "  CLASS CORE ;",
+        f"  CLASS {cls} ;",
         f"  FOREIGN {cell} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {_um(width)} BY {site.height:.3f} ;",
@@ -49,6 +55,9 @@ def macro(template, cell, width, ports, directions, pins, obstructions, welltap=
     for port in ports:
         direction, use = SUPPLIES.get(port, (directions.get(port, "INPUT"), "SIGNAL"))
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if port in antennas:
+            keyword, area = antennas[port]
+            lines.append(f"    {keyword} {_area(area)} ;")
         if port in ("VPB", "VNB"):
             lines.append("    ANTENNAMODEL OXIDE1 ;")
         lines.append("    PORT")
@@ -67,4 +76,4 @@ def macro(template, cell, width, ports, directions, pins, obstructions, welltap=
 
 
 def _order(layer):
-    return ["nwell", "pwell", "li1", "met1"].index(layer)
+    return ["nwell", "pwell", "li1", "mcon", "met1"].index(layer)

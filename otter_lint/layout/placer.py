@@ -79,7 +79,7 @@ def read_recipe(path, cell):
         if len(halves) != 2:
             raise PlaceError(f"{cell}: recipe {path.name} gives a site, so it needs tables [lower] and [upper]")
     else:
-        known, row_keys = {"cell", "kind"} | ROW_KEYS, None
+        known, row_keys = {"cell", "kind", "sites"} | ROW_KEYS, None
         halves = [(recipe, "")]
     if unknown := set(recipe) - known:
         raise PlaceError(f"{cell}: recipe {path.name} has unknown keys {sorted(unknown)}")

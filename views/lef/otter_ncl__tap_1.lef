@@ -15,6 +15,8 @@ MACRO otter_ncl__tap_1
     PORT
       LAYER li1 ;
         RECT 0.375 -0.085 0.545 0.695 ;
+      LAYER mcon ;
+        RECT 0.375 -0.085 0.545 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.920 0.240 ;
     END
@@ -43,6 +45,8 @@ MACRO otter_ncl__tap_1
     PORT
       LAYER li1 ;
         RECT 0.375 1.685 0.545 2.465 ;
+      LAYER mcon ;
+        RECT 0.375 2.295 0.545 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 0.920 2.620 ;
     END

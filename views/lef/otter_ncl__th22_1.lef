@@ -12,6 +12,7 @@ MACRO otter_ncl__th22_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 1.525 0.765 1.695 1.275 ;
@@ -24,6 +25,7 @@ MACRO otter_ncl__th22_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.785 0.775 1.105 ;
@@ -38,6 +40,9 @@ MACRO otter_ncl__th22_1
       LAYER li1 ;
         RECT 0.835 -0.085 1.005 0.595 ;
         RECT 3.135 -0.085 3.305 0.595 ;
+      LAYER mcon ;
+        RECT 0.835 -0.085 1.005 0.085 ;
+        RECT 3.135 -0.085 3.305 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 4.140 0.240 ;
     END
@@ -67,6 +72,9 @@ MACRO otter_ncl__th22_1
       LAYER li1 ;
         RECT 0.835 1.785 1.005 2.465 ;
         RECT 3.135 1.785 3.305 2.465 ;
+      LAYER mcon ;
+        RECT 0.835 2.295 1.005 2.465 ;
+        RECT 3.135 2.295 3.305 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;
     END
@@ -74,6 +82,7 @@ MACRO otter_ncl__th22_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 0.785 2.615 1.275 ;
@@ -81,6 +90,9 @@ MACRO otter_ncl__th22_1
         RECT 3.595 1.445 3.995 1.615 ;
         RECT 3.595 1.615 3.765 2.115 ;
         RECT 3.825 0.595 3.995 1.445 ;
+      LAYER mcon ;
+        RECT 2.445 1.105 2.615 1.275 ;
+        RECT 3.595 0.425 3.765 0.595 ;
       LAYER met1 ;
         RECT 2.385 1.075 2.675 1.305 ;
         RECT 2.675 0.935 2.830 1.260 ;
@@ -101,6 +113,14 @@ MACRO otter_ncl__th22_1
       RECT 2.215 1.785 2.845 2.115 ;
       RECT 2.675 0.265 2.845 0.595 ;
       RECT 3.365 0.785 3.535 1.275 ;
+    LAYER mcon ;
+      RECT 0.375 0.425 0.545 0.595 ;
+      RECT 0.375 1.785 0.545 1.955 ;
+      RECT 1.525 1.445 1.695 1.615 ;
+      RECT 1.985 0.765 2.155 0.935 ;
+      RECT 2.215 1.785 2.385 1.955 ;
+      RECT 2.675 0.425 2.845 0.595 ;
+      RECT 3.365 1.105 3.535 1.275 ;
     LAYER met1 ;
       RECT 0.315 0.395 0.605 0.440 ;
       RECT 0.315 0.440 2.615 0.580 ;

@@ -12,6 +12,7 @@ MACRO otter_ncl__th23_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.324000 ;
     PORT
       LAYER li1 ;
         RECT 1.985 0.765 3.825 0.935 ;
@@ -25,12 +26,17 @@ MACRO otter_ncl__th23_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.324000 ;
     PORT
       LAYER li1 ;
         RECT 1.065 0.765 1.235 1.115 ;
         RECT 1.235 0.765 1.695 0.935 ;
         RECT 3.365 1.105 3.535 1.595 ;
         RECT 5.665 0.765 5.835 1.115 ;
+      LAYER mcon ;
+        RECT 1.525 0.765 1.695 0.935 ;
+        RECT 3.365 1.105 3.535 1.275 ;
+        RECT 5.665 0.765 5.835 0.935 ;
       LAYER met1 ;
         RECT 1.465 0.735 1.755 0.780 ;
         RECT 1.465 0.780 5.450 0.920 ;
@@ -45,6 +51,7 @@ MACRO otter_ncl__th23_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.324000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 1.105 0.775 1.445 ;
@@ -62,6 +69,11 @@ MACRO otter_ncl__th23_1
         RECT 2.215 -0.085 2.385 0.595 ;
         RECT 3.135 -0.085 3.305 0.595 ;
         RECT 5.895 -0.085 6.065 0.595 ;
+      LAYER mcon ;
+        RECT 0.375 -0.085 0.545 0.085 ;
+        RECT 2.215 -0.085 2.385 0.085 ;
+        RECT 3.135 -0.085 3.305 0.085 ;
+        RECT 5.895 -0.085 6.065 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.900 0.240 ;
     END
@@ -92,6 +104,10 @@ MACRO otter_ncl__th23_1
         RECT 0.375 1.785 0.545 2.465 ;
         RECT 2.215 1.785 2.385 2.465 ;
         RECT 5.895 1.785 6.065 2.465 ;
+      LAYER mcon ;
+        RECT 0.375 2.295 0.545 2.465 ;
+        RECT 2.215 2.295 2.385 2.465 ;
+        RECT 5.895 2.295 6.065 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 6.900 2.620 ;
     END
@@ -99,6 +115,7 @@ MACRO otter_ncl__th23_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 4.745 0.785 4.915 1.275 ;
@@ -106,6 +123,9 @@ MACRO otter_ncl__th23_1
         RECT 6.355 0.265 6.525 0.765 ;
         RECT 6.355 1.785 6.755 2.115 ;
         RECT 6.585 0.935 6.755 1.785 ;
+      LAYER mcon ;
+        RECT 4.745 1.105 4.915 1.275 ;
+        RECT 6.125 0.765 6.295 0.935 ;
       LAYER met1 ;
         RECT 4.685 1.075 4.975 1.120 ;
         RECT 4.685 1.120 4.975 1.305 ;
@@ -127,6 +147,15 @@ MACRO otter_ncl__th23_1
       RECT 4.975 0.265 5.145 0.595 ;
       RECT 5.895 1.445 6.125 1.615 ;
       RECT 6.125 1.265 6.295 1.615 ;
+    LAYER mcon ;
+      RECT 0.835 0.425 1.005 0.595 ;
+      RECT 1.295 1.785 1.465 1.955 ;
+      RECT 2.675 0.425 2.845 0.595 ;
+      RECT 2.905 1.445 3.075 1.615 ;
+      RECT 4.285 1.105 4.455 1.275 ;
+      RECT 4.515 1.785 4.685 1.955 ;
+      RECT 4.975 0.425 5.145 0.595 ;
+      RECT 5.895 1.445 6.065 1.615 ;
     LAYER met1 ;
       RECT 0.775 0.395 1.065 0.625 ;
       RECT 1.065 0.440 1.080 0.765 ;

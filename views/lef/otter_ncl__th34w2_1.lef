@@ -12,6 +12,7 @@ MACRO otter_ncl__th34w2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 1.525 0.785 1.695 1.275 ;
@@ -21,6 +22,7 @@ MACRO otter_ncl__th34w2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 1.985 1.105 2.155 1.595 ;
@@ -30,6 +32,7 @@ MACRO otter_ncl__th34w2_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 2.445 0.785 2.615 1.275 ;
@@ -39,6 +42,7 @@ MACRO otter_ncl__th34w2_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 2.905 1.105 3.075 1.595 ;
@@ -54,6 +58,11 @@ MACRO otter_ncl__th34w2_1
         RECT 2.215 -0.085 2.385 0.595 ;
         RECT 3.135 -0.085 3.305 0.595 ;
         RECT 3.135 4.165 3.305 4.845 ;
+      LAYER mcon ;
+        RECT 0.375 4.675 0.545 4.845 ;
+        RECT 2.215 -0.085 2.385 0.085 ;
+        RECT 3.135 -0.085 3.305 0.085 ;
+        RECT 3.135 4.675 3.305 4.845 ;
       LAYER met1 ;
         RECT 0.000 -0.240 4.140 0.240 ;
         RECT 0.000 4.520 4.140 5.000 ;
@@ -84,6 +93,9 @@ MACRO otter_ncl__th34w2_1
       LAYER li1 ;
         RECT 2.215 2.295 2.385 2.975 ;
         RECT 3.135 2.295 3.305 2.975 ;
+      LAYER mcon ;
+        RECT 2.215 2.295 2.385 2.465 ;
+        RECT 3.135 2.295 3.305 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;
     END
@@ -91,6 +103,7 @@ MACRO otter_ncl__th34w2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.216000 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.785 0.775 1.275 ;
@@ -102,6 +115,9 @@ MACRO otter_ncl__th34w2_1
         RECT 3.595 3.145 3.995 3.315 ;
         RECT 3.595 4.165 3.995 4.495 ;
         RECT 3.825 3.315 3.995 4.165 ;
+      LAYER mcon ;
+        RECT 1.295 4.165 1.465 4.335 ;
+        RECT 3.595 4.165 3.765 4.335 ;
       LAYER met1 ;
         RECT 1.235 4.135 1.525 4.180 ;
         RECT 1.235 4.180 3.535 4.320 ;
@@ -130,6 +146,18 @@ MACRO otter_ncl__th34w2_1
       RECT 2.675 2.645 2.845 2.975 ;
       RECT 2.905 3.825 3.365 3.995 ;
       RECT 3.365 3.645 3.535 3.995 ;
+    LAYER mcon ;
+      RECT 0.375 0.425 0.545 0.595 ;
+      RECT 0.375 2.805 0.545 2.975 ;
+      RECT 0.835 1.785 1.005 1.955 ;
+      RECT 1.295 3.145 1.465 3.315 ;
+      RECT 1.755 0.425 1.925 0.595 ;
+      RECT 1.755 2.805 1.925 2.975 ;
+      RECT 1.985 3.825 2.155 3.995 ;
+      RECT 2.215 1.785 2.385 1.955 ;
+      RECT 2.675 0.425 2.845 0.595 ;
+      RECT 2.675 2.805 2.845 2.975 ;
+      RECT 2.905 3.825 3.075 3.995 ;
     LAYER met1 ;
       RECT 0.315 0.395 0.605 0.440 ;
       RECT 0.315 0.440 2.615 0.580 ;
