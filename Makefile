@@ -16,14 +16,14 @@ BOOT = $(PYTHON) -m otter_lint.stage
 
 PIP = $(PY) -m pip --disable-pip-version-check install --progress-bar off
 
-.PHONY: all test venv layout views unit signoff pending clean
+.PHONY: all test venv layout views unit block block-sim signoff pending clean
 
 # Keep the steps in order under -j
 .NOTPARALLEL: all test
 
-all: venv layout signoff pending
+all: venv layout block signoff pending
 
-test: venv unit layout signoff pending
+test: venv unit layout block signoff pending
 
 # Python environment
 venv: $(VENV)
@@ -38,6 +38,27 @@ layout: $(VENV)
 # Committed views
 views: layout
 	$(STAGE) views -- bash -euc 'mkdir -p views/lef; cp build/lef/*.lef views/lef/'
+
+# Routed block: one OpenROAD script a stage, then the GDS and the testbench
+BLOCK_STAGES = 1_floorplan 2_tapcell 3_pdn 4_place 5_fill 6_route 7_final
+OPENROAD = openroad -no_init -no_splash -exit
+
+block: layout
+	mkdir -p build/block/fa
+	for stage in $(BLOCK_STAGES); do \
+	    $(STAGE) block-$${stage#*_} -- bash -euo pipefail -c "$(OPENROAD) block/fa/flow/$$stage.tcl 2>&1 | tee build/block/fa/$$stage.log"; \
+	done
+	$(STAGE) block-planted -- bash -euc '\
+	    if $(OPENROAD) tests/cases/fa_two_row_on_vpwr.tcl > build/block/fa/planted.log 2>&1; then \
+	        echo "block-planted: FAILED: the flow passed a two-row cell on a VPWR edge"; exit 1; fi; \
+	    grep -q "flow: FAILED: check_power_grid -net VPWR" build/block/fa/planted.log || { \
+	        echo "block-planted: FAILED: the case stopped without the VPWR check, see build/block/fa/planted.log"; exit 1; }; \
+	    echo "block-planted: a two-row cell on a VPWR edge stopped the flow at check_power_grid"'
+	$(STAGE) block-stream -- $(PY) block/fa/stream.py
+	$(MAKE) --no-print-directory block-sim
+
+block-sim: $(VENV)
+	$(STAGE) block-sim -- $(PY) -m otter_lint block-sim build/block/fa/6_final.v
 
 # Unit tests
 unit: $(VENV)

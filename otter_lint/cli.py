@@ -16,11 +16,19 @@ def parser():
     site = commands.add_parser("site-lef", help="write the LEF of the sites otter7t and otter7t2")
     site.add_argument("--out", default="build/lef/otter_ncl_sites.lef", help="LEF file (default: %(default)s)")
 
+    block = commands.add_parser("block-sim", help="simulate a block netlist against its testbench")
+    block.add_argument("netlist", help="netlist of the block, fa.v or the routed netlist")
+    block.add_argument("--out", default="build/block-sim", help="folder for the runs, one per netlist (default: %(default)s)")
+
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+
+    if args.command == "block-sim":
+        from otter_lint import blocksim
+        return blocksim.main(Path(args.netlist), Path(args.out) / Path(args.netlist).stem)
 
     # Import the generator only when it is used
     from otter_lint.layout import build
