@@ -119,18 +119,20 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - ``otter7t2`` is an additional floorplan site, so that its rows exist only where the bottom rail is
        VGND, and ``check_power_grid`` runs on VPWR and VGND after placement and stops the flow when it fails.
-     - In part. Both sites are in ``build/lef/otter_ncl_sites.lef`` (``test_site_lef``), and TH34w2 gives SITE
-       ``otter7t2`` (``test_two_row_cell_builds_and_crosses_the_rail``). The first block with TH34w2, with
-       ``check_power_grid`` clean and signoff ``routed`` passing, waits for "Routed block"
-       (``spec:block:fa``).
+     - Closed. The block ``fa`` floorplans with ``otter7t2`` as an additional site, ``check_power_grid`` passes
+       on VPWR and VGND in the stage ``block-place``, and signoff ``routed`` passes, in every CI run. OpenROAD
+       26Q2 made ``otter7t2`` rows over the same row pairs when ``-additional_sites`` was left out of this
+       block's floorplan, so the stage ``block-planted`` moves a TH34w2 onto a VPWR edge by hand
+       (``tests/cases/fa_two_row_on_vpwr.tcl``), and the flow stops there with PSM-0069 on VPWR.
    * - R13
      - Every net of the first block starts at x. The environment drives the acknowledges from the outputs,
        which are x, so each TH22 register sees (0, x) from x and stays x, and the block deadlocks.
      - high
      - The environment holds every acknowledge at request-for-NULL until every register output reads 0, and
        only then closes the loop.
-     - The block testbench, with no x before the first DATA wave. Not built yet ("Routed block",
-       ``spec:block:fa``).
+     - Closed. ``block/fa/fa_tb.v`` holds both acknowledges low until the input register and the outputs read
+       0, and fails on any x after that; the stage ``block-sim`` passes all 8 operations on the routed netlist in
+       every CI run.
    * - R14
      - The plan said that one nfet and one pfet share 1.36 um of a column. With both poly pad levels in the
        channel a column holds 0.84 um of nfet plus pfet, so the sizing study could pick a 0.52 plus 0.84 um

@@ -13,16 +13,13 @@ PASS = "fa_tb: PASS 8 of 8 operations"
 
 # Planted netlists and the start of the FAIL line each must give
 PLANTED = {
-    "fa_swapped_sum.v": "fa_tb: FAIL operation 1: sum rails (1 0) read 10, expected DATA0",
+    "fa_swapped_sum.v": "fa_tb: FAIL register rails",
+    "fa_swapped_sum_gate.v": "fa_tb: FAIL operation 1: sum rails (1 0) read 10, expected DATA0",
     "fa_gate_left_out.v": "fa_tb: FAIL first NULL wave did not complete within 50 steps",
-    "fa_ack_swapped.v": "fa_tb: FAIL operation 4: the output register did not hold NULL",
-    "fa_output_register_bypassed.v": "fa_tb: FAIL operation 1: the output register did not hold NULL",
-}
-
-# Listed misses: planted netlists that the testbench passes, kept as known failures
-MISSED = {
-    "fa_input_register_bypassed.v": "the source changes its inputs only on kia, so the input register never has to hold",
-    "fa_input_ack_swapped.v": "an input register gate on kib only takes DATA later, which a zero-delay run does not flag",
+    "fa_ack_swapped.v": "fa_tb: FAIL register rails",
+    "fa_output_register_bypassed.v": "fa_tb: FAIL register rails",
+    "fa_input_register_bypassed.v": "fa_tb: FAIL register rails",
+    "fa_input_ack_swapped.v": "fa_tb: FAIL register rails",
 }
 
 
@@ -47,13 +44,6 @@ def test_planted_case_fails(name, tmp_path, capsys):
     assert status == 1
     assert any(line.startswith(PLANTED[name]) for line in output.splitlines()), output[-2000:]
     assert output.splitlines()[-1].startswith(f"block-sim {name}: FAIL fa_tb: FAIL")
-
-
-@pytest.mark.parametrize("name", sorted(MISSED))
-def test_listed_miss(name, tmp_path, capsys, request):
-    request.applymarker(pytest.mark.xfail(reason=f"listed miss: {MISSED[name]}", strict=True))
-    status, output = simulate(CASES / name, tmp_path / name, capsys)
-    assert status == 1, f"{name} passes the testbench"
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

@@ -1,8 +1,7 @@
 // NCL full adder with one input register gate on the output acknowledge
 
-// Deliberate test case for block-sim, which fa_tb.v does not catch yet: fa.v with
-// reg_a0 on kib instead of kia. The gate only takes DATA later than its
-// neighbours, which a zero-delay run does not show as a fault.
+// Deliberate test case for block-sim, kept to fail: fa.v with reg_a0 on kib
+// instead of kia.
 
 `timescale 1ns / 1ps
 `default_nettype none

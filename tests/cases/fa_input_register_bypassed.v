@@ -1,8 +1,7 @@
 // NCL full adder with one input register gate bypassed
 
-// Deliberate test case for block-sim, which fa_tb.v does not catch yet: fa.v with
-// reg_b1 replaced by a wire, so rb1 follows b1 whatever kia asks. The source
-// changes its inputs only on kia, so the input register never has to hold.
+// Deliberate test case for block-sim, kept to fail: fa.v with reg_b1 replaced
+// by a wire, so rb1 follows b1 whatever kia asks.
 
 `timescale 1ns / 1ps
 `default_nettype none

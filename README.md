@@ -20,6 +20,7 @@ the two it holds X. The cells built now are listed below.
 | `otter_ncl__th23_1` | TH23 | two of A, B and C are high | A, B and C are low | `otter7t` |
 | `otter_ncl__th34w2_1` | TH34w2 (A weighs 2) | A and one of B, C and D are high, or B, C and D are high | A, B, C and D are low | `otter7t2` |
 | `otter_ncl__tap_1` | well taps (ntap under VPWR, ptap under VGND) | | | `otter7t` |
+| `otter_ncl__fill_1` | filler, the row's rails, wells, implants and hvtp with no device | | | `otter7t` |
 
 TH34w2 does not route in one row, so it is drawn two rows high on the site `otter7t2` (0.46 um by 4.76 um),
 with VGND at the bottom and top edges and VPWR in the middle. When you floorplan a block, give `otter7t2` as
@@ -79,11 +80,13 @@ your home folder is read.
 
 | target | what it does |
 |---|---|
-| `all` | the default: `venv`, `layout`, `signoff` and `pending` |
-| `test` | `venv`, `unit`, `layout`, `signoff` and `pending`, in that order, stopping at the first failure |
+| `all` | the default: `venv`, `layout`, `block`, `signoff` and `pending` |
+| `test` | `venv`, `unit`, `layout`, `block`, `signoff` and `pending`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
 | `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
+| `block` | places and routes the full adder `block/fa` in OpenROAD, one stage at a time, streams its GDS with KLayout and runs `block-sim` (files in `build/block/fa/`) |
+| `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/6_final.v` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml`, and when that exits non-zero prints the open items and fails |
 | `pending` | prints `signoff/pending`, and fails when the file is missing |
@@ -97,9 +100,10 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files and the layout generator (`layout/`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the layout generator (`layout/`) and the block testbench runner (`blocksim.py`) |
 | `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
 | `signoff/` | the sign-off configuration `otter_ncl.toml` and the open items in `pending` |
+| `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
 | `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
 | `doc/` | the user guide (`guide.md`) and the design review table (`design_review.rst`) |
 | `views/` | the committed LEF |

@@ -51,6 +51,7 @@ The sizes of the devices on every NULL leakage path will be chosen by the leakag
 | `otter_ncl__th23_1` | A, B, C | X | VPWR, VGND, VPB, VNB | `otter7t` |
 | `otter_ncl__th34w2_1` | A (weight 2), B, C, D | X | VPWR, VGND, VPB, VNB | `otter7t2` |
 | `otter_ncl__tap_1` | none | none | VPWR, VGND, VPB, VNB | `otter7t` |
+| `otter_ncl__fill_1` | none | none | VPWR, VGND, VPB, VNB | `otter7t` |
 
 | cell | X is asserted when | X is deasserted when | form | transistors |
 |---|---|---|---|---|
@@ -61,6 +62,25 @@ The sizes of the devices on every NULL leakage path will be chosen by the leakag
 VPWR and VGND are the met1 rails. VPB is labelled on nwell and VNB on pwell, and both are LEF pins on those
 layers, so a cell without taps still extracts with four supply ports. The tap cell ties VPB to VPWR and VNB to
 VGND for the cells around it. The two VGND rails of a two-row cell are one port, which the block's rails join.
+
+The fill cell is one site wide and carries the row's rails, nwell, implants and hvtp with no device, so that an
+empty site between two cells is clean (its LEF class is CORE SPACER). Without it the kit's DRC deck finds
+nwell.1, nwell.2a, hvtp.1 and hvtp.2 errors in the gaps, because every cell draws nwell 0.19 um past its sides
+and hvtp to its top edge.
+
+Each signal pin of the LEF carries an antenna figure measured on the drawn cell. An input carries
+ANTENNAGATEAREA, the poly over diffusion of every gate on its net, and an output carries ANTENNADIFFAREA, the
+contacted diffusion of its net between the poly lines. The LEF also gives the cell's mcon cuts, in the pins and
+in OBS, because the router otherwise puts its own contact on a pin 0.06 um from one of them (ct.2).
+
+| cell | A | B | C | D | X |
+|---|---|---|---|---|---|
+| `otter_ncl__th22_1` | 0.216 | 0.216 | | | 0.216 |
+| `otter_ncl__th23_1` | 0.324 | 0.324 | 0.324 | | 0.216 |
+| `otter_ncl__th34w2_1` | 0.216 | 0.216 | 0.216 | 0.216 | 0.216 |
+
+The figures are in um2, gate area for the inputs and diffusion area for X. X also reaches the gates of the
+hold devices inside the cell, which the LEF leaves out, as the kit's LEF does for its outputs.
 
 Each cell family has a folder under `library/cells/` (for example `library/cells/th22/`). It contains
 `definition.json` with the description and ports, a schematic for each drive (`otter_ncl__th22_1.spice`), a
@@ -205,6 +225,93 @@ spacings, areas and grid before it writes.
 Build one cell with `.venv/bin/otter-lint layout otter_ncl__th22_1`. Without cell names it builds every cell
 that has a recipe, and it fails when it finds no recipe at all, or a schematic with no recipe whose family has
 no `spec:cell` row in `signoff/pending`.
+
+## Routed block
+
+The first routed block, `fa` in `block/fa/fa.v`, is a dual-rail NCL full adder between two registers of TH22
+gates. Each input and output is a pair of rails. Rail 0 high is DATA0, rail 1 high is DATA1, and both low is
+NULL. The carry rails are TH23 gates, and each sum rail is a TH34w2 gate whose weighted input A is the carry
+rail of the other value. The registers have no reset, and each takes its acknowledge from a block port.
+
+| port | direction | meaning |
+|---|---|---|
+| `a0`, `a1`, `b0`, `b1`, `ci0`, `ci1` | input | the operands and the carry in, dual rail |
+| `kia` | input | the input register's acknowledge, high for request-for-DATA and low for request-for-NULL |
+| `kib` | input | the output register's acknowledge, in the same sense |
+| `s0`, `s1`, `co0`, `co1` | output | the sum and the carry out, dual rail, from the output register |
+
+| instances | cell | function |
+|---|---|---|
+| `reg_a0` to `reg_ci1` (6) | `otter_ncl__th22_1` | input register, each rail with `kia` |
+| `carry_0`, `carry_1` | `otter_ncl__th23_1` | carry rails, two of the three rails of one value |
+| `sum_0`, `sum_1` | `otter_ncl__th34w2_1` | sum rails, with the other value's carry rail as A |
+| `reg_s0` to `reg_co1` (4) | `otter_ncl__th22_1` | output register, each rail with `kib` |
+
+OpenROAD builds the block with one Tcl script a stage in `block/fa/flow/`, from the repository root, after
+`make layout`. The settings are in `block/fa/flow/config.tcl`. `make block` runs every stage, streams the GDS
+and runs the testbench on the routed netlist. Each stage prints its wall and core time, and each stage stops
+the run when it fails.
+
+| stage | script | does | stops when |
+|---|---|---|---|
+| `block-floorplan` | `1_floorplan.tcl` | reads the technology LEF, both sites and the cells' LEF, floorplans on `otter7t` with `otter7t2` as an additional site, makes the tracks from the technology LEF and places the pins on met2 and met3 | a read or link fails |
+| `block-tapcell` | `2_tapcell.tcl` | places `otter_ncl__tap_1` every 7 um | |
+| `block-pdn` | `3_pdn.tcl` | connects VPWR and VPB to VPWR and VGND and VNB to VGND, and builds met1 rails, met4 and met5 straps, and pins on met5 | |
+| `block-place` | `4_place.tcl` | global and detailed placement, `check_placement`, and `check_power_grid` on VPWR and VGND | a cell is illegal or a supply pin misses the grid |
+| `block-fill` | `5_fill.tcl` | fills every empty site with `otter_ncl__fill_1` | a cell is illegal |
+| `block-route` | `6_route.tcl` | global and detailed route on met1 to met5, with seed 42 and two threads, then `check_antennas` | a violation, an unrouted net or an antenna fault is left |
+| `block-final` | `7_final.tcl` | writes `6_final.odb`, `.def` and `.v`, and prints the core, the utilisation and the instances | |
+| `block-planted` | `tests/cases/fa_two_row_on_vpwr.tcl` | moves a TH34w2 one row up, onto a VPWR edge, and runs the supply check | the check passes the moved cell |
+| `block-stream` | `block/fa/stream.py` | reads the DEF with the LEF and `block/fa/layers.map`, swaps each cell's abstract for its GDS and writes `6_final.gds` | a file or a cell's LEF or GDS is missing |
+| `block-sim` | `otter-lint block-sim` | runs `block/fa/fa_tb.v` on `6_final.v` in Icarus Verilog | the result line is not `fa_tb: PASS 8 of 8 operations` |
+
+Every file is written to `build/block/fa/`, and none is committed. The tap distance is 7 um, not the 14 um
+that the tap reach of 15 um would suggest, because this OpenROAD puts the first tap of a row at one or two
+distances from its start. signoff's `routed` check reads `6_final.odb` and `6_final.gds`, and its DRC (Magic
+and the kit's KLayout deck) and LVS judge the block.
+
+OpenROAD 26Q2 made `otter7t2` rows over the same row pairs with `-additional_sites` left out of the floorplan,
+so a run without it would not show the fault of finding R12. The planted stage moves the cell by hand instead,
+and `check_power_grid` stops it with PSM-0069 on VPWR.
+
+### Testbench
+
+`block/fa/fa_tb.v` is the environment of the block. Every gate starts at x. The testbench holds `kia` and
+`kib` at request-for-NULL with every input NULL until the input register and the four outputs read 0, and only
+then closes the loop. After that a source and a sink run side by side.
+
+| part | acts on | does |
+|---|---|---|
+| source | the input register's completion, read from the nets `ra0` to `rci1` | puts DATA on one input pair a step when the register reads NULL, and NULL one pair a step when it reads DATA |
+| `kia` | the output register's completion | falls when both output pairs hold DATA and rises when all four outputs are low, a quarter step later |
+| sink | the outputs | holds `kib` for 5 steps, during which the outputs must not move, then asks for DATA, checks the sum and carry against A + B + Ci, holds again and asks for NULL |
+| register check | every rail of both registers | twice a step, requires each register output to equal TH22 of its input and its acknowledge, with hysteresis |
+
+All 8 operations go through DATA and NULL. An x or z on an output after the first NULL wave, a pair with both
+rails high, a wrong result, a register rail that does not follow its TH22 function, or a phase that takes more
+than 50 steps of 1 ns fails the run. The source may put the next DATA while the output register still holds the
+last result, as an NCL source does, so both registers must hold. Run it on any netlist of the block:
+
+```
+.venv/bin/otter-lint block-sim build/block/fa/6_final.v
+```
+
+The netlist must keep the net names `ra0` to `rci1`, `sum0`, `sum1`, `carry0` and `carry1` of `fa.v`, which
+OpenROAD's routed netlist does. The planted netlists in `tests/cases/` are run by `tests/test_block_sim.py`, and
+each must fail.
+
+| netlist | fault | first failure |
+|---|---|---|
+| `fa_swapped_sum.v` | sum rails crossed at the output register | register check |
+| `fa_swapped_sum_gate.v` | outputs of the two TH34w2 gates crossed | wrong sum at operation 1 |
+| `fa_gate_left_out.v` | TH23 `carry_1` left out | the first NULL wave leaves x |
+| `fa_ack_swapped.v` | `reg_co1` on `kia` | register check |
+| `fa_output_register_bypassed.v` | `reg_s0` replaced by a wire | register check |
+| `fa_input_register_bypassed.v` | `reg_b1` replaced by a wire | register check |
+| `fa_input_ack_swapped.v` | `reg_a0` on `kib` | register check |
+
+The cell models have no delay, so the testbench does not show hazards or timing, and it drives the input pairs
+in one order only (A, then B, then Ci).
 
 ## Sign-off
 
