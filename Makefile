@@ -40,25 +40,35 @@ views: layout
 	$(STAGE) views -- bash -euc 'mkdir -p views/lef; cp build/lef/*.lef views/lef/'
 
 # Routed block: one OpenROAD script a stage, then the GDS and the testbench
-BLOCK_STAGES = 1_floorplan 2_tapcell 3_pdn 4_place 5_fill 6_route 7_final
+# Each stage reads the database of the one before, so `make block-route` reruns
+# only the routing.
+BLOCK = build/block/fa
+BLOCK_STAGES = floorplan tapcell pdn place fill route final
 OPENROAD = openroad -no_init -no_splash -exit
 
+.PHONY: $(addprefix block-,$(BLOCK_STAGES)) block-planted block-stream
+
 block: layout
-	mkdir -p build/block/fa
-	for stage in $(BLOCK_STAGES); do \
-	    $(STAGE) block-$${stage#*_} -- bash -euo pipefail -c "$(OPENROAD) block/fa/flow/$$stage.tcl 2>&1 | tee build/block/fa/$$stage.log"; \
-	done
-	$(STAGE) block-planted -- bash -euc '\
-	    if $(OPENROAD) tests/cases/fa_two_row_on_vpwr.tcl > build/block/fa/planted.log 2>&1; then \
+	for stage in $(BLOCK_STAGES) planted stream sim; do $(MAKE) --no-print-directory block-$$stage; done
+
+$(addprefix block-,$(BLOCK_STAGES)): block-%:
+	mkdir -p $(BLOCK)
+	$(STAGE) $@ -- bash -euo pipefail -c '$(OPENROAD) $(wildcard block/fa/flow/*_$*.tcl) 2>&1 | tee $(BLOCK)/$*.log'
+
+# The two-row cell moved onto a VPWR edge must stop the flow
+block-planted:
+	$(STAGE) $@ -- bash -euc '\
+	    if $(OPENROAD) tests/cases/fa_two_row_on_vpwr.tcl > $(BLOCK)/planted.log 2>&1; then \
 	        echo "block-planted: FAILED: the flow passed a two-row cell on a VPWR edge"; exit 1; fi; \
-	    grep -q "flow: FAILED: check_power_grid -net VPWR" build/block/fa/planted.log || { \
-	        echo "block-planted: FAILED: the case stopped without the VPWR check, see build/block/fa/planted.log"; exit 1; }; \
+	    grep -q "flow: FAILED: check_power_grid -net VPWR" $(BLOCK)/planted.log || { \
+	        echo "block-planted: FAILED: the case stopped without the VPWR check, see $(BLOCK)/planted.log"; exit 1; }; \
 	    echo "block-planted: a two-row cell on a VPWR edge stopped the flow at check_power_grid"'
-	$(STAGE) block-stream -- $(PY) block/fa/stream.py
-	$(MAKE) --no-print-directory block-sim
+
+block-stream: $(VENV)
+	$(STAGE) $@ -- $(PY) block/fa/stream.py
 
 block-sim: $(VENV)
-	$(STAGE) block-sim -- $(PY) -m otter_lint block-sim build/block/fa/6_final.v
+	$(STAGE) $@ -- $(PY) -m otter_lint block-sim $(BLOCK)/6_final.v
 
 # Unit tests
 unit: $(VENV)

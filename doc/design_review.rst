@@ -122,7 +122,7 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - Closed. The block ``fa`` floorplans with ``otter7t2`` as an additional site, ``check_power_grid`` passes
        on VPWR and VGND in the stage ``block-place``, and signoff ``routed`` passes, in every CI run. OpenROAD
        26Q2 made ``otter7t2`` rows over the same row pairs when ``-additional_sites`` was left out of this
-       block's floorplan, so the stage ``block-planted`` moves a TH34w2 onto a VPWR edge by hand
+       block's floorplan, so the stage ``block-planted`` moves a TH34w2 onto a VPWR edge with setLocation
        (``tests/cases/fa_two_row_on_vpwr.tcl``), and the flow stops there with PSM-0069 on VPWR.
    * - R13
      - Every net of the first block starts at x. The environment drives the acknowledges from the outputs,

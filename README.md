@@ -86,6 +86,8 @@ your home folder is read.
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
 | `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
 | `block` | places and routes the full adder `block/fa` in OpenROAD, one stage at a time, streams its GDS with KLayout and runs `block-sim` (files in `build/block/fa/`) |
+| `block-floorplan` to `block-final` | one OpenROAD stage of the block each (`floorplan`, `tapcell`, `pdn`, `place`, `fill`, `route`, `final`), reading the database that the stage before wrote |
+| `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
 | `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/6_final.v` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml`, and when that exits non-zero prints the open items and fails |
@@ -117,13 +119,24 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 48.7 s | 46.0 s |
-| `unit` | the unit tests | 10.5 s | 9.8 s |
-| `layout` | the layout generator on every cell, and the site LEF | 10.4 s | 11.9 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml` | 15.7 s | 53.0 s |
+| `venv` | creating `.venv` and installing the pinned packages | 43.3 s | 42.3 s |
+| `unit` | the unit tests | 13.4 s | 12.8 s |
+| `layout` | the layout generator on every cell, and the site LEF | 11.2 s | 12.8 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.4 s | 0.3 s |
+| `block-tapcell` | tap cells | 0.2 s | 0.2 s |
+| `block-pdn` | power grid | 0.3 s | 0.3 s |
+| `block-place` | placement and `check_power_grid` | 0.3 s | 0.3 s |
+| `block-fill` | fillers | 0.3 s | 0.3 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 8.5 s | 12.5 s |
+| `block-final` | ODB, DEF and routed netlist | 0.3 s | 0.3 s |
+| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.3 s | 0.3 s |
+| `block-stream` | GDS of the block with KLayout | 0.4 s | 0.4 s |
+| `block-sim` | the testbench on the routed netlist | 0.2 s | 0.2 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | 16.6 s | 63.6 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit 7b1d512 on 2026-12-20, on an 8-core
-machine, with TH22, TH23, TH34w2 and the tap cell. The whole run took 86 s of wall time and 121 s of CPU time.
+These figures come from `.ci/run` on a clean clone of main at commit cbe830d on 2026-12-20, on an 8-core
+machine, with TH22, TH23, TH34w2, the tap cell, the fill cell and the routed block. The stages add up to 96 s of
+wall time and 147 s of CPU time, so on 2 cores the run should take about 2.5 minutes of the 60.
 
 Every added cell, drive or corner is charged against this budget before it lands.

@@ -249,7 +249,8 @@ rail of the other value. The registers have no reset, and each takes its acknowl
 
 OpenROAD builds the block with one Tcl script a stage in `block/fa/flow/`, from the repository root, after
 `make layout`. The settings are in `block/fa/flow/config.tcl`. `make block` runs every stage, streams the GDS
-and runs the testbench on the routed netlist. Each stage prints its wall and core time, and each stage stops
+and runs the testbench on the routed netlist. `make block-route` and the other stage targets run one stage
+from the database of the stage before, so you can rerun a stage after changing its script. Each stage prints its wall and core time, and each stage stops
 the run when it fails.
 
 | stage | script | does | stops when |
@@ -268,11 +269,13 @@ the run when it fails.
 Every file is written to `build/block/fa/`, and none is committed. The tap distance is 7 um, not the 14 um
 that the tap reach of 15 um would suggest, because this OpenROAD puts the first tap of a row at one or two
 distances from its start. signoff's `routed` check reads `6_final.odb` and `6_final.gds`, and its DRC (Magic
-and the kit's KLayout deck) and LVS judge the block.
+and the kit's KLayout deck) and LVS judge the block. It does not judge the block's antennas, timing or
+density. The antenna check is the flow's `check_antennas`, which reads the figures of the cells' LEF, and the
+block has no timing constraint, because its handshake does not depend on delay.
 
 OpenROAD 26Q2 made `otter7t2` rows over the same row pairs with `-additional_sites` left out of the floorplan,
-so a run without it would not show the fault of finding R12. The planted stage moves the cell by hand instead,
-and `check_power_grid` stops it with PSM-0069 on VPWR.
+so a run without it would not show the fault of finding R12. The planted stage moves the cell there with
+`setLocation` instead, and `check_power_grid` stops it with PSM-0069 on VPWR.
 
 ### Testbench
 
@@ -367,7 +370,7 @@ the list after the sign-off run.
 ## Results
 
 The areas below are signoff's `area_um2` figures from `.ci/run` on a clean clone of main at commit 7b1d512
-on 2026-12-20.
+on 2026-12-20, and for the fill cell at commit cbe830d.
 
 | cell | site | sites | area (um2) |
 |---|---|---|---|
@@ -375,6 +378,29 @@ on 2026-12-20.
 | `otter_ncl__th23_1` | `otter7t` | 15 | 16.422 |
 | `otter_ncl__th34w2_1` | `otter7t2` | 9 | 19.706 |
 | `otter_ncl__tap_1` | `otter7t` | 2 | 2.1896 |
+| `otter_ncl__fill_1` | `otter7t` | 1 | 1.0948 |
+
+The routed block `fa` below is from the stage `block-final` of the same run at commit cbe830d, where signoff's
+`routed` check passed (DRC in Magic and the kit's KLayout deck, and LVS of 208 devices). The utilisation is the
+area of the logic cells over the core area. OpenROAD was asked for 45 %, and it snapped the core to whole sites
+and row pairs (the lower left corner moved from 2.72, 2.72 um to 2.76, 4.76 um), which made the core smaller.
+
+| figure | value |
+|---|---|
+| core | 19.32 um x 16.66 um, 321.9 um2 (7 rows) |
+| logic cells | 170.8 um2 |
+| utilisation | 53.1 % |
+| detailed route violations | 0 |
+| antenna violations (`check_antennas`) | 0 |
+
+| cell | instances |
+|---|---|
+| `otter_ncl__th22_1` | 10 |
+| `otter_ncl__th23_1` | 2 |
+| `otter_ncl__th34w2_1` | 2 |
+| `otter_ncl__tap_1` | 9 |
+| `otter_ncl__fill_1` | 120 |
+| total | 143 |
 
 Liberty for the tt and ss corners will go in `views/lib/`, with the Verilog delays written from it into
 `views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd, the
