@@ -119,24 +119,25 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 43.3 s | 42.3 s |
-| `unit` | the unit tests | 13.4 s | 12.8 s |
-| `layout` | the layout generator on every cell, and the site LEF | 11.2 s | 12.8 s |
-| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.4 s | 0.3 s |
+| `venv` | creating `.venv` and installing the pinned packages | 41.1 s | 39.9 s |
+| `unit` | the unit tests | 12.5 s | 12.2 s |
+| `layout` | the layout generator on every cell, and the site LEF | 10.5 s | 12.2 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.3 s | 0.3 s |
 | `block-tapcell` | tap cells | 0.2 s | 0.2 s |
-| `block-pdn` | power grid | 0.3 s | 0.3 s |
+| `block-pdn` | power grid | 0.2 s | 0.2 s |
 | `block-place` | placement and `check_power_grid` | 0.3 s | 0.3 s |
 | `block-fill` | fillers | 0.3 s | 0.3 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 8.5 s | 12.5 s |
-| `block-final` | ODB, DEF and routed netlist | 0.3 s | 0.3 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 8.0 s | 11.2 s |
+| `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
 | `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.3 s | 0.3 s |
-| `block-stream` | GDS of the block with KLayout | 0.4 s | 0.4 s |
+| `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
 | `block-sim` | the testbench on the routed netlist | 0.2 s | 0.2 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml` | 16.6 s | 63.6 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | 14.7 s | 58.0 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit cbe830d on 2026-12-20, on an 8-core
-machine, with TH22, TH23, TH34w2, the tap cell, the fill cell and the routed block. The stages add up to 96 s of
-wall time and 147 s of CPU time, so on 2 cores the run should take about 2.5 minutes of the 60.
+These figures come from `.ci/run` on a clean clone of main at commit b167f5a on 2026-12-20, on an 8-core
+machine, with TH22, TH23, TH34w2, the tap cell, the fill cell and the routed block. The stages add up to 89 s of
+wall time and 136 s of CPU time. The run has not been timed on 2 cores, but its CPU time is far inside the 100
+core-minutes.
 
 Every added cell, drive or corner is charged against this budget before it lands.
