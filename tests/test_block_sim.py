@@ -1,5 +1,6 @@
 # Block simulation tests
 
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,16 +12,27 @@ FA = REPOSITORY / "block" / "fa" / "fa.v"
 CASES = REPOSITORY / "tests" / "cases"
 PASS = "fa_tb: PASS 8 of 8 operations"
 
-# Planted netlists and the start of the FAIL line each must give
-PLANTED = {
-    "fa_swapped_sum.v": "fa_tb: FAIL register rails",
-    "fa_swapped_sum_gate.v": "fa_tb: FAIL operation 1: sum rails (1 0) read 10, expected DATA0",
-    "fa_gate_left_out.v": "fa_tb: FAIL first NULL wave did not complete within 50 steps",
-    "fa_ack_swapped.v": "fa_tb: FAIL register rails",
-    "fa_output_register_bypassed.v": "fa_tb: FAIL register rails",
-    "fa_input_register_bypassed.v": "fa_tb: FAIL register rails",
-    "fa_input_ack_swapped.v": "fa_tb: FAIL register rails",
-}
+PLANTED = tomllib.loads((CASES / "fa_planted.toml").read_text())
+
+
+class PlantError(AssertionError):
+    pass
+
+
+def planted(name, folder):
+    """fa.v with the case's lines replaced, written to folder; every old line must occur exactly once."""
+    case = PLANTED[name]
+    if len(case["old"]) != len(case["new"]):
+        raise PlantError(f"{name}: {len(case['old'])} old lines against {len(case['new'])} new ones")
+    text = FA.read_text()
+    for old, new in zip(case["old"], case["new"]):
+        if text.count(old) != 1:
+            raise PlantError(f"{name}: {old!r} occurs {text.count(old)} times in fa.v, not once")
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{name}.v"
+    netlist.write_text(f"// {name}: deliberate test case, {case['says']}\n" + text)
+    return netlist
 
 
 def simulate(netlist, workdir, capsys):
@@ -40,10 +52,19 @@ def test_fa_passes(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", sorted(PLANTED))
 def test_planted_case_fails(name, tmp_path, capsys):
-    status, output = simulate(CASES / name, tmp_path / name, capsys)
+    print(f"{name}: {PLANTED[name]['says']}")
+    netlist = planted(name, tmp_path / "cases")
+    status, output = simulate(netlist, tmp_path / name, capsys)
     assert status == 1
-    assert any(line.startswith(PLANTED[name]) for line in output.splitlines()), output[-2000:]
-    assert output.splitlines()[-1].startswith(f"block-sim {name}: FAIL fa_tb: FAIL")
+    assert any(line.startswith(PLANTED[name]["fails"]) for line in output.splitlines()), output[-2000:]
+    assert output.splitlines()[-1].startswith(f"block-sim {name}.v: FAIL fa_tb: FAIL")
+
+
+def test_planted_line_not_in_fa_is_refused(tmp_path, monkeypatch):
+    case = dict(PLANTED["fa_ack_swapped"], old=["otter_ncl__th22_1 reg_co9 (.A(carry1), .B(kib), .X(co9));"])
+    monkeypatch.setitem(PLANTED, "fa_ack_swapped", case)
+    with pytest.raises(PlantError, match="occurs 0 times in fa.v"):
+        planted("fa_ack_swapped", tmp_path)
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

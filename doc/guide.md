@@ -79,7 +79,8 @@ in OBS, because the router otherwise puts its own contact on a pin 0.06 um from 
 | `otter_ncl__th23_1` | 0.324 | 0.324 | 0.324 | | 0.216 |
 | `otter_ncl__th34w2_1` | 0.216 | 0.216 | 0.216 | 0.216 | 0.216 |
 
-The figures are in um2, gate area for the inputs and diffusion area for X. X also reaches the gates of the
+The figures are in um2, gate area for the inputs and diffusion area for X, as written in `views/lef/`, which
+signoff's `rebuilt` check held equal to the LEF built in the CI run at 45b2688. X also reaches the gates of the
 hold devices inside the cell, which the LEF leaves out, as the kit's LEF does for its outputs.
 
 Each cell family has a folder under `library/cells/` (for example `library/cells/th22/`). It contains
@@ -300,18 +301,19 @@ last result, as an NCL source does, so both registers must hold. Run it on any n
 ```
 
 The netlist must keep the net names `ra0` to `rci1`, `sum0`, `sum1`, `carry0` and `carry1` of `fa.v`, which
-OpenROAD's routed netlist does. The planted netlists in `tests/cases/` are run by `tests/test_block_sim.py`, and
-each must fail.
+OpenROAD's routed netlist does. The planted faults are listed in `tests/cases/fa_planted.toml`, each as lines
+of `fa.v` and their replacement. `tests/test_block_sim.py` writes each netlist, runs the testbench on it and
+requires it to fail.
 
-| netlist | fault | first failure |
+| case | fault | first failure |
 |---|---|---|
-| `fa_swapped_sum.v` | sum rails crossed at the output register | register check |
-| `fa_swapped_sum_gate.v` | outputs of the two TH34w2 gates crossed | wrong sum at operation 1 |
-| `fa_gate_left_out.v` | TH23 `carry_1` left out | the first NULL wave leaves x |
-| `fa_ack_swapped.v` | `reg_co1` on `kia` | register check |
-| `fa_output_register_bypassed.v` | `reg_s0` replaced by a wire | register check |
-| `fa_input_register_bypassed.v` | `reg_b1` replaced by a wire | register check |
-| `fa_input_ack_swapped.v` | `reg_a0` on `kib` | register check |
+| `fa_swapped_sum` | sum rails crossed at the output register | register check |
+| `fa_swapped_sum_gate` | outputs of the two TH34w2 gates crossed | wrong sum at operation 1 |
+| `fa_gate_left_out` | TH23 `carry_1` left out | the first NULL wave leaves x |
+| `fa_ack_swapped` | `reg_co1` on `kia` | register check |
+| `fa_output_register_bypassed` | `reg_s0` replaced by a wire | register check |
+| `fa_input_register_bypassed` | `reg_b1` replaced by a wire | register check |
+| `fa_input_ack_swapped` | `reg_a0` on `kib` | register check |
 
 The cell models have no delay, so the testbench does not show hazards or timing, and it drives the input pairs
 in one order only (A, then B, then Ci).
