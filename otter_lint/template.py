@@ -47,6 +47,7 @@ SCHEMA = {
     "device": {
         "width": BOUNDED,
         "length": BOUNDED,
+        "max_length": BOUNDED,
         "special_below": BOUNDED,
         "nfet": TEXT,
         "pfet": TEXT,

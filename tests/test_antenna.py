@@ -43,13 +43,13 @@ def test_th22_pins_against_hand_calculation(library, tmp_path):
     _, lef_path = build.build_cell(TH22, library, tmp_path / "out")
     text = lef_path.read_text()
 
-    # A gates MNSA, MNHA, MPRA and MPHA, each a 0.15 um poly line across 0.36 um of diffusion
-    gate_a = 4 * 0.36 * 0.15
-    # X is the drain of MNO and MPO at the right end of each row: from the poly edge at x = 3.525 to the
-    # diffusion end at x = 3.825, over the nfet row (y 0.235 to 0.595) and the pfet row (y 1.785 to 2.145)
-    diffusion_x = (3.825 - 3.525) * (0.595 - 0.235) + (3.825 - 3.525) * (2.145 - 1.785)
+    # A gates MNSA and MNHA (0.17 um poly lines) and MPRA and MPHA (0.15 um), each across 0.36 um of diffusion
+    gate_a = 2 * 0.36 * 0.17 + 2 * 0.36 * 0.15
+    # X is the drain of MNO and MPO at the right end of each row: from the poly edge at x = 3.065 to the
+    # diffusion end at x = 3.365, over the nfet row (y 0.235 to 0.595) and the pfet row (y 1.785 to 2.145)
+    diffusion_x = (3.365 - 3.065) * (0.595 - 0.235) + (3.365 - 3.065) * (2.145 - 1.785)
     print(f"hand calculation: A {gate_a:.6f} um2, X {diffusion_x:.6f} um2")
-    assert gate_a == pytest.approx(0.216) and diffusion_x == pytest.approx(0.216)
+    assert gate_a == pytest.approx(0.2304) and diffusion_x == pytest.approx(0.216)
 
     # Read the figures where the kit puts them, after USE and before PORT
     for port, keyword, expected in (("A", "ANTENNAGATEAREA", gate_a), ("B", "ANTENNAGATEAREA", gate_a),

@@ -39,7 +39,7 @@ def test_th22_builds(library, tmp_path):
     gds, lef_path = build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
     text = lef_path.read_text()
     assert gds.stat().st_size > 0
-    assert "SITE otter7t ;" in text and "SIZE 4.140 BY 2.380 ;" in text
+    assert "SITE otter7t ;" in text and "SIZE 3.680 BY 2.380 ;" in text
     for port in ("A", "B", "X", "VPWR", "VGND", "VPB", "VNB"):
         assert f"PIN {port}\n" in text
     assert "OBS" in text
@@ -99,7 +99,7 @@ def test_device_left_out(library, tmp_path):
 
 
 def test_devices_that_do_not_abut(library, tmp_path):
-    write_recipe(library, recipe_text(library).replace('"MNSB", "MNSA"', '"MNSA", "MNSB"').replace('"MPRB", "MPRA"', '"MPRA", "MPRB"'))
+    write_recipe(library, recipe_text(library).replace('"MNHA", "MNHX"', '"MNHX", "MNHA"'))
     with pytest.raises(placer.PlaceError, match="shares no node"):
         build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
 
@@ -356,7 +356,49 @@ def test_two_row_recipe_errors(double, tmp_path):
     path.write_text(text.replace('site = "otter7t2"', 'site = "nosite"'))
     with pytest.raises(placer.PlaceError, match="recipe site 'nosite' is neither otter7t nor otter7t2"):
         build.build_cell(TH34W2, double, tmp_path / "out")
-    path.write_text(text.replace('"MNPD"]', '"MNPD", "MNPD"]').replace('"MPSD"]', '"MPSD", "MPSD"]'))
+    path.write_text(text.replace('"MNPD", "-"]', '"MNPD", "MNPD"]').replace('"MPSD", "-"]', '"MPSD", "MPSD"]'))
     with pytest.raises(placer.PlaceError, match="places a device twice"):
         build.build_cell(TH34W2, double, tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+# Gate lengths
+
+def schematic_text(library):
+    return (library / "cells" / "th22" / "otter_ncl__th22_1.spice").read_text()
+
+
+def write_schematic(library, text):
+    (library / "cells" / "th22" / "otter_ncl__th22_1.spice").write_text(text)
+
+
+def test_gate_drawn_at_each_device_length(library):
+    print("placing TH22 with MNSA at L 0.17 um under MPRA at L 0.15 um")
+    t = template.load(library / "template.toml")
+    schematic = read(library / "cells" / "th22" / "otter_ncl__th22_1.spice", "otter_ncl__th22_1")
+    recipe = placer.read_recipe(library / "cells" / "th22" / "otter_ncl__th22_1.toml", "otter_ncl__th22_1")
+    placement = placer.place(t, schematic, recipe)
+    column = next(column for column in placement.columns if column.nfet and column.nfet.name == "MNSA")
+    assert column.pfet.name == "MPRA"
+    x = placer.HALF * column.i
+    lines = sorted(rect for layer, rect, _ in placement.shapes if layer == "poly" and rect[0] < x < rect[2]
+                   and rect[3] - rect[1] > 400)
+    widths = [rect[2] - rect[0] for rect in lines]
+    print(f"poly widths in the column: {widths} nm")
+    assert widths == [170, 150]
+    assert lines[0][3] == lines[1][1], "the two pieces must meet under the poly pad"
+
+
+@pytest.mark.parametrize("size, message", [
+    ("w=0.36 l=0.18", "MNSA has L 0.18 um; the gate pitch draws 0.15 to 0.17 um"),
+    ("w=0.36 l=0.14", "MNSA has L 0.14 um; the gate pitch draws 0.15 to 0.17 um"),
+    ("w=0.36 l=0.165", "MNSA has L 0.165 um, which is not a whole 0.01 um"),
+    ("w=0.42 l=0.17", "MNSA is 0.42 um wide; the row draws 0.36 um devices only"),
+])
+def test_gate_size_past_what_the_row_draws(library, tmp_path, size, message):
+    text = schematic_text(library)
+    line = next(line for line in text.splitlines() if line.startswith("MNSA "))
+    write_schematic(library, text.replace(line, line.replace("w=0.36 l=0.17", size)))
+    with pytest.raises(placer.PlaceError, match=message):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    print(f"refused as expected: {size}")

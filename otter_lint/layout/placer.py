@@ -211,12 +211,16 @@ def place(template, schematic, recipe):
     # Run one poly line through both halves where their pfet columns share a gate net
     joins = []
     if len(rows) > 1:
-        endcap, length = nm(t.rows.pdiff_top) + ENDCAP, nm(t.device.length)
+        endcap = nm(t.rows.pdiff_top) + ENDCAP
         upper = {column.i: column for column in columns if column.half == 1}
         for column in columns:
             partner = upper.get(column.i)
             if column.half or not partner or partner.net != column.net or not (column.pfet and partner.pfet):
                 continue
+            length = gate_length(t, cell, column.pfet)
+            if gate_length(t, cell, partner.pfet) != length:
+                raise PlaceError(f"{cell}: {column.pfet.name} and {partner.pfet.name} share a poly line across the middle rail "
+                                 f"but differ in length")
             shapes += p.gate(HALF * column.i, length, endcap, height - endcap, column.net)
             joins.append((pad(t, column, height), pad(t, partner, height)))
 
@@ -224,6 +228,20 @@ def place(template, schematic, recipe):
     pins = _pins(cell, columns, schematic, rows)
     return Placement(cell, sites, width, columns, sorted(contacts, key=lambda c: (c.half, c.row, c.i)), shapes, pins,
                      {"n": "VGND", "p": "VPWR"}, len(rows), height, site, joins)
+
+
+def gate_length(t, cell, device):
+    """A device's drawn gate length in nm, held to what the row and the 0.46 um gate pitch can draw."""
+    width, length = nm(device.width), nm(device.length)
+    if width != nm(t.device.width):
+        raise PlaceError(f"{cell}: {device.name} is {device.width:g} um wide; the row draws {t.device.width:g} um devices only")
+    if not nm(t.device.length) <= length <= nm(t.device.max_length):
+        raise PlaceError(f"{cell}: {device.name} has L {device.length:g} um; the gate pitch draws "
+                         f"{t.device.length:g} to {t.device.max_length:g} um")
+    # Keep both gate edges on the 5 nm grid about the column centre
+    if length % 10:
+        raise PlaceError(f"{cell}: {device.name} has L {device.length:g} um, which is not a whole 0.01 um")
+    return length
 
 
 def mirror(shape, height):
@@ -342,7 +360,6 @@ def _draw(t, cell, columns, contacts, positions, recipe, width, ndevices, pdevic
     contact_y = {"n": nm(rows.ncontact_y), "p": nm(rows.pcontact_y)}
     level_y = {"L": nm(rows.poly_low_y), "H": nm(rows.poly_high_y)}
     height = nm(t.site.height)
-    length = nm(t.device.length)
     endcap = ENDCAP
 
     # Diffusion islands, which run on through empty columns
@@ -368,7 +385,12 @@ def _draw(t, cell, columns, contacts, positions, recipe, width, ndevices, pdevic
         pad_bottom, pad_top = y - 165, y + 165
         low = bottom["n"] - endcap if column.nfet else pad_bottom
         high = top["p"] + endcap if column.pfet else pad_top
-        shapes += p.gate(x, length, low, high, column.net)
+        lengths = [gate_length(t, cell, device) for device in (column.nfet, column.pfet) if device]
+        if len(set(lengths)) == 1:
+            shapes += p.gate(x, lengths[0], low, high, column.net)
+        else:
+            # Meet under the poly pad, which is wider than either gate
+            shapes += p.gate(x, lengths[0], low, y, column.net) + p.gate(x, lengths[1], y, high, column.net)
         shapes += p.poly_contact(x, y, column.net)
 
     # Diffusion contacts, and straps to the rails

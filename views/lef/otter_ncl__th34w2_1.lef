@@ -12,41 +12,41 @@ MACRO otter_ncl__th34w2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.216000 ;
+    ANTENNAGATEAREA 0.230400 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.785 1.695 1.275 ;
-        RECT 1.525 3.645 1.695 3.975 ;
+        RECT 1.065 1.265 1.235 1.595 ;
+        RECT 1.065 3.165 1.235 3.655 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.216000 ;
+    ANTENNAGATEAREA 0.226800 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.105 2.155 1.595 ;
-        RECT 1.985 3.165 2.155 3.495 ;
+        RECT 1.525 0.785 1.695 1.115 ;
+        RECT 1.525 3.645 1.695 3.995 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.216000 ;
+    ANTENNAGATEAREA 0.230400 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 0.785 2.615 1.275 ;
-        RECT 2.445 3.645 2.615 3.975 ;
+        RECT 1.985 1.265 2.155 1.595 ;
+        RECT 1.985 3.165 2.155 3.655 ;
     END
   END C
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.216000 ;
+    ANTENNAGATEAREA 0.226800 ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.105 3.075 1.595 ;
-        RECT 2.905 3.165 3.075 3.495 ;
+        RECT 2.905 1.265 3.075 1.595 ;
+        RECT 2.905 3.165 3.075 3.655 ;
     END
   END D
   PIN VGND
@@ -55,12 +55,12 @@ MACRO otter_ncl__th34w2_1
     PORT
       LAYER li1 ;
         RECT 0.375 4.165 0.545 4.845 ;
-        RECT 2.215 -0.085 2.385 0.595 ;
+        RECT 1.755 -0.085 1.925 0.595 ;
         RECT 3.135 -0.085 3.305 0.595 ;
         RECT 3.135 4.165 3.305 4.845 ;
       LAYER mcon ;
         RECT 0.375 4.675 0.545 4.845 ;
-        RECT 2.215 -0.085 2.385 0.085 ;
+        RECT 1.755 -0.085 1.925 0.085 ;
         RECT 3.135 -0.085 3.305 0.085 ;
         RECT 3.135 4.675 3.305 4.845 ;
       LAYER met1 ;
@@ -91,10 +91,10 @@ MACRO otter_ncl__th34w2_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 2.215 2.295 2.385 2.975 ;
+        RECT 1.755 2.295 1.925 2.975 ;
         RECT 3.135 2.295 3.305 2.975 ;
       LAYER mcon ;
-        RECT 2.215 2.295 2.385 2.465 ;
+        RECT 1.755 2.295 1.925 2.465 ;
         RECT 3.135 2.295 3.305 2.465 ;
       LAYER met1 ;
         RECT 0.000 2.140 4.140 2.620 ;
@@ -106,83 +106,85 @@ MACRO otter_ncl__th34w2_1
     ANTENNADIFFAREA 0.216000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.785 0.775 1.275 ;
+        RECT 0.605 0.785 0.775 1.115 ;
         RECT 0.605 3.645 0.775 3.995 ;
-        RECT 0.775 3.825 1.235 3.995 ;
-        RECT 1.065 3.995 1.235 4.495 ;
-        RECT 1.235 4.165 1.465 4.495 ;
-        RECT 3.595 2.645 3.765 3.145 ;
-        RECT 3.595 3.145 3.995 3.315 ;
+        RECT 0.775 3.825 1.005 3.995 ;
+        RECT 0.835 3.995 1.005 4.495 ;
+        RECT 3.595 2.645 3.995 2.975 ;
         RECT 3.595 4.165 3.995 4.495 ;
-        RECT 3.825 3.315 3.995 4.165 ;
+        RECT 3.825 2.975 3.995 4.165 ;
       LAYER mcon ;
-        RECT 1.295 4.165 1.465 4.335 ;
+        RECT 0.835 4.165 1.005 4.335 ;
         RECT 3.595 4.165 3.765 4.335 ;
       LAYER met1 ;
-        RECT 1.235 4.135 1.525 4.180 ;
-        RECT 1.235 4.180 3.535 4.320 ;
-        RECT 1.235 4.320 1.525 4.365 ;
+        RECT 0.775 4.135 1.065 4.180 ;
+        RECT 0.775 4.180 3.535 4.320 ;
+        RECT 0.775 4.320 1.065 4.365 ;
         RECT 3.535 4.135 3.825 4.365 ;
     END
   END X
   OBS
     LAYER li1 ;
       RECT 0.375 0.265 0.545 0.595 ;
+      RECT 0.375 1.445 0.775 1.785 ;
       RECT 0.375 1.785 0.835 2.115 ;
       RECT 0.375 2.645 0.545 2.975 ;
-      RECT 0.835 0.265 1.235 0.595 ;
+      RECT 0.835 0.265 1.005 0.595 ;
       RECT 0.835 1.785 1.005 2.975 ;
-      RECT 1.065 0.595 1.235 1.445 ;
-      RECT 1.065 1.445 1.525 1.615 ;
-      RECT 1.295 1.785 1.925 2.115 ;
-      RECT 1.295 2.115 1.465 3.315 ;
-      RECT 1.525 1.445 1.695 1.785 ;
-      RECT 1.755 0.265 1.925 0.595 ;
-      RECT 1.755 2.645 1.925 2.975 ;
-      RECT 1.755 4.165 1.985 4.495 ;
-      RECT 1.985 3.825 2.155 4.495 ;
-      RECT 2.215 1.785 3.305 2.115 ;
-      RECT 2.675 0.265 2.845 0.595 ;
-      RECT 2.675 2.645 2.845 2.975 ;
-      RECT 2.905 3.825 3.365 3.995 ;
-      RECT 3.365 3.645 3.535 3.995 ;
+      RECT 1.295 0.265 1.465 0.595 ;
+      RECT 1.295 1.785 2.845 2.115 ;
+      RECT 1.295 2.645 1.465 2.975 ;
+      RECT 1.295 4.165 2.155 4.495 ;
+      RECT 1.985 3.825 2.155 4.165 ;
+      RECT 2.155 3.825 3.365 3.995 ;
+      RECT 2.215 0.265 2.385 0.935 ;
+      RECT 2.215 2.645 2.385 2.975 ;
+      RECT 2.385 0.765 3.075 0.935 ;
+      RECT 2.445 1.105 2.615 1.785 ;
+      RECT 2.675 2.115 2.845 2.975 ;
+      RECT 3.135 1.785 3.305 2.115 ;
+      RECT 3.365 3.145 3.535 3.995 ;
     LAYER mcon ;
       RECT 0.375 0.425 0.545 0.595 ;
+      RECT 0.375 1.785 0.545 1.955 ;
       RECT 0.375 2.805 0.545 2.975 ;
-      RECT 0.835 1.785 1.005 1.955 ;
-      RECT 1.295 3.145 1.465 3.315 ;
-      RECT 1.755 0.425 1.925 0.595 ;
-      RECT 1.755 2.805 1.925 2.975 ;
-      RECT 1.985 3.825 2.155 3.995 ;
-      RECT 2.215 1.785 2.385 1.955 ;
-      RECT 2.675 0.425 2.845 0.595 ;
+      RECT 0.835 0.425 1.005 0.595 ;
+      RECT 1.295 0.425 1.465 0.595 ;
+      RECT 1.295 2.805 1.465 2.975 ;
+      RECT 2.215 2.805 2.385 2.975 ;
+      RECT 2.445 1.105 2.615 1.275 ;
       RECT 2.675 2.805 2.845 2.975 ;
-      RECT 2.905 3.825 3.075 3.995 ;
+      RECT 2.905 0.765 3.075 0.935 ;
+      RECT 3.135 1.785 3.305 1.955 ;
+      RECT 3.365 3.145 3.535 3.315 ;
     LAYER met1 ;
-      RECT 0.315 0.395 0.605 0.440 ;
-      RECT 0.315 0.440 2.615 0.580 ;
-      RECT 0.315 0.580 0.605 0.625 ;
+      RECT 0.315 0.395 0.605 0.625 ;
+      RECT 0.315 1.755 0.605 1.800 ;
+      RECT 0.315 1.800 3.075 1.940 ;
+      RECT 0.315 1.940 0.605 1.985 ;
       RECT 0.315 2.775 0.605 2.820 ;
-      RECT 0.315 2.820 2.615 2.960 ;
+      RECT 0.315 2.820 2.155 2.960 ;
       RECT 0.315 2.960 0.605 3.005 ;
-      RECT 0.775 1.755 1.065 1.800 ;
-      RECT 0.775 1.800 2.155 1.940 ;
-      RECT 0.775 1.940 1.065 1.985 ;
-      RECT 1.235 3.115 1.525 3.300 ;
-      RECT 1.235 3.300 1.525 3.345 ;
-      RECT 1.525 3.160 2.000 3.300 ;
-      RECT 1.695 0.395 1.985 0.440 ;
-      RECT 1.695 0.580 1.985 0.625 ;
-      RECT 1.695 2.775 1.985 2.820 ;
-      RECT 1.695 2.960 1.985 3.005 ;
-      RECT 1.925 3.795 2.215 3.840 ;
-      RECT 1.925 3.840 2.845 3.980 ;
-      RECT 1.925 3.980 2.215 4.025 ;
-      RECT 2.000 3.160 2.140 3.795 ;
-      RECT 2.155 1.755 2.445 1.985 ;
-      RECT 2.615 0.395 2.905 0.625 ;
-      RECT 2.615 2.775 2.905 3.005 ;
-      RECT 2.845 3.795 3.135 4.025 ;
+      RECT 0.390 0.625 0.530 1.460 ;
+      RECT 0.390 1.460 2.920 1.600 ;
+      RECT 0.775 0.395 1.065 0.625 ;
+      RECT 0.850 0.625 0.990 1.120 ;
+      RECT 0.850 1.120 2.385 1.260 ;
+      RECT 1.235 0.395 1.525 0.625 ;
+      RECT 1.235 2.775 1.525 2.820 ;
+      RECT 1.235 2.960 1.525 3.005 ;
+      RECT 1.310 0.625 1.450 0.780 ;
+      RECT 1.310 0.780 2.845 0.920 ;
+      RECT 2.155 2.775 2.445 3.005 ;
+      RECT 2.385 1.075 2.675 1.305 ;
+      RECT 2.615 2.775 2.905 2.960 ;
+      RECT 2.615 2.960 2.905 3.005 ;
+      RECT 2.845 0.735 3.135 0.965 ;
+      RECT 2.905 2.820 3.380 2.960 ;
+      RECT 2.920 0.965 3.060 1.600 ;
+      RECT 3.075 1.755 3.365 1.985 ;
+      RECT 3.305 3.115 3.595 3.345 ;
+      RECT 3.380 2.820 3.520 3.115 ;
   END
 END otter_ncl__th34w2_1
 END LIBRARY

@@ -1,12 +1,12 @@
 * otter_ncl__th22_1 schematic
 .subckt otter_ncl__th22_1 A B VGND VNB VPB VPWR X
 * set
-MNSA xb A sa VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSB sa B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNSA xb A sa VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNSB sa B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 * hold1
-MNHX xb X h1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNHA h1 A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNHB h1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNHX xb X h1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNHA h1 A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNHB h1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 * reset
 MPRA xb A ra VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
 MPRB ra B VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15

@@ -1,18 +1,18 @@
 * otter_ncl__th34w2_1 schematic
 .subckt otter_ncl__th34w2_1 A B C D VGND VNB VPB VPWR X
 * pull-down (A+X)(B+C+D)
-MNPX xb X n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNPA xb A n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNPB n1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNPC n1 C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNPD n1 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNPX xb X n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNPA xb A n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNPB n1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.16
+MNPC n1 C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNPD n1 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 * pull-down AX
-MNSA xb A n2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSX n2 X VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNSA xb A n2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNSX n2 X VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 * pull-down BCD
-MNSB xb B n3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSC n3 C n4 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-MNSD n4 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MNSB xb B n3 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNSC n3 C n4 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
+MNSD n4 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.16
 * pull-up (B'+C'+D')
 MPPB m1 B VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
 MPPC m1 C VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt w=0.36 l=0.15
