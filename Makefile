@@ -21,9 +21,9 @@ PIP = $(PY) -m pip --disable-pip-version-check install --progress-bar off
 # Keep the steps in order under -j
 .NOTPARALLEL: all test
 
-all: venv layout block signoff pending
+all: venv layout block kit-extract signoff pending
 
-test: venv unit layout block signoff pending
+test: venv unit layout block kit-extract signoff pending
 
 # Python environment
 venv: $(VENV)
@@ -73,6 +73,11 @@ block-sim: $(VENV)
 # Unit tests
 unit: $(VENV)
 	$(STAGE) unit -- $(PY) -m pytest -q tests
+
+# Kit counterparts of the gates, for the hold and leakage benches
+.PHONY: kit-extract
+kit-extract: $(VENV)
+	$(STAGE) kit-extract -- signoff extract signoff/otter_ncl.toml sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__maj3_1
 
 # Sign-off; the open items are printed even when it fails
 signoff: $(VENV)

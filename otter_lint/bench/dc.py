@@ -1,0 +1,424 @@
+# Hold and NULL leakage bench
+
+import argparse
+import dataclasses
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+OUTPUT = "X"
+INNER = "xb"
+TEST_CURRENT = "1n"
+MARGIN = 0.1
+FORCE_SIEMENS = 0.01
+
+# Release the forcing in a transient and let the test current act long after. A DC sweep to zero forcing
+# fell back to gmin stepping in ngspice's HSPICE mode, at gmin 1e-18 and even at 1e-12, and stepping can
+# settle a bistable state on either side (it flipped seven held states of TH34w2 at tt). 1 nA empties a few
+# fF of floating xb in about 10 us, so the window is 30 us, and every node must have stopped moving over its
+# last quarter.
+RELEASE_STARTS_NS = 100
+RELEASE_ENDS_NS = 1000
+WINDOW_US = 30
+LATE_US = 22.5
+STEP_NS = 50
+SETTLED = 0.01
+KIT_NETLISTS = "build/extracted"
+DECK = "dc.spice"
+LOG = "dc.log"
+
+# ngbehavior hsa matches signoff's own runs on the same models
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+GMIN = re.compile(r"^\s*\.options?\b.*?\bgmin\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+VALUE_LINE = re.compile(r"\s*(\S+)\s+=\s+(\S+)\s*")
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b|simulation interrupted|doanalyses:|warning from checkvalid|"
+    r"iteration limit|singular matrix|timestep too small|no convergence",
+    re.IGNORECASE,
+)
+FALLBACK_LINE = re.compile(r"transient op started", re.IGNORECASE)
+
+
+class DcBenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    inputs: tuple
+    weights: tuple
+    threshold: int
+    kit: str = ""
+
+
+GATES = {
+    "otter_ncl__th22_1": Gate(("A", "B"), (1, 1), 2, "sky130_fd_sc_hd__and2_1"),
+    "otter_ncl__th23_1": Gate(("A", "B", "C"), (1, 1, 1), 2, "sky130_fd_sc_hd__maj3_1"),
+    "otter_ncl__th34w2_1": Gate(("A", "B", "C", "D"), (2, 1, 1, 1), 3),
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class State:
+    vector: tuple
+    start: int
+    expected: int
+    held: bool
+
+    def label(self, inputs):
+        levels = " ".join(f"{name}{level}" for name, level in zip(inputs, self.vector))
+        return f"{levels} from X{self.start}"
+
+    def kind(self):
+        if self.held:
+            return "hold"
+        return "set" if self.expected else "reset"
+
+
+def states(gate):
+    """Every input vector from both output values, with the value that X must take."""
+    found = []
+    for vector in itertools.product((0, 1), repeat=len(gate.inputs)):
+        weight = sum(weight for weight, level in zip(gate.weights, vector) if level)
+        for start in (0, 1):
+            if weight >= gate.threshold:
+                found.append(State(vector, start, 1, False))
+            elif not any(vector):
+                found.append(State(vector, start, 0, False))
+            else:
+                found.append(State(vector, start, start, True))
+    return found
+
+
+def near(value, rail, vdd):
+    return abs(value - rail) <= MARGIN * vdd
+
+
+def holds(state, x, xb, vdd):
+    """X on its expected rail and xb on the other one, each within 10% of VDD."""
+    x_rail = vdd if state.expected else 0.0
+    return near(x, x_rail, vdd) and near(xb, vdd - x_rail, vdd)
+
+
+# Netlists
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(text, name, source):
+    """Ports and body lines of one flat subcircuit."""
+    lines = joined_lines(text)
+    starts = [k for k, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise DcBenchError(f"{source} holds {len(starts)} subcircuits {name}, not one")
+    start = starts[0]
+    ports = lines[start].split()[2:]
+    if any("=" in port or port.lower() == "params:" for port in ports):
+        raise DcBenchError(f"{source}: subcircuit {name} takes parameters, which this bench does not pass")
+
+    for end in range(start + 1, len(lines)):
+        first = lines[end].split()[:1]
+        if first and first[0].lower() == ".subckt":
+            raise DcBenchError(f"{source}: subcircuit {name} is not flat")
+        if first and first[0].lower() == ".ends":
+            return ports, lines[start + 1:end]
+    raise DcBenchError(f"{source}: subcircuit {name} has no .ends")
+
+
+def check_ports(cell, ports, inputs):
+    wanted = sorted(list(inputs) + list(SUPPLIES) + [OUTPUT])
+    if sorted(port.upper() for port in ports) != wanted:
+        raise DcBenchError(f"{cell} has ports {' '.join(ports)}, the bench expects {' '.join(wanted)}")
+
+
+def probe_copy(cell, ports, body):
+    """The cell's subcircuit again, renamed, with xb added as its last port."""
+    nets = {word.lower() for line in body if line.strip() and line.lstrip()[0] not in "*."
+            for word in line.split()[1:]}
+    if INNER in (port.lower() for port in ports):
+        raise DcBenchError(f"{cell} already has a port {INNER}")
+    if INNER not in nets:
+        raise DcBenchError(f"{cell} has no net {INNER} in its netlist")
+    lines = [f"* {cell} with {INNER} as a port", f".subckt {cell}_{INNER} {' '.join(ports)} {INNER}"]
+    return "\n".join(lines + body + [f".ends {cell}_{INNER}", ""])
+
+
+def header_gmin(text, source):
+    found = GMIN.findall(text)
+    if not found:
+        raise DcBenchError(f"{source} sets no gmin in an .option line, so the [spice] options did not reach it")
+    return found[-1]
+
+
+def instance(name, ports, nodes, model, extra=()):
+    return " ".join([name] + [str(nodes[port.upper()]) for port in ports] + list(extra) + [model])
+
+
+def deck(cell, gate, cases, vdd, paths, ports, kit_ports, title):
+    header, netlist, probe, kit_netlist = paths
+    level = f"{vdd:g}"
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {probe}"]
+    if gate.kit:
+        lines.append(f".include {kit_netlist}")
+
+    # Supplies, the high input level and the release control
+    lines += ["", f"vhold hold_pwr 0 {level}", f"vhigh high 0 {level}",
+              f"vrelease release 0 pwl(0 1 {RELEASE_STARTS_NS}n 1 {RELEASE_ENDS_NS}n 0)"]
+
+    # One instance a state, the test current pulling xb off its rail
+    # Each xb starts tied to its starting rail through a conductance that falls to zero in the first
+    # microsecond, so the operating point at t = 0 is the starting state whatever ngspice does to find it.
+    for k, state in enumerate(cases):
+        nodes = {"VGND": 0, "VNB": 0, "VPB": "hold_pwr", "VPWR": "hold_pwr", OUTPUT: f"s{k}_x"}
+        nodes.update({name: "high" if on else 0 for name, on in zip(gate.inputs, state.vector)})
+        start_xb = (1 - state.start) * vdd
+        lines.append(f"* {state.label(gate.inputs)} ({state.kind()})")
+        lines.append(instance(f"xs{k}", ports, nodes, f"{cell}_{INNER}", [f"s{k}_xb"]))
+        if state.expected:
+            lines.append(f"is{k} hold_pwr s{k}_xb {TEST_CURRENT}")
+        else:
+            lines.append(f"is{k} s{k}_xb 0 {TEST_CURRENT}")
+        lines.append(f"bs{k} s{k}_xb 0 i=v(release)*{FORCE_SIEMENS:g}*(v(s{k}_xb)-{start_xb:g})")
+        lines.append(f".nodeset v(s{k}_x)={state.start * vdd:g} v(s{k}_xb)={start_xb:g}")
+
+    # NULL state of the signed-off netlist and of the kit cell, each on its own supplies
+    lines += ["", "* NULL", f"vnull_pwr null_pwr 0 {level}", f"vnull_pb null_pb 0 {level}"]
+    nodes = {"VGND": 0, "VNB": 0, "VPB": "null_pb", "VPWR": "null_pwr", OUTPUT: "null_x"}
+    nodes.update({name: 0 for name in gate.inputs})
+    lines += [instance("xnull", ports, nodes, cell), ".nodeset v(null_x)=0"]
+    if gate.kit:
+        lines += [f"* {gate.kit} at NULL", f"vkit_pwr kit_pwr 0 {level}", f"vkit_pb kit_pb 0 {level}"]
+        nodes = {"VGND": 0, "VNB": 0, "VPB": "kit_pb", "VPWR": "kit_pwr", OUTPUT: "kit_x"}
+        nodes.update({port.upper(): 0 for port in kit_ports if port.upper() not in nodes})
+        lines.append(instance("xkit", kit_ports, nodes, gate.kit))
+
+    # Release, hold, then measure NULL leakage
+    lines += ["", ".control", "set num_threads=1", f"tran {STEP_NS}n {WINDOW_US}u",
+              "let last = length(time) - 1"]
+    for k in range(len(cases)):
+        for node in (f"s{k}_x", f"s{k}_xb"):
+            lines.append(f"meas tran late_{node} find v({node}) at={LATE_US}u")
+    hold, leakage = printed(gate, cases)
+    lines += [f"print {' '.join(group)}" for group in hold]
+    lines += ["op"]
+    lines += [f"print {' '.join(group)}" for group in leakage]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def printed(gate, cases):
+    """The values that the deck prints, one print command a group: the transient's end, then the NULL op."""
+    hold = [("time[last]", "v(release)[last]")]
+    hold += [(f"v(s{k}_x)[last]", f"v(s{k}_xb)[last]") for k in range(len(cases))]
+    leakage = [("i(vnull_pwr)", "i(vnull_pb)")]
+    if gate.kit:
+        leakage.append(("i(vkit_pwr)", "i(vkit_pb)"))
+    return hold, leakage
+
+
+def names(gate, cases):
+    """Every value read from the log: the printed ones and the late values that each measure prints itself."""
+    late = [f"late_s{k}_{node}" for k in range(len(cases)) for node in ("x", "xb")]
+    return [name for groups in printed(gate, cases) for group in groups for name in group] + late
+
+
+# ngspice
+
+def simulate(workdir, text):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise DcBenchError("ngspice not found on PATH")
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / DECK).write_text(text)
+    # Keep stderr apart, because ngspice's notes there land in the middle of printed lines
+    result = subprocess.run(
+        [ngspice, "-b", DECK], cwd=workdir, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+    )
+    output = result.stdout + "\n" + result.stderr
+    (workdir / LOG).write_text(output)
+    if result.returncode != 0:
+        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+        raise DcBenchError(f"ngspice exited {result.returncode}" + (f": {errors[0]}" if errors else ""))
+    return output
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_values(log, names):
+    """The printed value of every name; an ngspice error, a garbled or repeated line or a missing name fails."""
+    lines = log.splitlines()
+    for line in lines:
+        # The transient fallback ignores .nodeset, so its state says nothing about holding
+        if FALLBACK_LINE.search(line):
+            raise DcBenchError("the operating point did not converge, ngspice fell back to a transient run")
+        if ERROR_LINE.search(line):
+            raise DcBenchError(f"ngspice: {line.strip()}")
+
+    wanted = {name.lower() for name in names}
+    values = {}
+    for count, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].lower() not in wanted:
+            continue
+        match = VALUE_LINE.fullmatch(line)
+        value = number(match[2]) if match else None
+        if value is None:
+            raise DcBenchError(f"{LOG} line {count} is not a value: {line.strip()}")
+        name = words[0].lower()
+        if name in values:
+            raise DcBenchError(f"{LOG} line {count} prints {name} a second time")
+        values[name] = value
+
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
+        raise DcBenchError(f"ngspice printed no value for {', '.join(missing[:3])}{more}")
+    return values
+
+
+def check_release(values):
+    """The transient must reach the end of its window, where every forcing conductance is zero."""
+    end, release = values["time[last]"], values["v(release)[last]"]
+    if abs(end - WINDOW_US * 1e-6) > 1e-12 or release != 0:
+        raise DcBenchError(f"the hold transient ended at {end * 1e6:g} us with the forcing at {release:g}, "
+                           f"not at {WINDOW_US} us with it at 0")
+
+
+def check_settled(values, cases, vdd):
+    """Every X and xb must have stopped moving over the last quarter of the window."""
+    for k in range(len(cases)):
+        for node in (f"s{k}_x", f"s{k}_xb"):
+            moved = abs(values[f"v({node})[last]"] - values[f"late_{node}"])
+            if moved > SETTLED * vdd:
+                raise DcBenchError(f"{node} still moved {moved * 1e3:.1f} mV after {LATE_US} us, so its state is undecided")
+
+
+def leakage_pw(values, prefix, vdd):
+    """VDD times the current drawn from VPWR and VPB, in pW."""
+    drawn = -(values[f"i(v{prefix}_pwr)"] + values[f"i(v{prefix}_pb)"])
+    return vdd * drawn * 1e12
+
+
+# Bench
+
+def setting(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise DcBenchError(f"{name} is not set, so the bench was not started by signoff")
+    return value
+
+
+def run(cell, kit_netlists):
+    if cell not in GATES:
+        raise DcBenchError(f"{cell} is none of the gates {', '.join(GATES)}")
+    gate = GATES[cell]
+    header = Path(setting("SIGNOFF_HEADER"))
+    netlist = Path(setting("SIGNOFF_NETLIST"))
+    workdir = Path(setting("SIGNOFF_DIR"))
+    vdd = number(setting("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "") or "unnamed corner"
+    if vdd is None or vdd <= 0:
+        raise DcBenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not a supply voltage")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise DcBenchError(f"{path} not found")
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # Check that the header carries gmin
+    gmin = header_gmin(header.read_text(), header.name)
+    print(f"dc {cell} {corner}: VDD {vdd:g} V, gmin {gmin} from {header.name}", flush=True)
+
+    # Copy the cell with xb as a port
+    ports, body = subckt(netlist.read_text(), cell, netlist.name)
+    check_ports(cell, ports, gate.inputs)
+    probe = workdir / f"{cell}_{INNER}.spice"
+    probe.write_text(probe_copy(cell, ports, body))
+
+    # Find the kit counterpart
+    kit_netlist, kit_ports = None, []
+    if gate.kit:
+        kit_netlist = (Path(kit_netlists) / f"{gate.kit}.spice").resolve()
+        if not kit_netlist.is_file():
+            raise DcBenchError(f"kit netlist {kit_netlist} not found, make kit-extract writes it")
+        kit_ports, _ = subckt(kit_netlist.read_text(), gate.kit, kit_netlist.name)
+
+    # Simulate every state in one operating point
+    cases = states(gate)
+    title = f"{cell} hold and NULL leakage at {corner}"
+    paths = (header.resolve(), netlist.resolve(), probe.resolve(), kit_netlist)
+    text = deck(cell, gate, cases, vdd, paths, ports, kit_ports, title)
+    held = sum(state.held for state in cases)
+    print(f"dc {cell} {corner}: {len(cases)} states ({held} held) in one ngspice run, held for {WINDOW_US} us, "
+          f"log {workdir / LOG}", flush=True)
+    values = read_values(simulate(workdir, text), names(gate, cases))
+    check_release(values)
+    check_settled(values, cases, vdd)
+
+    # Judge each state
+    failures = 0
+    for k, state in enumerate(cases):
+        x, xb = values[f"v(s{k}_x)[last]"], values[f"v(s{k}_xb)[last]"]
+        passed = holds(state, x, xb, vdd)
+        failures += not passed
+        verdict = "pass" if passed else "FAIL"
+        print(f"hold: {verdict} {state.label(gate.inputs)} ({state.kind()}): X {x:.2f} V, xb {xb:.2f} V", flush=True)
+
+    # Leakage at NULL
+    figures = {"hold_failures": failures, "hold_states": held}
+    ours = leakage_pw(values, "null", vdd)
+    if ours <= 0:
+        raise DcBenchError(f"{cell} at NULL draws {ours:.4g} pW, which is not a leakage")
+    figures["null_leakage_pw"] = ours
+    if gate.kit:
+        kit = leakage_pw(values, "kit", vdd)
+        if kit <= 0:
+            raise DcBenchError(f"{gate.kit} at NULL draws {kit:.4g} pW, which is not a leakage")
+        figures["kit_null_leakage_pw"] = kit
+        figures["null_leakage_ratio"] = ours / kit
+    return figures
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m otter_lint.bench.dc", description="Hold and NULL leakage bench of one threshold gate, run by signoff.")
+    top.add_argument("cell", help="gate to simulate, e.g. otter_ncl__th22_1")
+    top.add_argument("--kit-netlists", default=KIT_NETLISTS, help="folder of the extracted kit cells (default: %(default)s)")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        figures = run(args.cell, args.kit_netlists)
+    except (DcBenchError, OSError, subprocess.SubprocessError) as error:
+        # Keep "=" out, since signoff reads every name = value
+        print(f"dc {args.cell}: FAILED: {str(error).replace('=', ' is ')}", flush=True)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
