@@ -79,6 +79,16 @@ unit: $(VENV)
 kit-extract: $(VENV)
 	$(STAGE) kit-extract -- signoff extract signoff/otter_ncl.toml sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__maj3_1
 
+# NULL leakage study of the gates beside their kit counterparts, outside `make test`
+STUDY_CELLS = otter_ncl__th22_1 otter_ncl__th23_1 otter_ncl__th34w2_1
+STUDY_KIT_CELLS = sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__maj3_1
+STUDY_JOBS ?= 4
+
+.PHONY: study-leakage
+study-leakage: layout
+	$(STAGE) study-extract -- signoff extract -j $(STUDY_JOBS) signoff/otter_ncl.toml $(STUDY_CELLS) $(STUDY_KIT_CELLS)
+	$(STAGE) study-leakage -- $(PY) -m otter_lint study-leakage $(STUDY_CELLS) --jobs $(STUDY_JOBS)
+
 # Sign-off; the open items are printed even when it fails
 signoff: $(VENV)
 	$(STAGE) signoff -- signoff run signoff/otter_ncl.toml || { $(MAKE) --no-print-directory pending; exit 1; }

@@ -20,6 +20,14 @@ def parser():
     block.add_argument("netlist", help="netlist of the block, fa.v or the routed netlist")
     block.add_argument("--out", default="build/block-sim", help="folder for the runs, one per netlist (default: %(default)s)")
 
+    study = commands.add_parser("study-leakage", help="sweep device lengths by NULL leakage and measure the cells")
+    study.add_argument("cells", nargs="*", default=[], help="cells to study (default: otter_ncl__th22_1, th23_1, th34w2_1)")
+    study.add_argument("--netlist", action="append", metavar="CELL=PATH", help="extracted netlist of a cell (default: build/extracted/CELL.spice)")
+    study.add_argument("--schematic", action="append", metavar="CELL=PATH", help="schematic that names the devices of that netlist")
+    study.add_argument("--lef", action="append", metavar="CELL=PATH", help="LEF that gives the area of that netlist")
+    study.add_argument("--jobs", type=int, default=3, help="ngspice sessions at once (default: %(default)s)")
+    study.add_argument("--out", default="build/study/leakage", help="output folder (default: %(default)s)")
+
     return top
 
 
@@ -29,6 +37,10 @@ def main(argv=None):
     if args.command == "block-sim":
         from otter_lint import blocksim
         return blocksim.main(Path(args.netlist), Path(args.out) / Path(args.netlist).stem)
+
+    if args.command == "study-leakage":
+        from otter_lint.study import run
+        return run.main(args, None if argv is None else list(argv)[1:])
 
     # Import the generator only when it is used
     from otter_lint.layout import build

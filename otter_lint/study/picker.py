@@ -1,0 +1,139 @@
+# Length picker
+
+import math
+from dataclasses import dataclass, field
+
+TIE = 0.02
+STACK_GAIN = 0.10
+MAX_PASSES = 3
+
+# Slack on the tie and gain bars, so that a figure exactly on a bar counts as on it
+SLACK = 1e-12
+
+
+class PickError(ValueError):
+    pass
+
+
+@dataclass
+class Descent:
+    choice: dict
+    passes: int
+    converged: bool
+    scores: dict = field(default_factory=dict)
+    changes: list = field(default_factory=list)
+
+
+@dataclass
+class StackChoice:
+    taken: bool
+    length: float
+    scores: dict
+    gains: dict
+
+
+def passes(count):
+    return f"{count} pass" if count == 1 else f"{count} passes"
+
+
+def leakage(figures, corners, what):
+    """A candidate's leakage at every corner, each finite and positive."""
+    missing = [corner for corner in corners if corner not in figures]
+    if missing:
+        raise PickError(f"{what} has no leakage at {', '.join(missing)}")
+    for corner in corners:
+        value = figures[corner]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise PickError(f"{what} has leakage {value!r} at {corner}, not a positive number")
+    return {corner: float(figures[corner]) for corner in corners}
+
+
+def score(candidate, reference, corners, what):
+    candidate = leakage(candidate, corners, what)
+    reference = leakage(reference, corners, "the current choice")
+    return max(candidate[corner] / reference[corner] for corner in corners)
+
+
+def pick(candidates, current, corners, best=None):
+    """The length of least score against the current one; within TIE of the least, the shortest.
+
+    best is the leakage of the least leaky choice met so far in a descent. A tie is then measured from it
+    too, so that ties taken one after another can't add up to more than TIE.
+    """
+    if current not in candidates:
+        raise PickError(f"the current length {current} is not among the candidates")
+    scores = {
+        length: score(figures, candidates[current], corners, f"length {length}")
+        for length, figures in candidates.items()
+    }
+    least = min(scores.values())
+    tied = [length for length, value in scores.items() if value - least <= TIE * least + SLACK]
+    if best is not None:
+        tied = [length for length in tied
+                if score(candidates[length], best, corners, f"length {length}") <= 1 + TIE + SLACK]
+    if not tied:
+        return min(scores, key=lambda length: (scores[length], length)), scores
+    return min(tied), scores
+
+
+def descend(positions, lengths, start, evaluate, corners, max_passes=MAX_PASSES):
+    """Coordinate descent over the positions, each in turn at every length, for at most max_passes.
+
+    evaluate takes a list of choices (position to length) and returns their leakage by corner.
+    """
+    if not positions:
+        raise PickError("there are no positions to size")
+    choice = dict(start)
+    missing = [position for position in positions if position not in choice]
+    if missing:
+        raise PickError(f"no starting length for {', '.join(missing)}")
+
+    scores, changes = {}, []
+    start_figures = leakage(evaluate([choice])[0], corners, "the starting choice")
+    best = start_figures
+    for number in range(1, max_passes + 1):
+        changed = False
+        for position in positions:
+            trials = [dict(choice, **{position: length}) for length in lengths]
+            figures = evaluate(trials)
+            if len(figures) != len(trials):
+                raise PickError(f"{len(trials)} choices were evaluated into {len(figures)} results")
+
+            # Keep the least leaky choice met so far, scored against the start
+            for trial in figures:
+                if score(trial, start_figures, corners, "a trial") < score(best, start_figures, corners, "the best"):
+                    best = leakage(trial, corners, "a trial")
+
+            candidates = dict(zip(lengths, figures))
+            if choice[position] not in candidates:
+                candidates[choice[position]] = evaluate([choice])[0]
+            chosen, scores[position] = pick(candidates, choice[position], corners, best)
+            if chosen != choice[position]:
+                changes.append((number, position, choice[position], chosen))
+                choice[position] = chosen
+                changed = True
+        if not changed:
+            return Descent(choice, number, True, scores, changes)
+    return Descent(choice, max_passes, False, scores, changes)
+
+
+def take_stack(base, stacked, corners, gain=STACK_GAIN):
+    """Take a stack only if it cuts leakage by at least `gain` at every corner."""
+    base = leakage(base, corners, "the unstacked choice")
+    stacked = leakage(stacked, corners, "the stack")
+    gains = {corner: 1 - stacked[corner] / base[corner] for corner in corners}
+    return all(value >= gain - SLACK for value in gains.values()), gains
+
+
+def choose_stack(base, candidates, corners, gain=STACK_GAIN):
+    """The best stack over the rail-side lengths, and whether it clears the bar."""
+    if not candidates:
+        raise PickError("there are no stack candidates")
+    scores = {
+        length: score(figures, base, corners, f"the stack at length {length}")
+        for length, figures in candidates.items()
+    }
+    least = min(scores.values())
+    length = min(length for length, value in scores.items() if value - least <= TIE * least + SLACK)
+    taken, gains = take_stack(base, candidates[length], corners, gain)
+    return StackChoice(taken, length, scores, gains)

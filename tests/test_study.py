@@ -1,0 +1,433 @@
+# Leakage study tests
+
+import math
+from pathlib import Path
+
+import pytest
+
+from otter_lint.study import form, measure, netlist, ngspice, picker, settings
+from otter_lint.study.leakage import LeakageError, null_state, off_paths
+from otter_lint.study.ngspice import NgspiceError
+from otter_lint.study.sweep import Sweep, positions
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases"
+EXTRACTED = CASES / "study_th22.spice"
+SCHEMATIC = CASES / "study_th22_schematic.spice"
+TH22 = "otter_ncl__th22_1"
+CORNERS = ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60"]
+
+CLEAN_LOG = """Circuit: * probe
+No. of Data Rows : 1
+p_v1 = 3.460036e-14
+m_rise = 5.0e-10 targ= 1e-9 trig= 5e-10
+n_v1_xb = 1.800000e+00
+"""
+
+
+def case_text(old=None, new=None, path=EXTRACTED):
+    text = path.read_text()
+    if old is not None:
+        assert text.count(old) == 1, f"expected exactly one {old!r} in {path.name}"
+        text = text.replace(old, new)
+    return text
+
+
+def written(tmp_path, text, name="case.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def th22(path=EXTRACTED):
+    return form.load(settings.CELLS[TH22], path, SCHEMATIC)
+
+
+# ngspice output parser
+
+def test_parser_reads_the_expected_values():
+    values = ngspice.parse(CLEAN_LOG, ["p_v1", "n_v1_xb"], "probe.cir")
+    print(f"parsed {values}")
+    assert values == {"p_v1": 3.460036e-14, "n_v1_xb": 1.8}
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check nodes xv1.sa and xv1.sa",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: trouble with node a",
+    "Note: no convergence in op analysis",
+    "Error: no such vector p_v2",
+    " Reference value :  0.00000e+00Error: measure limited to tran",
+])
+def test_parser_fails_on_an_ngspice_failure(line):
+    with pytest.raises(NgspiceError, match=r"probe\.cir: ngspice reported a failure at output line 3") as caught:
+        ngspice.parse(CLEAN_LOG.replace("p_v1 = 3.460036e-14", line + "\np_v1 = 3.460036e-14"), ["p_v1"], "probe.cir")
+    print(f"refused as expected: {caught.value}")
+
+
+def test_parser_fails_on_a_missing_name():
+    with pytest.raises(NgspiceError, match=r"probe\.cir: no value printed for p_v2") as caught:
+        ngspice.parse(CLEAN_LOG, ["p_v1", "p_v2"], "probe.cir")
+    print(f"refused as expected: {caught.value}")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "failed", "1.2e-13pA"])
+def test_parser_fails_on_a_garbled_value(value):
+    with pytest.raises(NgspiceError, match=r"probe\.cir: garbled value at output line 3") as caught:
+        ngspice.parse(CLEAN_LOG.replace("3.460036e-14", value), ["p_v1"], "probe.cir")
+    print(f"refused as expected: {caught.value}")
+
+
+def test_parser_fails_on_a_duplicate_name():
+    with pytest.raises(NgspiceError, match=r"p_v1 is printed twice, at output lines 3 and 6") as caught:
+        ngspice.parse(CLEAN_LOG + "p_v1 = 3.5e-14\n", ["p_v1"], "probe.cir")
+    print(f"refused as expected: {caught.value}")
+
+
+# ngspice sessions, on decks without the kit's models
+
+DIVIDER = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+let half = v(b)
+{body}
+.endc
+.end
+"""
+
+
+def test_session_reads_a_value(tmp_path):
+    session = ngspice.run(DIVIDER.format(body="print half"), tmp_path, "divider", ["half"])
+    print(f"divider: half = {session.values['half']} in {session.seconds:.2f} s, log {session.log.name}")
+    assert session.values["half"] == pytest.approx(0.75)
+    assert (tmp_path / ".spiceinit").read_text() == ngspice.SPICEINIT
+
+
+def test_session_fails_on_a_nonzero_exit(tmp_path):
+    with pytest.raises(NgspiceError, match=r"ngspice exited 3; .*divider\.cir") as caught:
+        ngspice.run(DIVIDER.format(body="print half\nquit 3"), tmp_path, "divider", ["half"])
+    print(f"refused as expected: {caught.value}")
+
+
+def test_session_fails_on_a_deck_error(tmp_path):
+    deck = DIVIDER.format(body="print half").replace("r2 b 0 3k", "x2 b 0 nosuch")
+    with pytest.raises(NgspiceError, match=r"divider\.cir: ngspice reported a failure at output line \d+: Error") as caught:
+        ngspice.run(deck, tmp_path, "divider", ["half"])
+    print(f"refused as expected: {caught.value}")
+
+
+# Settings
+
+def test_gmin_is_read_from_the_configuration():
+    options, gmin = settings.spice_options()
+    print(f"[spice] options {options!r}, gmin {gmin:g}")
+    assert gmin > 0
+
+
+def test_missing_gmin_fails(tmp_path):
+    config = written(tmp_path, '[spice]\noptions = "reltol=1e-4"\n', "config.toml")
+    with pytest.raises(settings.StudyError, match="must set gmin exactly once") as caught:
+        settings.spice_options(config)
+    print(f"refused as expected: {caught.value}")
+    with pytest.raises(settings.StudyError, match=r"has no \[spice\] options"):
+        settings.spice_options(written(tmp_path, "[library]\n", "empty.toml"))
+
+
+def test_missing_max_length_fails(tmp_path):
+    text = (REPOSITORY / "library" / "template.toml").read_text()
+    kept = "\n".join(line for line in text.splitlines() if not line.startswith("max_length"))
+    with pytest.raises(settings.StudyError, match=r"\[device\] has no max_length") as caught:
+        settings.geometry(written(tmp_path, kept, "template.toml"))
+    print(f"refused as expected: {caught.value}")
+
+
+def test_lengths_step_by_a_hundredth():
+    geometry = settings.Geometry(0.36, 0.15, 0.18, 0.46, 2.38)
+    print(f"lengths {geometry.lengths}, site {geometry.site_area} um2")
+    assert geometry.lengths == [0.15, 0.16, 0.17, 0.18]
+    assert geometry.site_area == pytest.approx(1.0948)
+
+
+# Netlist reader and mapping
+
+def test_extracted_devices_map_onto_the_schematic():
+    mapping = netlist.map_devices(netlist.read(EXTRACTED, TH22), netlist.read(SCHEMATIC, TH22, extracted=False))
+    print(f"mapping {mapping}")
+    assert mapping["MNSA"] == "X5"
+    assert mapping["MPO"] == "X4"
+    assert len(set(mapping.values())) == 12
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=0.36 l=0.15\nX1 ", "w=0.36 l=abc\nX1 ", r"study_case\.spice:3: cannot read the parameter 'l=abc'"),
+    ("ad=0.0558 pd=0.67 as=0.108 ps=1.32 w=0.36 l=0.15\nX1 ", "w=0.36 l=0.15\nX1 ", r"X0 has no ad, pd, as, ps"),
+    ("sky130_fd_pr__special_nfet_01v8 ad=0.0558 pd=0.67 as=0.108 ps=1.32 w=0.36 l=0.15\nX1 ",
+     "nokit_nfet ad=0.0558 pd=0.67 as=0.108 ps=1.32 w=0.36 l=0.15\nX1 ", r"nokit_nfet is not a device model"),
+    (".ends otter_ncl__th22_1", "", r"has no \.ends"),
+    ("Cw5 X VPWR 5e-17", "Cw5 X VPWR", r"cannot read 'Cw5 X VPWR'"),
+    (".subckt otter_ncl__th22_1", ".subckt otter_ncl__th22_2", r"\.ends otter_ncl__th22_1 closes \.subckt otter_ncl__th22_2"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    path = written(tmp_path, case_text(old, new), "study_case.spice")
+    with pytest.raises(netlist.NetlistError, match=message) as caught:
+        netlist.read(path, TH22)
+    print(f"refused as expected: {caught.value}")
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(netlist.NetlistError, match=r"study_th22\.spice has no subckt otter_ncl__th23_1") as caught:
+        netlist.read(EXTRACTED, "otter_ncl__th23_1")
+    print(f"refused as expected: {caught.value}")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("X9 sa B VGND", "X9 sa A VGND", "two devices share model, gate and channel"),
+    ("X5 sa A xb", "X5 sx A xb", "a net renamed"),
+    ("Cw0 X VGND 1.2e-16", "X12 h1 B VGND VNB sky130_fd_pr__special_nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.36 l=0.15",
+     "an extra device in parallel"),
+])
+def test_ambiguous_netlist_fails_to_map(tmp_path, old, new, says):
+    print(f"case: {says}")
+    extracted = netlist.read(written(tmp_path, case_text(old, new)), TH22)
+    with pytest.raises(netlist.NetlistError, match="does not map one to one") as caught:
+        netlist.map_devices(extracted, netlist.read(SCHEMATIC, TH22, extracted=False))
+    print(f"refused as expected: {caught.value}")
+
+
+# Length edit and stack
+
+def test_longer_gate_shrinks_its_diffusion():
+    subckt = netlist.read(EXTRACTED, TH22)
+    variant = netlist.lengthen(subckt, {"X5": 0.17}, "th22_long")
+    device = variant.device("X5")
+    print(device.line())
+
+    # Work out 0.02 um longer by hand: each side loses 0.36 * 0.01 um2 and 0.02 um
+    assert device.params["l"] == pytest.approx(0.17)
+    assert device.params["ad"] == pytest.approx(0.0558 - 0.0036)
+    assert device.params["as"] == pytest.approx(0.1386 - 0.0036)
+    assert device.params["pd"] == pytest.approx(0.65)
+    assert device.params["ps"] == pytest.approx(1.11)
+    assert variant.device("X9").params == subckt.device("X9").params
+    assert variant.name == "th22_long" and subckt.device("X5").length == 0.15
+
+
+def test_stacked_device_gets_the_shared_node():
+    variant = netlist.stack(netlist.read(EXTRACTED, TH22), "X4", 0.17, 0.15, 0.46, "th22_stack")
+    far, near = variant.device("X4"), variant.device("X4_rail")
+    print(far.line())
+    print(near.line())
+    assert (far.drain, far.source) == ("x4_stack", "X")
+    assert (near.drain, near.source) == ("VPWR", "x4_stack")
+
+    # The node between gates of 0.15 and 0.17 um at the 0.46 um pitch is 0.30 um long
+    assert far.params["ad"] == near.params["as"] == pytest.approx(0.36 * 0.30 / 2)
+    assert far.params["pd"] == near.params["ps"] == pytest.approx(0.30 + 0.36)
+    assert far.params["as"] == pytest.approx(0.108) and far.length == pytest.approx(0.15)
+    assert near.params["ad"] == pytest.approx(0.108 - 0.0036) and near.length == pytest.approx(0.17)
+    assert near.params["pd"] == pytest.approx(1.30)
+
+
+def test_stack_needs_one_rail_side():
+    with pytest.raises(netlist.NetlistError, match="exactly one of drain and source on a rail") as caught:
+        netlist.stack(netlist.read(EXTRACTED, TH22), "X2", 0.17, 0.15, 0.46, "th22_stack")
+    print(f"refused as expected: {caught.value}")
+
+
+# NULL state and leakage paths
+
+def test_null_state_and_paths():
+    item = th22()
+    state = null_state(item.subckt, item.cell.hints)
+    paths = sorted(sorted(item.label(name) for name in names) for names in off_paths(item.subckt, state))
+    print(f"floating {sorted(state.floating)}, paths {paths}")
+    assert state.floating == {"sa", "h1"}
+    assert paths == [["MNHA", "MNHB", "MNHX"], ["MNSA", "MNSB"], ["MPO"]]
+    assert positions(item) == ["MNSA", "MNSB", "MNHX", "MNHA", "MNHB", "MPO"]
+
+
+def test_null_state_fails_when_x_is_not_held(tmp_path):
+    subckt = netlist.read(written(tmp_path, case_text("X8 X xb VGND", "X8 X X VGND")), TH22)
+    with pytest.raises(LeakageError, match="is not held") as caught:
+        null_state(subckt, settings.CELLS[TH22].hints)
+    print(f"refused as expected: {caught.value}")
+
+
+# Picker
+
+def candidates(*values):
+    """Leakage by corner for L 0.15, 0.16, 0.17, each the same at every corner unless a dict."""
+    return {
+        length: value if isinstance(value, dict) else {corner: value for corner in CORNERS}
+        for length, value in zip((0.15, 0.16, 0.17), values)
+    }
+
+
+@pytest.mark.parametrize("longer, chosen", [(0.981, 0.15), (0.979, 0.17)])
+def test_tie_goes_to_the_shorter_length(longer, chosen):
+    length, scores = picker.pick(candidates(1.0, 1.5, longer), 0.15, CORNERS)
+    print(f"0.17 at {longer} of 0.15: chose {length}, scores {scores}")
+    assert length == chosen
+
+
+@pytest.mark.parametrize("first, second, chosen", [(2.0, 3.0, 0.16), (3.0, 2.0, 0.17)])
+def test_least_score_wins_in_either_order(first, second, chosen):
+    length, _ = picker.pick(candidates(4.0, first, second), 0.15, CORNERS)
+    print(f"0.16 at {first}, 0.17 at {second}: chose {length}")
+    assert length == chosen
+
+
+def test_score_is_the_worst_corner():
+    good_cold = {"tt_025C_1v80": 0.1, "tt_100C_1v80": 1.5, "ss_100C_1v60": 1.0}
+    length, scores = picker.pick(candidates(1.0, good_cold, 1.2), 0.15, CORNERS)
+    print(f"scores {scores}")
+    assert scores[0.16] == pytest.approx(1.5)
+    assert length == 0.15
+
+
+def test_missing_corner_fails():
+    broken = {"tt_025C_1v80": 1.0, "tt_100C_1v80": 1.0}
+    with pytest.raises(picker.PickError, match="length 0.16 has no leakage at ss_100C_1v60") as caught:
+        picker.pick(candidates(1.0, broken, 1.0), 0.15, CORNERS)
+    print(f"refused as expected: {caught.value}")
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, "1.0"])
+def test_garbled_leakage_fails(value):
+    with pytest.raises(picker.PickError, match="not a positive number"):
+        picker.pick(candidates(1.0, {corner: value for corner in CORNERS}, 1.0), 0.15, CORNERS)
+
+
+@pytest.mark.parametrize("ratio, taken", [(0.899, True), (0.901, False), (0.9, True)])
+def test_stack_bar(ratio, taken):
+    base = {corner: 10.0 for corner in CORNERS}
+    stacked = {corner: 5.0 for corner in CORNERS} | {"ss_100C_1v60": 10.0 * ratio}
+    result, gains = picker.take_stack(base, stacked, CORNERS)
+    print(f"stack at {ratio} of the base at ss: taken {result}, gains {gains}")
+    assert result is taken
+
+
+def test_stack_picks_the_best_rail_length():
+    base = {corner: 10.0 for corner in CORNERS}
+    choice = picker.choose_stack(base, candidates(8.5, 5.0, 5.05), CORNERS)
+    print(f"{choice}")
+    assert choice.length == 0.16 and choice.taken
+
+
+def descend(table, positions=("P", "Q"), max_passes=picker.MAX_PASSES):
+    """Descent over a table of leakage by (L of P, L of Q), the same at every corner."""
+    calls = []
+
+    def evaluate(choices):
+        calls.append(len(choices))
+        return [{corner: table[choice["P"], choice["Q"]] for corner in CORNERS} for choice in choices]
+
+    start = {position: 0.15 for position in positions}
+    return picker.descend(list(positions), [0.15, 0.16, 0.17], start, evaluate, CORNERS, max_passes), calls
+
+
+def test_descent_converges():
+    table = {(p, q): 1 + abs(p - 0.17) * 10 + abs(q - 0.16) * 20 for p in (0.15, 0.16, 0.17) for q in (0.15, 0.16, 0.17)}
+    result, calls = descend(table)
+    print(f"{result}, evaluations {calls}")
+    assert result.choice == {"P": 0.17, "Q": 0.16}
+    assert result.converged and result.passes == 2
+    assert result.changes == [(1, "P", 0.15, 0.17), (1, "Q", 0.15, 0.16)]
+
+
+def test_descent_stops_at_the_pass_limit():
+    # A drifting figure: each evaluation favours the next length, so every pass changes the choice
+    lengths = [0.15, 0.16, 0.17]
+    calls = []
+
+    def evaluate(choices):
+        favoured = lengths[(len(calls) + 1) % 3]
+        calls.append(favoured)
+        return [{corner: 1.0 if choice["P"] == favoured else 2.0 for corner in CORNERS} for choice in choices]
+
+    result = picker.descend(["P"], lengths, {"P": 0.15}, evaluate, CORNERS)
+    print(f"{result}, favoured in turn {calls}")
+    assert not result.converged and result.passes == picker.MAX_PASSES
+    assert len(calls) == picker.MAX_PASSES + 1, "one evaluation of the start, then one a pass"
+
+
+def test_ties_do_not_add_up():
+    # Each shorter length of P and then Q costs 1.5 % at one corner: one tie is taken, the second would make 3 %
+    table = {(p, q): 1.0 * (1.015 if p == 0.15 else 1.0) * (1.015 if q == 0.15 else 1.0)
+             for p in (0.15, 0.16, 0.17) for q in (0.15, 0.16, 0.17)}
+    table = {key: value * (1.0 if key[0] == 0.17 or key[0] == 0.15 else 5.0) for key, value in table.items()}
+    table = {key: value * (1.0 if key[1] == 0.17 or key[1] == 0.15 else 5.0) for key, value in table.items()}
+    positions = ("P", "Q")
+
+    def evaluate(choices):
+        return [{corner: table[choice["P"], choice["Q"]] if corner == CORNERS[0] else 1.0 for corner in CORNERS}
+                for choice in choices]
+
+    start = {"P": 0.17, "Q": 0.17}
+    result = picker.descend(list(positions), [0.15, 0.16, 0.17], start, evaluate, CORNERS)
+    final = table[result.choice["P"], result.choice["Q"]]
+    print(f"{result}, leakage {final} against the least {min(table.values())}")
+    assert result.choice == {"P": 0.15, "Q": 0.17}
+    assert final <= min(table.values()) * (1 + picker.TIE)
+
+
+# Short real runs with the kit's models
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    item = th22()
+    options, _ = settings.spice_options()
+    corner = settings.CORNERS[0]
+    pool = ngspice.Pool(1)
+    try:
+        job = measure.Job(TH22, item.cell, item.subckt, item.path, corner, options, settings.models(),
+                          settings.REFERENCE_GMIN, tmp_path_factory.mktemp("measure"), item.label)
+        result = job.submit(pool).result()
+    finally:
+        pool.close()
+    print(f"measured {TH22} at {corner.name} in {result.seconds:.1f} s")
+    return result
+
+
+def test_measurement_hand_check(measured):
+    print(f"NULL {measured.leakage.power_pw:.4g} pW, paths {measured.paths}, "
+          f"gmin {settings.REFERENCE_GMIN:g}: {measured.reference_pw:.4g} pW")
+    assert measured.hand_ok
+    assert len(measured.paths) == 3
+    assert measured.reference_pw > measured.leakage.power_pw
+
+
+def test_arc_by_a_second_method(measured):
+    figures = measure.arc_from_wave(measured.wave, 1.8, measured.leakage.power_pw)
+    print(f"meas: rise {measured.rise_delay_ps:.2f} ps {measured.rise_energy_fj:.3f} fJ, "
+          f"fall {measured.fall_delay_ps:.2f} ps {measured.fall_energy_fj:.3f} fJ; python: {figures}")
+
+    # The edges differ by far more than the tolerance, so a swapped edge cannot pass
+    assert abs(measured.rise_delay_ps / measured.fall_delay_ps - 1) > 0.1
+    assert abs(measured.rise_energy_fj / measured.fall_energy_fj - 1) > 0.1
+    assert figures["rise_delay_ps"] == pytest.approx(measured.rise_delay_ps, rel=0.02)
+    assert figures["fall_delay_ps"] == pytest.approx(measured.fall_delay_ps, rel=0.02)
+    assert figures["rise_energy_fj"] == pytest.approx(measured.rise_energy_fj, rel=0.02)
+    assert figures["fall_energy_fj"] == pytest.approx(measured.fall_energy_fj, rel=0.02)
+
+
+def test_sweep_step(tmp_path):
+    item = th22()
+    options, _ = settings.spice_options()
+    geometry = settings.Geometry(0.36, 0.15, 0.16, 0.46, 2.38)
+    pool = ngspice.Pool(1)
+    try:
+        sweep = Sweep(item, geometry, settings.CORNERS[:1], options, settings.models(), pool, tmp_path)
+        base = {position: 0.15 for position in sweep.positions}
+        trials = [(base, None), (dict(base, MNHX=0.16), None), (base, 0.16)]
+        figures = sweep.evaluate(trials)
+        again = sweep.evaluate(trials[:1])
+    finally:
+        pool.close()
+    print(f"leakage of base, MNHX at 0.16 and stacked MPO: {figures}")
+    assert len(figures) == 3 and again == figures[:1]
+    assert pool.sessions == 1
+    devices = {record.variant: set(record.devices) for record in sweep.records}
+    assert "MPO_rail" in devices["v3"] and "MPO_rail" not in devices["v1"]
