@@ -350,27 +350,35 @@ def test_descent_stops_at_the_pass_limit():
     result = picker.descend(["P"], lengths, {"P": 0.15}, evaluate, CORNERS)
     print(f"{result}, favoured in turn {calls}")
     assert not result.converged and result.passes == picker.MAX_PASSES
-    assert len(calls) == picker.MAX_PASSES + 1, "one evaluation of the start, then one a pass"
+    assert len(calls) == picker.MAX_PASSES
 
 
-def test_ties_do_not_add_up():
-    # Each shorter length of P and then Q costs 1.5 % at one corner: one tie is taken, the second would make 3 %
-    table = {(p, q): 1.0 * (1.015 if p == 0.15 else 1.0) * (1.015 if q == 0.15 else 1.0)
+@pytest.mark.parametrize("current, values, chosen", [
+    (0.16, (2.0, 1.0, 0.99), 0.16),    # a longer L 1 % less leaky ties, and the current one stays
+    (0.17, (2.0, 0.985, 1.0), 0.17),   # so does a shorter one
+    (0.15, (1.0, 0.50, 0.495), 0.16),  # a move takes the shortest of the tied lengths
+    (0.15, (1.0, 0.50, 0.489), 0.17),  # unless it is more than 2 % worse than the least
+])
+def test_current_length_stays_when_it_ties(current, values, chosen):
+    figures = candidates(*values)
+    length, scores = picker.pick(figures, current, CORNERS)
+    print(f"current {current}, leakage {values}: chose {length}")
+    assert length == chosen
+
+
+def test_finished_descent_run_again_changes_nothing():
+    # 0.16 and 0.17 tie for both positions
+    table = {(p, q): {0.15: 1.5, 0.16: 1.01, 0.17: 1.0}[p] * {0.15: 1.5, 0.16: 1.0, 0.17: 1.015}[q]
              for p in (0.15, 0.16, 0.17) for q in (0.15, 0.16, 0.17)}
-    table = {key: value * (1.0 if key[0] == 0.17 or key[0] == 0.15 else 5.0) for key, value in table.items()}
-    table = {key: value * (1.0 if key[1] == 0.17 or key[1] == 0.15 else 5.0) for key, value in table.items()}
-    positions = ("P", "Q")
 
     def evaluate(choices):
-        return [{corner: table[choice["P"], choice["Q"]] if corner == CORNERS[0] else 1.0 for corner in CORNERS}
-                for choice in choices]
+        return [{corner: table[choice["P"], choice["Q"]] for corner in CORNERS} for choice in choices]
 
-    start = {"P": 0.17, "Q": 0.17}
-    result = picker.descend(list(positions), [0.15, 0.16, 0.17], start, evaluate, CORNERS)
-    final = table[result.choice["P"], result.choice["Q"]]
-    print(f"{result}, leakage {final} against the least {min(table.values())}")
-    assert result.choice == {"P": 0.15, "Q": 0.17}
-    assert final <= min(table.values()) * (1 + picker.TIE)
+    first = picker.descend(["P", "Q"], [0.15, 0.16, 0.17], {"P": 0.15, "Q": 0.15}, evaluate, CORNERS)
+    again = picker.descend(["P", "Q"], [0.15, 0.16, 0.17], first.choice, evaluate, CORNERS)
+    print(f"first {first.choice} in {first.passes} passes, again {again.choice} with changes {again.changes}")
+    assert first.choice == {"P": 0.16, "Q": 0.16}
+    assert again.choice == first.choice and again.changes == [] and again.passes == 1
 
 
 # Short real runs with the kit's models

@@ -54,11 +54,12 @@ def score(candidate, reference, corners, what):
     return max(candidate[corner] / reference[corner] for corner in corners)
 
 
-def pick(candidates, current, corners, best=None):
-    """The length of least score against the current one; within TIE of the least, the shortest.
+def pick(candidates, current, corners):
+    """The length of least score against the current one, keeping the current one when it ties.
 
-    best is the leakage of the least leaky choice met so far in a descent. A tie is then measured from it
-    too, so that ties taken one after another can't add up to more than TIE.
+    A length within TIE of the least ties with it. The current length is kept when it ties, so that a
+    finished descent run again changes nothing; otherwise the shortest of the tied lengths is taken, which
+    is the fastest at the same area, and is better than the current one at every corner.
     """
     if current not in candidates:
         raise PickError(f"the current length {current} is not among the candidates")
@@ -68,11 +69,8 @@ def pick(candidates, current, corners, best=None):
     }
     least = min(scores.values())
     tied = [length for length, value in scores.items() if value - least <= TIE * least + SLACK]
-    if best is not None:
-        tied = [length for length in tied
-                if score(candidates[length], best, corners, f"length {length}") <= 1 + TIE + SLACK]
-    if not tied:
-        return min(scores, key=lambda length: (scores[length], length)), scores
+    if current in tied:
+        return current, scores
     return min(tied), scores
 
 
@@ -89,8 +87,6 @@ def descend(positions, lengths, start, evaluate, corners, max_passes=MAX_PASSES)
         raise PickError(f"no starting length for {', '.join(missing)}")
 
     scores, changes = {}, []
-    start_figures = leakage(evaluate([choice])[0], corners, "the starting choice")
-    best = start_figures
     for number in range(1, max_passes + 1):
         changed = False
         for position in positions:
@@ -99,15 +95,10 @@ def descend(positions, lengths, start, evaluate, corners, max_passes=MAX_PASSES)
             if len(figures) != len(trials):
                 raise PickError(f"{len(trials)} choices were evaluated into {len(figures)} results")
 
-            # Keep the least leaky choice met so far, scored against the start
-            for trial in figures:
-                if score(trial, start_figures, corners, "a trial") < score(best, start_figures, corners, "the best"):
-                    best = leakage(trial, corners, "a trial")
-
             candidates = dict(zip(lengths, figures))
             if choice[position] not in candidates:
                 candidates[choice[position]] = evaluate([choice])[0]
-            chosen, scores[position] = pick(candidates, choice[position], corners, best)
+            chosen, scores[position] = pick(candidates, choice[position], corners)
             if chosen != choice[position]:
                 changes.append((number, position, choice[position], chosen))
                 choice[position] = chosen

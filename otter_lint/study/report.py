@@ -162,9 +162,9 @@ def write_report(path, context):
         lines += ["", "## Chosen lengths", ""]
         lines += [
             "Each position was swept in turn with the others held, and a length was scored by its worst ratio "
-            "of leakage to the current choice over the corners. Scores within 2 % of the least count as a tie, "
-            "which goes to the shorter L while it stays within 2 % of the least leaky choice met so far at every "
-            "corner, so that ties can't add up. The stacked output pfet is taken only if it cuts the NULL leakage by "
+            "of leakage to the current choice over the corners. Scores within 2 % of the least count as a tie. A "
+            "tie keeps the current L, so that a finished descent run again changes nothing, and otherwise goes "
+            "to the shortest tied L. The stacked output pfet is taken only if it cuts the NULL leakage by "
             "at least 10 % at every corner.",
             "",
         ]
