@@ -279,12 +279,21 @@ def test_least_score_wins_in_either_order(first, second, chosen):
     assert length == chosen
 
 
-def test_score_is_the_worst_corner():
-    good_cold = {"tt_025C_1v80": 0.1, "tt_100C_1v80": 1.5, "ss_100C_1v60": 1.0}
-    length, scores = picker.pick(candidates(1.0, good_cold, 1.2), 0.15, CORNERS)
+def test_score_is_the_mean_over_the_corners():
+    better_cold = {"tt_025C_1v80": 0.5, "tt_100C_1v80": 0.8, "ss_100C_1v60": 1.0}
+    length, scores = picker.pick(candidates(1.0, better_cold, 1.2), 0.15, CORNERS)
     print(f"scores {scores}")
-    assert scores[0.16] == pytest.approx(1.5)
-    assert length == 0.15
+    assert scores[0.16] == pytest.approx((0.5 * 0.8 * 1.0) ** (1 / 3))
+    assert length == 0.16
+
+
+@pytest.mark.parametrize("hot, taken", [(1.019, True), (1.021, False)])
+def test_length_worse_at_one_corner_is_not_taken(hot, taken):
+    # Far less leaky in the mean, but a little more at ss 100 C
+    mixed = {"tt_025C_1v80": 0.1, "tt_100C_1v80": 0.5, "ss_100C_1v60": hot}
+    length, scores = picker.pick(candidates(1.0, mixed, 1.5), 0.15, CORNERS)
+    print(f"0.16 at {hot} of 0.15 at ss: chose {length}, scores {scores}")
+    assert length == (0.16 if taken else 0.15)
 
 
 def test_missing_corner_fails():

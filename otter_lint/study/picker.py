@@ -48,18 +48,29 @@ def leakage(figures, corners, what):
     return {corner: float(figures[corner]) for corner in corners}
 
 
-def score(candidate, reference, corners, what):
+def ratios(candidate, reference, corners, what):
     candidate = leakage(candidate, corners, what)
     reference = leakage(reference, corners, "the current choice")
-    return max(candidate[corner] / reference[corner] for corner in corners)
+    return [candidate[corner] / reference[corner] for corner in corners]
+
+
+def score(candidate, reference, corners, what):
+    """The geometric mean over the corners of the leakage against the reference."""
+    values = ratios(candidate, reference, corners, what)
+    return math.exp(sum(math.log(value) for value in values) / len(values))
+
+
+def worst(candidate, reference, corners, what):
+    return max(ratios(candidate, reference, corners, what))
 
 
 def pick(candidates, current, corners):
-    """The length of least score against the current one, keeping the current one when it ties.
+    """The length of least score against the current one, among those no corner makes worse.
 
-    A length within TIE of the least ties with it. The current length is kept when it ties, so that a
-    finished descent run again changes nothing; otherwise the shortest of the tied lengths is taken, which
-    is the fastest at the same area, and is better than the current one at every corner.
+    A length that leaks more than TIE above the current one at any corner is not taken. Among the rest, a
+    score within TIE of the least ties with it. The current length is kept when it ties, so that a finished
+    descent run again changes nothing; otherwise the shortest tied length is taken, the fastest at the same
+    area.
     """
     if current not in candidates:
         raise PickError(f"the current length {current} is not among the candidates")
@@ -67,8 +78,12 @@ def pick(candidates, current, corners):
         length: score(figures, candidates[current], corners, f"length {length}")
         for length, figures in candidates.items()
     }
-    least = min(scores.values())
-    tied = [length for length, value in scores.items() if value - least <= TIE * least + SLACK]
+    allowed = [
+        length for length, figures in candidates.items()
+        if worst(figures, candidates[current], corners, f"length {length}") <= 1 + TIE + SLACK
+    ]
+    least = min(scores[length] for length in allowed)
+    tied = [length for length in allowed if scores[length] - least <= TIE * least + SLACK]
     if current in tied:
         return current, scores
     return min(tied), scores
