@@ -265,7 +265,7 @@ def candidates(*values):
     }
 
 
-@pytest.mark.parametrize("longer, chosen", [(0.981, 0.15), (0.979, 0.17)])
+@pytest.mark.parametrize("longer, chosen", [(0.9951, 0.15), (0.9949, 0.17)])
 def test_tie_goes_to_the_shorter_length(longer, chosen):
     length, scores = picker.pick(candidates(1.0, 1.5, longer), 0.15, CORNERS)
     print(f"0.17 at {longer} of 0.15: chose {length}, scores {scores}")
@@ -287,7 +287,7 @@ def test_score_is_the_mean_over_the_corners():
     assert length == 0.16
 
 
-@pytest.mark.parametrize("hot, taken", [(1.019, True), (1.021, False)])
+@pytest.mark.parametrize("hot, taken", [(1.0049, True), (1.0051, False)])
 def test_length_worse_at_one_corner_is_not_taken(hot, taken):
     # Far less leaky in the mean, but a little more at ss 100 C
     mixed = {"tt_025C_1v80": 0.1, "tt_100C_1v80": 0.5, "ss_100C_1v60": hot}
@@ -363,10 +363,10 @@ def test_descent_stops_at_the_pass_limit():
 
 
 @pytest.mark.parametrize("current, values, chosen", [
-    (0.16, (2.0, 1.0, 0.99), 0.16),    # a longer L 1 % less leaky ties, and the current one stays
-    (0.17, (2.0, 0.985, 1.0), 0.17),   # so does a shorter one
-    (0.15, (1.0, 0.50, 0.495), 0.16),  # a move takes the shortest of the tied lengths
-    (0.15, (1.0, 0.50, 0.489), 0.17),  # unless it is more than 2 % worse than the least
+    (0.16, (2.0, 1.0, 0.997), 0.16),   # a longer L 0.3 % less leaky ties, and the current one stays
+    (0.17, (2.0, 0.996, 1.0), 0.17),   # so does a shorter one
+    (0.15, (1.0, 0.50, 0.498), 0.16),  # a move takes the shortest of the tied lengths
+    (0.15, (1.0, 0.50, 0.497), 0.17),  # unless it is more than 0.5 % worse than the least
 ])
 def test_current_length_stays_when_it_ties(current, values, chosen):
     figures = candidates(*values)
@@ -377,7 +377,7 @@ def test_current_length_stays_when_it_ties(current, values, chosen):
 
 def test_finished_descent_run_again_changes_nothing():
     # 0.16 and 0.17 tie for both positions
-    table = {(p, q): {0.15: 1.5, 0.16: 1.01, 0.17: 1.0}[p] * {0.15: 1.5, 0.16: 1.0, 0.17: 1.015}[q]
+    table = {(p, q): {0.15: 1.5, 0.16: 1.003, 0.17: 1.0}[p] * {0.15: 1.5, 0.16: 1.0, 0.17: 1.004}[q]
              for p in (0.15, 0.16, 0.17) for q in (0.15, 0.16, 0.17)}
 
     def evaluate(choices):

@@ -3,7 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
-TIE = 0.02
+# Leakage within half a percent counts as equal, the size of the error of the estimated diffusion areas
+TIE = 0.005
 STACK_GAIN = 0.10
 MAX_PASSES = 3
 

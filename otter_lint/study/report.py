@@ -162,8 +162,8 @@ def write_report(path, context):
         lines += ["", "## Chosen lengths", ""]
         lines += [
             "Each position was swept in turn with the others held. A length is scored by the geometric mean over "
-            "the corners of its leakage against the current choice, and it is not taken if it leaks more than 2 % "
-            "above the current choice at any corner. Scores within 2 % of the least count as a tie. A tie keeps "
+            "the corners of its leakage against the current choice, and it is not taken if it leaks more than 0.5 % "
+            "above the current choice at any corner. Scores within 0.5 % of the least count as a tie. A tie keeps "
             "the current L, so that a finished descent run again changes nothing, and otherwise goes to the "
             "shortest tied L. The stacked output pfet is taken only if it cuts the NULL leakage by "
             "at least 10 % at every corner.",
