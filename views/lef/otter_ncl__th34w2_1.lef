@@ -22,7 +22,7 @@ MACRO otter_ncl__th34w2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.226800 ;
+    ANTENNAGATEAREA 0.230400 ;
     PORT
       LAYER li1 ;
         RECT 1.525 0.785 1.695 1.115 ;

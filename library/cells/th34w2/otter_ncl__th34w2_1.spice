@@ -3,7 +3,7 @@
 * pull-down (A+X)(B+C+D)
 MNPX xb X n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 MNPA xb A n1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
-MNPB n1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.16
+MNPB n1 B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 MNPC n1 C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 MNPD n1 D VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
 * pull-down AX
