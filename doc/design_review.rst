@@ -26,10 +26,11 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - Liberty is written with gmin 1e-18 and signoff ``arcs`` re-simulates at ngspice's default of 1e-12. A
        healthy TH22 then reads 0.20 pA against 7.4 pA at NULL, and every cell fails the leakage comparison.
      - high
-     - One gmin, 1e-15, set once in ``[spice] options`` of ``signoff/otter_ncl.toml``, which the characteriser
-       and the benches read as well.
-     - In part. The value is set. The characteriser's unit test and signoff ``arcs`` leakage on TH22 wait for
-       "Characterisation and models" (``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+     - One gmin, 1e-18 (1e-15 until R15 was closed), set once in ``[spice] options`` of
+       ``signoff/otter_ncl.toml``, which the benches and the leakage study read as well.
+     - In part. The value is set, and ``dc_CELL`` reads it from signoff's header and fails when the header has none
+       (``test_header_without_gmin_fails``). The characteriser's unit test and signoff ``arcs`` leakage on TH22 wait
+       for "Characterisation and models" (``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
    * - R2
      - A tapless TH22 has no label on its wells, so it extracts with two unnamed well nodes and the LVS ports
        cannot match.
@@ -51,15 +52,17 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - medium
      - Leakage is broken down by device, and every device on a NULL path is sized by a measured sweep at each
        corner and at 100 C.
-     - The leakage study's table by device, each figure naming its run. Not built yet ("Cells",
-       ``spec:report:leakage_study``).
+     - The leakage study's table by device in ``doc/leakage.md``, from ``make study-leakage`` (run named
+       there), with the hand check of each cell's NULL leakage against its off paths solved alone. TH23w2 and
+       TH22d are not built yet, so their single off nfets wait for them (``spec:cell:th23w2``,
+       ``spec:cell:th22d``).
    * - R5
      - The plan dropped the 0.36 um least width, claiming the combined models lack the special devices. They
        contain ``special_nfet_01v8`` and ``special_pfet_01v8_hvt``, binned from 0.36 to 0.42 um, and Magic picks
        them by width.
      - medium
      - Devices narrower than 0.42 um are named ``sky130_fd_pr__special_nfet_01v8`` and
-       ``sky130_fd_pr__special_pfet_01v8_hvt``. Every cell now uses 0.36 x 0.15 um devices.
+       ``sky130_fd_pr__special_pfet_01v8_hvt``. Every device is 0.36 um wide, and 0.15 to 0.17 um long.
      - signoff ``lvs`` on every built cell and signoff ``logic`` on the extracted TH22 at tt and ss against its
        Verilog model: both passed in ``.ci/run`` on a clean clone of main at commit 23fd693, 2026-12-19
        (``lvs`` 6 of 6, ``logic`` 5 of 5 items), and again with the two-row TH34w2 in ``.ci/run`` on a clean
@@ -71,8 +74,9 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - Every held state is run with a 1 nA test current pulling the inner node toward the other rail. X and the
        inner node must stay within 10% of their rails.
-     - The ``th22_hold_cut`` fault caught by ``dc_th22`` at tt and ss. Not built yet ("The project's own
-       benches", ``spec:bench:dc_th22``, ``spec:fault:th22_hold_cut``).
+     - The ``th22_hold_cut`` fault caught by ``dc_th22`` at tt and ss in signoff's ``faults`` check (``.ci/run`` on a
+       clean clone of main at commit 1ce5e13). A probe without the test current found that, with the nfets at L
+       0.17 um, the cut gate also loses the state at both corners.
    * - R7
      - TH22 holds X = 1 at A = 1, B = 0, where a ``function`` of A & B gives 0, so ``logic`` fails every gate.
      - high
@@ -140,16 +144,19 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - medium
      - A column holds about 0.84 um of nfet plus pfet, and a wider device is drawn as fingers or with space
        columns, whose area is charged to the choice.
-     - The sizing study sweeping only sizes that the generator draws. Not built yet ("Cells",
-       ``spec:report:leakage_study``). The row's vertical stack is in ``library/template.toml``
-       (``test_stack_slack``, ``test_double_stack_slack``).
+     - The sizing study sweeps only W 0.36 um and L 0.15 to 0.17 um, which the generator draws at the gate
+       pitch, and names the plain devices as not drawable (``doc/leakage.md``). The placer refuses any other
+       size (``test_gate_size_past_what_the_row_draws``). The row's vertical stack is in
+       ``library/template.toml`` (``test_stack_slack``, ``test_double_stack_slack``).
    * - R15
      - TH22 reads 0.045 pW at NULL at tt 25 C with gmin 1e-15 and 0.0345 pW at 1e-18. Every check agrees
        with every other because all use one gmin, so nothing flags that a quarter of the figure is gmin.
      - medium
      - gmin 1e-18 in ``[spice] options`` where the runs converge, with the shift from 1e-15 reported once.
-     - The sizing study's report. Not built yet ("Cells", ``spec:report:leakage_study``).
-       ``signoff/otter_ncl.toml`` still sets gmin 1e-15.
+     - ``signoff/otter_ncl.toml`` sets gmin 1e-18, and the shift from 1e-15 is reported once in ``doc/leakage.md``.
+       Every check of signoff and the study ran at 1e-18 (``.ci/run`` on a clean clone of main at commit 1ce5e13). A
+       DC sweep for the hold test fell back to gmin stepping there and flipped held states of TH34w2, so ``dc_CELL``
+       holds its states in a transient instead (the guide's "Benches").
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

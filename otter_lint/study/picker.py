@@ -3,7 +3,6 @@
 import math
 from dataclasses import dataclass, field
 
-# Leakage within half a percent counts as equal, the size of the error of the estimated diffusion areas
 TIE = 0.005
 STACK_GAIN = 0.10
 MAX_PASSES = 3

@@ -1,4 +1,4 @@
-* otter_ncl__th22_1 in the form that signoff extract writes, written by hand for tests/test_study.py
+* otter_ncl__th22_1 in the form that signoff extract writes, a test case for tests/test_study.py
 .subckt otter_ncl__th22_1 A B VGND VNB VPB VPWR X
 X0 h1 B VGND VNB sky130_fd_pr__special_nfet_01v8 ad=0.0558 pd=0.67 as=0.108 ps=1.32 w=0.36 l=0.15
 X1 h0 B VPWR VPB sky130_fd_pr__special_pfet_01v8_hvt ad=0.0558 pd=0.67 as=0.108 ps=1.32 w=0.36 l=0.15

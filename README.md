@@ -80,8 +80,8 @@ your home folder is read.
 
 | target | what it does |
 |---|---|
-| `all` | the default: `venv`, `layout`, `block`, `signoff` and `pending` |
-| `test` | `venv`, `unit`, `layout`, `block`, `signoff` and `pending`, in that order, stopping at the first failure |
+| `all` | the default: `venv`, `layout`, `block`, `kit-extract`, `signoff` and `pending` |
+| `test` | `venv`, `unit`, `layout`, `block`, `kit-extract`, `signoff` and `pending`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
 | `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
@@ -89,6 +89,8 @@ your home folder is read.
 | `block-floorplan` to `block-final` | one OpenROAD stage of the block each (`floorplan`, `tapcell`, `pdn`, `place`, `fill`, `route`, `final`), reading the database that the stage before wrote |
 | `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
 | `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/6_final.v` |
+| `kit-extract` | writes `build/extracted/` netlists of sky130_fd_sc_hd__and2_1 and maj3_1 with `signoff extract`, for the hold and leakage benches |
+| `study-leakage` | the NULL leakage study of TH22, TH23 and TH34w2 beside and2_1 and maj3_1, with `STUDY_JOBS` ngspice sessions at once (default 4); writes `build/study/leakage/` and is not part of `test` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml`, and when that exits non-zero prints the open items and fails |
 | `pending` | prints `signoff/pending`, and fails when the file is missing |
@@ -102,12 +104,12 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the layout generator (`layout/`) and the block testbench runner (`blocksim.py`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the layout generator (`layout/`), the block testbench runner (`blocksim.py`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
 | `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
 | `signoff/` | the sign-off configuration `otter_ncl.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
 | `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
-| `doc/` | the user guide (`guide.md`) and the design review table (`design_review.rst`) |
+| `doc/` | the user guide (`guide.md`), the leakage study (`leakage.md`) and the design review table (`design_review.rst`) |
 | `views/` | the committed LEF |
 
 ## Budget
@@ -119,25 +121,29 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 41.1 s | 39.9 s |
-| `unit` | the unit tests | 12.5 s | 12.2 s |
-| `layout` | the layout generator on every cell, and the site LEF | 10.5 s | 12.2 s |
-| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.3 s | 0.3 s |
-| `block-tapcell` | tap cells | 0.2 s | 0.2 s |
-| `block-pdn` | power grid | 0.2 s | 0.2 s |
+| `venv` | creating `.venv` and installing the pinned packages | 40.1 s | 38.9 s |
+| `unit` | the unit tests, among them short ngspice runs of the bench and the study | 55.7 s | 57.2 s |
+| `layout` | the layout generator on every cell, and the site LEF | 7.4 s | 9.1 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.4 s | 0.3 s |
+| `block-tapcell` | tap cells | 0.3 s | 0.3 s |
+| `block-pdn` | power grid | 0.3 s | 0.3 s |
 | `block-place` | placement and `check_power_grid` | 0.3 s | 0.3 s |
-| `block-fill` | fillers | 0.3 s | 0.3 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 8.0 s | 11.2 s |
+| `block-fill` | fillers | 0.2 s | 0.3 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 10.1 s | 16.9 s |
 | `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
-| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.3 s | 0.3 s |
+| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.2 s | 0.2 s |
 | `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
-| `block-sim` | the testbench on the routed netlist | 0.2 s | 0.2 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml` | 14.7 s | 58.0 s |
+| `block-sim` | the testbench on the routed netlist | 0.1 s | 0.1 s |
+| `kit-extract` | `signoff extract` of and2_1 and maj3_1 | 2.4 s | 4.0 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml` | 25.9 s | 104.9 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit b167f5a on 2026-12-20, on an 8-core
-machine, with TH22, TH23, TH34w2, the tap cell, the fill cell and the routed block. The stages add up to 89 s of
-wall time and 136 s of CPU time. The run has not been timed on 2 cores, but its CPU time is far inside the 100
-core-minutes.
+These figures come from `.ci/run` on a clean clone of main at commit 1ce5e13 on 2026-12-20, on an 8-core
+machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block and the hold and leakage
+benches. The stages add up to 144 s of wall time and 233 s of CPU time. Inside `signoff`, report.json gives
+15.0 s to the `spec` check (the benches `dc_th22`, `dc_th23` and `dc_th34w2` at tt and ss) and 6.4 s to the
+`faults` check (`th22_hold_cut`). The run has not been timed on 2 cores, but its CPU time is far inside the 100
+core-minutes. `make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time with
+`STUDY_JOBS=7` at commit 1ce5e13.
 
 Every added cell, drive or corner is charged against this budget before it lands.

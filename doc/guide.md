@@ -22,7 +22,7 @@ A gate that does not route in one row is drawn two rows high on a second site.
 | nwell | from y = 1.19 to 2.57 across the whole width; from 1.19 to 3.57 in a two-row cell |
 | implants | nsdm below and psdm above y = 1.19, across the whole width |
 | hvtp | over every pfet, across the whole width |
-| transistors | 0.36 um wide and 0.15 um long |
+| transistors | 0.36 um wide, 0.15 um long, or 0.16 to 0.17 um long where the device is an nfet off at NULL |
 | taps | only in `otter_ncl__tap_1`, with every diffusion within 15 um of a tap of its well |
 
 Each value is kept once in `library/template.toml`, with the kit rule that bounds it. The layout generator,
@@ -40,8 +40,12 @@ put two of six two-row cells with VPWR at their bottom edge (finding R12 of the 
 
 Transistors narrower than 0.42 um are `sky130_fd_pr__special_nfet_01v8` and
 `sky130_fd_pr__special_pfet_01v8_hvt`, because Magic extracts them under those names and the plain `nfet_01v8`
-has no model below that width. The schematics name them the same way. The present size is a starting point.
-The sizes of the devices on every NULL leakage path will be chosen by the leakage study.
+has no model below that width. The schematics name them the same way. Every device is 0.36 um wide, because
+the rows hold no more diffusion than that. The gate length is chosen device by device by the leakage study
+(`doc/leakage.md`). Each nfet that is off at NULL is 0.16 or 0.17 um long, and every other device 0.15 um. The
+generator draws any length from 0.15 to 0.17 um in whole 0.01 um on the 0.46 um gate pitch, and refuses
+others. The special devices' model bins end at 0.18 um, but ngspice in the HSPICE mode that signoff runs
+finds no bin at exactly 0.18 um, so 0.17 um is the longest length that the library uses.
 
 ## Cells
 
@@ -56,7 +60,7 @@ The sizes of the devices on every NULL leakage path will be chosen by the leakag
 | cell | X is asserted when | X is deasserted when | form | transistors |
 |---|---|---|---|---|
 | `otter_ncl__th22_1` | A and B are high | all inputs are low | four networks | 12 |
-| `otter_ncl__th23_1` | two of A, B, C are high | all inputs are low | four networks | 22 |
+| `otter_ncl__th23_1` | two of A, B, C are high | all inputs are low | complementary | 18 |
 | `otter_ncl__th34w2_1` | A and one of B, C, D are high, or B, C and D are high | all inputs are low | complementary | 22 |
 
 VPWR and VGND are the met1 rails. VPB is labelled on nwell and VNB on pwell, and both are LEF pins on those
@@ -75,12 +79,12 @@ in OBS, because the router otherwise puts its own contact on a pin 0.06 um from 
 
 | cell | A | B | C | D | X |
 |---|---|---|---|---|---|
-| `otter_ncl__th22_1` | 0.216 | 0.216 | | | 0.216 |
-| `otter_ncl__th23_1` | 0.324 | 0.324 | 0.324 | | 0.216 |
-| `otter_ncl__th34w2_1` | 0.216 | 0.216 | 0.216 | 0.216 | 0.216 |
+| `otter_ncl__th22_1` | 0.2304 | 0.2304 | | | 0.216 |
+| `otter_ncl__th23_1` | 0.2304 | 0.2304 | 0.2304 | | 0.216 |
+| `otter_ncl__th34w2_1` | 0.2304 | 0.2304 | 0.2304 | 0.2268 | 0.216 |
 
 The figures are in um2, gate area for the inputs and diffusion area for X, as written in `views/lef/`, which
-signoff's `rebuilt` check held equal to the LEF built in the CI run at 45b2688. X also reaches the gates of the
+signoff's `rebuilt` check held equal to the LEF built in the CI run at 1ce5e13. X also reaches the gates of the
 hold devices inside the cell, which the LEF leaves out, as the kit's LEF does for its outputs.
 
 Each cell family has a folder under `library/cells/` (for example `library/cells/th22/`). It contains
@@ -98,7 +102,7 @@ and high by a pfet network, and an output inverter drives X from it. The nfet ne
 the set condition holds, or when X is high and any input is high. The pfet network conducts exactly in the
 other states, so `xb` is always driven and never fought. Two forms of the networks are used.
 
-In the four-network form (TH22 and TH23) each network is built apart.
+In the four-network form (TH22) each network is built apart.
 
 | network | devices | conducts when | effect |
 |---|---|---|---|
@@ -112,8 +116,22 @@ In TH22 the set network is A and B in series, and hold0 is the pfet gated by X i
 parallel.
 
 In the complementary form the nfet network is factored so that set and hold1 share devices, and the pfet
-network is its exact series-parallel dual. TH34w2 takes this form. Its nfet network is
-(A+X)(B+C+D) + AX + BCD, which equals the set condition A(B+C+D) + BCD when X is low and A+B+C+D when X is high.
+network is its exact series-parallel dual. TH23 and TH34w2 take this form. The nfet network of TH23 is
+"two of A, B, C and X", (A+B)(C+X) + AB + CX, which equals the set condition AB + BC + CA when X is low and
+A+B+C when X is high.
+
+| part of TH23 | devices | between |
+|---|---|---|
+| (A+B)(C+X) | `MNPC`, `MNPX` in parallel, then `MNPA`, `MNPB` in parallel | `xb`, `n1`, VGND |
+| AB | `MNSB`, `MNSA` in series | `xb`, VGND |
+| CX | `MNSC`, `MNSX` in series | `xb`, VGND |
+| A'+B' | `MPPA`, `MPPB` in parallel | VPWR, `m1` |
+| A'B' + C'X' | `MPSB`, `MPSA` in series, beside `MPSC`, `MPSX` in series | `m1`, `m2` |
+| C'+X' | `MPPC`, `MPPX` in parallel | `m2`, `xb` |
+| output inverter | `MNO`, `MPO` | `xb`, X |
+
+The nfet network of TH34w2 is (A+X)(B+C+D) + AX + BCD, which equals the set condition A(B+C+D) + BCD when X
+is low and A+B+C+D when X is high.
 
 | part of TH34w2 | devices | between |
 |---|---|---|
@@ -125,9 +143,11 @@ network is its exact series-parallel dual. TH34w2 takes this form. Its nfet netw
 | A'X' + B'C'D' | `MPSA`, `MPSX` in series, beside `MPSB`, `MPSC`, `MPSD` in series | `m2`, `xb` |
 | output inverter | `MNO`, `MPO` | `xb`, X |
 
-When every input is low, `xb` is pulled high through five pfets in series (`MPPB`, `MPPA`, `MPSB`, `MPSC`,
-`MPSD` or an equivalent path), against three in the four-network reset of TH23, so the NULL wave is slower
-through this gate. The sizing study measures that delay and the NULL leakage of both forms.
+When every input is low, `xb` of TH34w2 is pulled high through five pfets in series (`MPPB`, `MPPA`, `MPSB`,
+`MPSC`, `MPSD` or an equivalent path), and `xb` of TH23 through four (`MPPA`, `MPSB`, `MPSA`, `MPPC` or an
+equivalent path), against three in a four-network reset of TH23, so the NULL wave is slower through these
+gates. The leakage study (`doc/leakage.md`) chose each gate's form by its measured NULL leakage, delay and
+area.
 
 At NULL, X is low and `xb` is high. Leakage then flows through the off pfet of the output inverter and through
 every nfet path from `xb` to VGND.
@@ -154,11 +174,18 @@ nfet parts (A+X)(B+C+D) and AX with BCD in different halves, gave each half one 
 (B'+C'+D')(A'+X') and A'X' + B'C'D', put the output inverter in either half, and took every pair of row orders
 whose five gate columns line up. None of the 10 such orders without a space column routed, because `xb` had
 no place to cross the middle rail. With one space column at the same place in both halves, 28 of 40 orders
-routed, every one at 9 sites, and the recipe below has the least signal met1 of them (2.03 um2 and 13 mcons).
+routed, every one at 9 sites. A second search, on the same day and with the same placer and router, kept
+the gate columns in the order X, A, B, C, D in both halves and the output inverter at the end of the upper
+half, and put the space column at each of the four inner places. All four were legal placements, and three
+routed. The recipe takes the one whose nfet drains on `xb` share their diffusion in pairs (`MNPX` with
+`MNPA`, and `MNSA` with `MNSB`), with the space column between the C and D columns. `xb` sits at VPWR at NULL,
+so each of its nfet drains leaks into the substrate, and this order cut TH34w2's NULL leakage at ss 100 C by
+about a quarter (`doc/leakage.md`). Neither search script is kept in the project.
 Orders whose gate columns do not line up were not searched, because each input whose columns differ would
 need a crossing of its own. The complementary form needs 11 gate columns against 13 for the four networks,
 which would need at least 7 columns in one half and so also 9 sites, with four more transistors. TH34w2
-therefore takes the complementary form. The sizing study may still choose the other form by leakage and delay.
+therefore takes the complementary form. The four-network form was never drawn in two rows, so its leakage has
+not been measured (`doc/leakage.md` gives the reasoning that stands in).
 
 ## Layout generator
 
@@ -346,10 +373,45 @@ signoff judges the two-row cell like the others. Its `drc` places TH34w2 between
 `abutment` places it in rows 4.76 um high beside itself and beside one-row cells stacked two high.
 
 `signoff extract signoff/otter_ncl.toml otter_ncl__th22_1` writes the extracted netlist
-`build/extracted/otter_ncl__th22_1.spice` in seconds. Characterisation and the benches will simulate this
-netlist. ngspice's gmin is set once, to 1e-15, in `[spice] options` of `signoff/otter_ncl.toml`. signoff uses it
-in its re-simulation, and the characteriser and the benches will read it from there. The default of 1e-12 would
-add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C.
+`build/extracted/otter_ncl__th22_1.spice` in seconds. The benches and the leakage study simulate this
+netlist. ngspice's gmin is set once, to 1e-18, in `[spice] options` of `signoff/otter_ncl.toml`. signoff uses it
+in its own runs and hands it to the benches, and the leakage study reads it from there. The default of 1e-12
+would add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C, and 1e-15 still adds half as
+much again to a gate's NULL leakage at tt 25 C (`doc/leakage.md`).
+
+## Benches
+
+The hold and NULL leakage benches `dc_th22`, `dc_th23` and `dc_th34w2` are signoff `[[bench]]` entries, so
+signoff runs each at tt and ss on the extracted netlist and judges its figures against the `[[spec]]` rows of
+`signoff/otter_ncl.toml`. The bench is `otter_lint/bench/dc.py`. For each corner it runs one ngspice session
+that holds one instance of the gate for every input vector and each starting value of X, with `xb` brought out
+as a port of a copy of the extracted cell.
+
+A transient can't show hysteresis, because a cut hold path leaves `xb` floating with its charge, and a plain DC
+run can't either, because the floating node may settle near the held value by leakage (finding R6). Each
+instance therefore carries a 1 nA test current that pulls `xb` toward the rail opposite to the one that it
+should hold. `xb` is first tied to its starting rail through 10 mS, so the operating point at t = 0 is the
+starting state, and a transient releases that tie within 1 us and then runs to 30 us. 1 nA empties the few fF
+of a floating `xb` in about 10 us. A state passes when X and `xb` are both within 10 % of VDD of their expected
+rails at 30 us, and the bench fails as undecided when either has moved by more than 1 % of VDD since 22.5 us.
+
+| figure | meaning | limit |
+|---|---|---|
+| `hold_failures` | states that lose X or `xb` | at most 0 |
+| `hold_states` | held states run (neither set nor reset), from both values of X | at least 4, 6 and 14 |
+| `null_leakage_pw` | VDD times the current from VPWR and VPB with every input low | printed only |
+| `kit_null_leakage_pw` | the same for and2_1 (TH22) or maj3_1 (TH23), in the same session | printed only |
+| `null_leakage_ratio` | the gate's NULL leakage over its kit cell's | at most 1, a stretch row |
+
+The hold test is a transient and not a DC sweep of the tie down to zero, because such a sweep fell back to
+gmin stepping in the HSPICE mode that signoff uses, at gmin 1e-18 and even at 1e-12, and gmin stepping
+settled seven held states of TH34w2 at tt on the wrong side. Every run of the bench uses the configured gmin
+of 1e-18, and the NULL leakage is a DC operating point after the transient. `make kit-extract` writes the kit
+cells' netlists that the bench reads, before the sign-off run.
+
+The fault `th22_hold_cut` (`tests/faults/th22_hold_cut.patch`) removes the X-gated hold nfet `MNHX` from the
+TH22 schematic and recipe. signoff's `faults` check plants it in a copy, rebuilds TH22 alone, and requires
+`dc_th22` to fail. It fails at tt and at ss, with the states A=1, B=0 and A=0, B=1 from X=1.
 
 ## Benches to come
 
@@ -371,27 +433,27 @@ the list after the sign-off run.
 
 ## Results
 
-The areas below are signoff's `area_um2` figures from `.ci/run` on a clean clone of main at commit 7b1d512
-on 2026-12-20, and for the fill cell at commit cbe830d.
+The areas below are signoff's `area_um2` figures from `.ci/run` on a clean clone of main at commit 1ce5e13
+on 2026-12-20.
 
 | cell | site | sites | area (um2) |
 |---|---|---|---|
-| `otter_ncl__th22_1` | `otter7t` | 9 | 9.8532 |
-| `otter_ncl__th23_1` | `otter7t` | 15 | 16.422 |
+| `otter_ncl__th22_1` | `otter7t` | 8 | 8.7584 |
+| `otter_ncl__th23_1` | `otter7t` | 13 | 14.232 |
 | `otter_ncl__th34w2_1` | `otter7t2` | 9 | 19.706 |
 | `otter_ncl__tap_1` | `otter7t` | 2 | 2.1896 |
 | `otter_ncl__fill_1` | `otter7t` | 1 | 1.0948 |
 
-The routed block `fa` below is from the stage `block-final` of the same run at commit cbe830d, where signoff's
-`routed` check passed (DRC in Magic and the kit's KLayout deck, and LVS of 208 devices). The utilisation is the
+The routed block `fa` below is from the stage `block-final` of the same run, where signoff's `routed` check
+passed (DRC in Magic and the kit's KLayout deck, and LVS of 200 devices). The utilisation is the
 area of the logic cells over the core area. OpenROAD was asked for 45 %, and it snapped the core to whole sites
 and row pairs (the lower left corner moved from 2.72, 2.72 um to 2.76, 4.76 um), which made the core smaller.
 
 | figure | value |
 |---|---|
-| core | 19.32 um x 16.66 um, 321.9 um2 (7 rows) |
-| logic cells | 170.8 um2 |
-| utilisation | 53.1 % |
+| core | 18.40 um x 14.28 um, 262.8 um2 (6 rows) |
+| logic cells | 155.5 um2 |
+| utilisation | 59.2 % |
 | detailed route violations | 0 |
 | antenna violations (`check_antennas`) | 0 |
 
@@ -400,12 +462,13 @@ and row pairs (the lower left corner moved from 2.72, 2.72 um to 2.76, 4.76 um),
 | `otter_ncl__th22_1` | 10 |
 | `otter_ncl__th23_1` | 2 |
 | `otter_ncl__th34w2_1` | 2 |
-| `otter_ncl__tap_1` | 9 |
-| `otter_ncl__fill_1` | 120 |
-| total | 143 |
+| `otter_ncl__tap_1` | 8 |
+| `otter_ncl__fill_1` | 82 |
+| total | 104 |
 
 Liberty for the tt and ss corners will go in `views/lib/`, with the Verilog delays written from it into
-`views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd, the
-findings on sky130_fd_sc_hd and the leakage study will go in `doc/reports/`. The time of each CI stage is in the
+`views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd and the
+findings on sky130_fd_sc_hd will go in `doc/reports/`. The NULL leakage, delay, energy and area of TH22, TH23 and
+TH34w2 beside and2_1 and maj3_1 are in `doc/leakage.md`. The time of each CI stage is in the
 README's budget table. The design review and the run or test that closes each of its findings are in
 `doc/design_review.rst`.
