@@ -1,4 +1,5 @@
 * otter_ncl__th22_1 schematic
+* L 0.17 um on the nfets that are off at NULL and 0.15 um elsewhere, chosen by make study-leakage (doc/leakage.md)
 .subckt otter_ncl__th22_1 A B VGND VNB VPB VPWR X
 * set
 MNSA xb A sa VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.17
