@@ -138,8 +138,17 @@ def test_missing_gmin_fails(tmp_path):
 def test_missing_max_length_fails(tmp_path):
     text = (REPOSITORY / "library" / "template.toml").read_text()
     kept = "\n".join(line for line in text.splitlines() if not line.startswith("max_length"))
-    with pytest.raises(settings.StudyError, match=r"\[device\] has no max_length") as caught:
+    with pytest.raises(settings.StudyError, match=r"device\.max_length is missing") as caught:
         settings.geometry(written(tmp_path, kept, "template.toml"))
+    print(f"refused as expected: {caught.value}")
+
+
+def test_max_length_past_its_bound_fails(tmp_path):
+    text = (REPOSITORY / "library" / "template.toml").read_text()
+    assert text.count("max_length = { value = 0.17,") == 1
+    past = text.replace("max_length = { value = 0.17,", "max_length = { value = 0.18,")
+    with pytest.raises(settings.StudyError, match=r"max_length") as caught:
+        settings.geometry(written(tmp_path, past, "template.toml"))
     print(f"refused as expected: {caught.value}")
 
 

@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from otter_lint import template
 from otter_lint.kit import KitError, check_kit
 
 REPOSITORY = Path(__file__).resolve().parents[2]
@@ -121,28 +122,16 @@ def schematics(config=CONFIG):
     return {entry["name"]: REPOSITORY / entry["schematic"] for entry in document.get("cell", []) if "schematic" in entry}
 
 
-def geometry(template=TEMPLATE):
-    document = read_toml(template, "row template")
-    device = document.get("device", {})
-    site = document.get("site", {})
-
-    def value(table, key, name):
-        entry = table.get(key)
-        if not isinstance(entry, dict) or not isinstance(entry.get("value"), (int, float)):
-            raise StudyError(f"{template} has no {name}.value, which the sweep needs")
-        return float(entry["value"])
-
-    length = value(device, "length", "[device] length")
-    if "max_length" not in device:
-        raise StudyError(
-            f"{template} [device] has no max_length, so the longest L that the generator draws is unknown; "
-            "add max_length before the sweep is run"
-        )
-    max_length = value(device, "max_length", "[device] max_length")
-    if max_length < length:
-        raise StudyError(f"{template} [device] max_length {max_length} is below length {length}")
-    width = value(device, "width", "[device] width")
-    return Geometry(width, length, max_length, value(site, "width", "[site] width"), value(site, "height", "[site] height"))
+def geometry(path=TEMPLATE):
+    """Device and site sizes from the row template, through its own loader and bounds."""
+    try:
+        table = template.load(path)
+    except template.TemplateError as error:
+        raise StudyError(f"{path}: {'; '.join(error.problems)}") from None
+    device, site = table.device, table.site
+    if device.max_length < device.length:
+        raise StudyError(f"{path} [device] max_length {device.max_length} is below length {device.length}")
+    return Geometry(device.width, device.length, device.max_length, site.width, site.height)
 
 
 def models():

@@ -180,7 +180,8 @@ half, and put the space column at each of the four inner places. All four were l
 routed. The recipe takes the one whose nfet drains on `xb` share their diffusion in pairs (`MNPX` with
 `MNPA`, and `MNSA` with `MNSB`), with the space column between the C and D columns. `xb` sits at VPWR at NULL,
 so each of its nfet drains leaks into the substrate, and this order cut TH34w2's NULL leakage at ss 100 C by
-about a quarter (`doc/leakage.md`). Neither search script is kept in the project.
+22 %, from 7.96 to 6.17 pW with every device at L 0.15 um (`doc/leakage.md`). Neither search script is kept
+in the project.
 Orders whose gate columns do not line up were not searched, because each input whose columns differ would
 need a crossing of its own. The complementary form needs 11 gate columns against 13 for the four networks,
 which would need at least 7 columns in one half and so also 9 sites, with four more transistors. TH34w2
