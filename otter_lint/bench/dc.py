@@ -363,7 +363,7 @@ def run(cell, kit_netlists):
             raise DcBenchError(f"kit netlist {kit_netlist} not found, make kit-extract writes it")
         kit_ports, _ = subckt(kit_netlist.read_text(), gate.kit, kit_netlist.name)
 
-    # Simulate every state in one operating point
+    # Release and hold every state in one transient, then take the NULL operating point
     cases = states(gate)
     title = f"{cell} hold and NULL leakage at {corner}"
     paths = (header.resolve(), netlist.resolve(), probe.resolve(), kit_netlist)
