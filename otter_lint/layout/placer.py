@@ -59,9 +59,6 @@ class Placement:
     site: str = "otter7t"
     joins: list = dataclasses.field(default_factory=list)
 
-    def x(self, i):
-        return HALF * i
-
 
 def read_recipe(path, cell):
     path = Path(path)
