@@ -68,7 +68,7 @@ block-stream: $(VENV)
 	$(STAGE) $@ -- $(PY) block/fa/stream.py
 
 block-sim: $(VENV)
-	$(STAGE) $@ -- $(PY) -m otter_lint block-sim $(BLOCK)/6_final.v
+	$(STAGE) $@ -- $(PY) -m otter_lint block-sim $(BLOCK)/7_final.v
 
 # Unit tests
 unit: $(VENV)

@@ -93,7 +93,7 @@ def test_stream_refuses_a_cell_without_lef(tmp_path, monkeypatch, capsys):
         "kit/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef": "END LIBRARY\n",
         "build/lef/otter_ncl_sites.lef": "END LIBRARY\n",
         "build/lef/otter_ncl__a_1.lef": "MACRO otter_ncl__a_1\nEND otter_ncl__a_1\n",
-        "build/block/fa/6_final.def": "COMPONENTS 2 ;\n- u1 otter_ncl__a_1 + PLACED ( 0 0 ) N ;\n- u2 otter_ncl__b_1 + PLACED ( 0 0 ) N ;\nEND COMPONENTS\n",
+        "build/block/fa/7_final.def": "COMPONENTS 2 ;\n- u1 otter_ncl__a_1 + PLACED ( 0 0 ) N ;\n- u2 otter_ncl__b_1 + PLACED ( 0 0 ) N ;\nEND COMPONENTS\n",
         "block/fa/layers.map": "",
     }
     for name, text in files.items():

@@ -37,7 +37,7 @@ def components(def_path):
 def main():
     tech_lef = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
     lefs = [tech_lef, "build/lef/otter_ncl_sites.lef"] + sorted(glob.glob("build/lef/otter_ncl__*.lef"))
-    def_path = f"{OUT}/6_final.def"
+    def_path = f"{OUT}/7_final.def"
     for path in lefs + [def_path, "block/fa/layers.map"]:
         if not os.path.exists(path):
             print(f"stream: FAILED: {path} is missing", file=sys.stderr)
@@ -88,8 +88,8 @@ def main():
         if cell.name != TOP:
             cell.prune_cell()
 
-    layout.write(f"{OUT}/6_final.gds")
-    print(f"stream: wrote {OUT}/6_final.gds with {len(masters)} cell masters", flush=True)
+    layout.write(f"{OUT}/7_final.gds")
+    print(f"stream: wrote {OUT}/7_final.gds with {len(masters)} cell masters", flush=True)
     return 0
 
 

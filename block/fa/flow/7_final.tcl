@@ -3,10 +3,10 @@
 source block/fa/flow/config.tcl
 read_db $out/6_route.odb
 
-write_db $out/6_final.odb
-write_def $out/6_final.def
-write_verilog $out/6_final.v
-puts "flow: final views written to $out/6_final.odb, .def and .v"
+write_db $out/7_final.odb
+write_def $out/7_final.def
+write_verilog $out/7_final.v
+puts "flow: final views written to $out/7_final.odb, .def and .v"
 
 # Count the instances of each cell
 set block_db [ord::get_db_block]

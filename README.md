@@ -88,7 +88,7 @@ your home folder is read.
 | `block` | places and routes the full adder `block/fa` in OpenROAD, one stage at a time, streams its GDS with KLayout and runs `block-sim` (files in `build/block/fa/`) |
 | `block-floorplan` to `block-final` | one OpenROAD stage of the block each (`floorplan`, `tapcell`, `pdn`, `place`, `fill`, `route`, `final`), reading the database that the stage before wrote |
 | `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
-| `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/6_final.v` |
+| `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/7_final.v` |
 | `kit-extract` | writes `build/extracted/` netlists of sky130_fd_sc_hd__and2_1 and maj3_1 with `signoff extract`, for the hold and leakage benches |
 | `study-leakage` | the NULL leakage study of TH22, TH23 and TH34w2 beside and2_1 and maj3_1, with `STUDY_JOBS` ngspice sessions at once (default 4); writes `build/study/leakage/` and is not part of `test` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |

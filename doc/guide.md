@@ -290,14 +290,14 @@ the run when it fails.
 | `block-place` | `4_place.tcl` | global and detailed placement, `check_placement`, and `check_power_grid` on VPWR and VGND | a cell is illegal or a supply pin misses the grid |
 | `block-fill` | `5_fill.tcl` | fills every empty site with `otter_ncl__fill_1` | a cell is illegal |
 | `block-route` | `6_route.tcl` | global and detailed route on met1 to met5, with seed 42 and two threads, then `check_antennas` | a violation, an unrouted net or an antenna fault is left |
-| `block-final` | `7_final.tcl` | writes `6_final.odb`, `.def` and `.v`, and prints the core, the utilisation and the instances | |
+| `block-final` | `7_final.tcl` | writes `7_final.odb`, `.def` and `.v`, and prints the core, the utilisation and the instances | |
 | `block-planted` | `tests/cases/fa_two_row_on_vpwr.tcl` | moves a TH34w2 one row up, onto a VPWR edge, and runs the supply check | the check passes the moved cell |
-| `block-stream` | `block/fa/stream.py` | reads the DEF with the LEF and `block/fa/layers.map`, swaps each cell's abstract for its GDS and writes `6_final.gds` | a file or a cell's LEF or GDS is missing |
-| `block-sim` | `otter-lint block-sim` | runs `block/fa/fa_tb.v` on `6_final.v` in Icarus Verilog | the result line is not `fa_tb: PASS 8 of 8 operations` |
+| `block-stream` | `block/fa/stream.py` | reads the DEF with the LEF and `block/fa/layers.map`, swaps each cell's abstract for its GDS and writes `7_final.gds` | a file or a cell's LEF or GDS is missing |
+| `block-sim` | `otter-lint block-sim` | runs `block/fa/fa_tb.v` on `7_final.v` in Icarus Verilog | the result line is not `fa_tb: PASS 8 of 8 operations` |
 
 Every file is written to `build/block/fa/`, and none is committed. The tap distance is 7 um, not the 14 um
 that the tap reach of 15 um would suggest, because this OpenROAD puts the first tap of a row at one or two
-distances from its start. signoff's `routed` check reads `6_final.odb` and `6_final.gds`, and its DRC (Magic
+distances from its start. signoff's `routed` check reads `7_final.odb` and `7_final.gds`, and its DRC (Magic
 and the kit's KLayout deck) and LVS judge the block. It does not judge the block's antennas, timing or
 density. The antenna check is the flow's `check_antennas`, which reads the figures of the cells' LEF, and the
 block has no timing constraint, because its handshake does not depend on delay.
@@ -325,7 +325,7 @@ than 50 steps of 1 ns fails the run. The source may put the next DATA while the 
 last result, as an NCL source does, so both registers must hold. Run it on any netlist of the block:
 
 ```
-.venv/bin/otter-lint block-sim build/block/fa/6_final.v
+.venv/bin/otter-lint block-sim build/block/fa/7_final.v
 ```
 
 The netlist must keep the net names `ra0` to `rci1`, `sum0`, `sum1`, `carry0` and `carry1` of `fa.v`, which
