@@ -60,6 +60,16 @@ def test_unknown_device_names_cell_and_device(library, tmp_path):
     assert not (tmp_path / "out").exists()
 
 
+def test_failed_rebuild_leaves_no_views(library, tmp_path):
+    print("building TH22, then rebuilding it from a recipe that names device MNSQ")
+    gds, lef_path = build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    assert gds.is_file() and lef_path.is_file()
+    write_recipe(library, recipe_text(library).replace('"MNSB"', '"MNSQ"'))
+    with pytest.raises(placer.PlaceError, match=r"otter_ncl__th22_1: recipe names device MNSQ"):
+        build.build_cell("otter_ncl__th22_1", library, tmp_path / "out")
+    assert not gds.exists() and not lef_path.exists()
+
+
 def test_unknown_net_names_cell_and_net(library, tmp_path):
     schematic = library / "cells" / "th22" / "otter_ncl__th22_1.spice"
     schematic.write_text(schematic.read_text().replace("MNHA h1 A VGND", "MNHA h1 Q VGND"))

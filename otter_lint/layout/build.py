@@ -40,7 +40,13 @@ def cell_folders(library):
 
 
 def build_cell(cell, library="library", out="build"):
-    """Place, route and write one cell's GDS and LEF. Nothing is written when any step fails."""
+    """Place, route and write one cell's GDS and LEF. A failed build leaves neither file."""
+    gds_path, lef_path = Path(out, "gds", f"{cell}.gds"), Path(out, "lef", f"{cell}.lef")
+
+    # Remove the last build's files first, so that signoff never judges an old layout after a failure
+    gds_path.unlink(missing_ok=True)
+    lef_path.unlink(missing_ok=True)
+
     t = templates.load(Path(library, "template.toml"))
     folders = cell_folders(library)
     if cell not in folders:
@@ -63,9 +69,9 @@ def build_cell(cell, library="library", out="build"):
     directions = {port: "OUTPUT" if port in outputs else "INPUT" for port in ports}
     gds_text = _gds(t, cell, shapes, width, pins, halves)
     lef_text = _lef(t, cell, shapes, width, pins, ports, directions, CLASSES[kind], halves)
-    _write(Path(out, "gds", f"{cell}.gds"), gds_text)
-    _write(Path(out, "lef", f"{cell}.lef"), lef_text.encode())
-    return Path(out, "gds", f"{cell}.gds"), Path(out, "lef", f"{cell}.lef")
+    _write(gds_path, gds_text)
+    _write(lef_path, lef_text.encode())
+    return gds_path, lef_path
 
 
 def _drives(schematic, port):
