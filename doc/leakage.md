@@ -3,8 +3,7 @@
 The parts built from otter_ncl rest at NULL, with every input low, so each central gate is sized for the least
 leakage in that state. At NULL, X is low and `xb` is high. Current then leaks through the off pfet of the output
 inverter (`MPO`) and through every nfet path from `xb` to VGND, and into the substrate from every diffusion held
-at the opposite rail (the n diffusion of `xb` and the p diffusion of X). This page gives the sizes chosen, the
-figures that you get with them beside the nearest sky130_fd_sc_hd cells, and the measurements behind the choice.
+at the opposite rail (the n diffusion of `xb` and the p diffusion of X).
 
 ## Chosen gates
 
