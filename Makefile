@@ -5,7 +5,8 @@ SHELL := bash
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-PYTHON ?= python3
+# Prefer python3.11, which pyproject.toml requires, over whatever python3 is
+PYTHON ?= $(shell command -v python3.11 2>/dev/null || echo python3)
 PY = .venv/bin/python
 STAGE = $(PY) -m otter_lint.stage
 VENV = .venv/.stamp

@@ -36,7 +36,7 @@ These tools must be on your PATH:
 
 | tool | command |
 |---|---|
-| Python 3.11 | `python3` |
+| Python 3.11 | `python3.11`, or `python3` where there is no `python3.11` |
 | GNU make, rsync | `make`, `rsync` |
 | sign-off | `signoff` |
 | Magic, Netgen | `magic`, `netgen` |
@@ -48,6 +48,19 @@ These tools must be on your PATH:
 
 `PDK_ROOT` must name the folder that holds `sky130A`. The Python packages (gdstk, klayout, numpy,
 liberty-parser and pytest) are pinned in `requirements.txt` and installed into `.venv` by `make`.
+
+`make` creates `.venv` with `python3.11` when that is on your PATH, and with `python3` when it is not.
+otter-lint requires Python 3.11, so when `python3` is another version, pip refuses to install otter-lint into
+`.venv` and make stops at the venv stage. With Python 3.13, pip first installs `requirements.txt` and then
+prints this line:
+
+```
+ERROR: Package 'otter-lint' requires a different Python: 3.13.5 not in '<3.12,>=3.11'
+```
+
+Install Python 3.11, or name it with `make PYTHON=/path/to/python3.11`, and remove `.venv` before you run
+make again. The venv stage keeps the interpreter of a `.venv` that it finds, so a rerun over the failed
+`.venv` stops the same way.
 
 The project needs `signoff` for its sign-off, because every check that the library is held to is run by
 `signoff run signoff/otter_ncl.toml`. The last line of that run is the verdict, and only a run whose last line
