@@ -17,24 +17,28 @@ BOOT = $(PYTHON) -m otter_lint.stage
 
 PIP = $(PY) -m pip --disable-pip-version-check install --progress-bar off
 
-.PHONY: all test venv layout views unit block block-sim signoff pending clean
+.PHONY: all test venv layout views qa unit block block-sim signoff pending clean
 
 # Keep the steps in order under -j
 .NOTPARALLEL: all test
 
-all: venv layout block kit-extract signoff pending
+all: venv layout qa block kit-extract study-hd signoff pending
 
-test: venv unit layout block kit-extract signoff pending
+test: venv unit layout qa block kit-extract study-hd signoff pending
 
 # Python environment
 venv: $(VENV)
 
 $(VENV): requirements.txt pyproject.toml
-	$(BOOT) venv -- bash -euc '$(PYTHON) -m venv .venv; $(PIP) -r requirements.txt; $(PIP) -e . --no-deps; touch $@'
+	$(BOOT) venv -- bash -euc '$(PYTHON) -m venv --clear .venv; $(PIP) -r requirements.txt; $(PIP) -e . --no-deps; touch $@'
 
 # Cells and site
 layout: $(VENV)
 	$(STAGE) layout -- bash -euc '$(PY) -m otter_lint layout; $(PY) -m otter_lint site-lef'
+
+# otter-lint's own checks on otter_ncl
+qa: $(VENV)
+	$(STAGE) qa -- $(PY) -m otter_lint check
 
 # Committed views
 views: layout
@@ -79,6 +83,14 @@ unit: $(VENV)
 .PHONY: kit-extract
 kit-extract: $(VENV)
 	$(STAGE) kit-extract -- signoff extract signoff/otter_ncl.toml sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__maj3_1
+
+# Study of sky130_fd_sc_hd: every otter-lint check on every kit cell, and signoff's drawn
+# checks on the cells of signoff/hd.toml. Findings never fail it.
+HD_REPORT ?= build/study/hd/hd_findings.md
+
+.PHONY: study-hd
+study-hd: $(VENV)
+	$(STAGE) study-hd -- $(PY) -m otter_lint study --report $(HD_REPORT)
 
 # NULL leakage study of the gates beside their kit counterparts, outside `make test`
 STUDY_CELLS = otter_ncl__th22_1 otter_ncl__th23_1 otter_ncl__th34w2_1

@@ -28,7 +28,23 @@ def parser():
     study.add_argument("--jobs", type=int, default=3, help="ngspice sessions at once (default: %(default)s)")
     study.add_argument("--out", default="build/study/leakage", help="output folder (default: %(default)s)")
 
+    check = commands.add_parser("check", help="run otter-lint's QA checks on a library")
+    check.add_argument("checks", nargs="*", default=[], metavar="CHECK", help="grid, wells (default: all)")
+    qa_options(check)
+
+    kit_study = commands.add_parser("study", help="run every QA check on a kit library, and signoff's drawn checks on some of its cells")
+    qa_options(kit_study, "sky130_fd_sc_hd")
+    kit_study.add_argument("--config", default="signoff/hd.toml", help="signoff configuration of the kit cells (default: %(default)s)")
+    kit_study.add_argument("--report", default="build/study/hd/hd_findings.md", help="report to write (default: %(default)s)")
+
     return top
+
+
+def qa_options(command, library="otter_ncl"):
+    command.add_argument("--library", default=library, help="otter_ncl, or a library of the kit such as sky130_fd_sc_hd (default: %(default)s)")
+    command.add_argument("--kit", default=None, help="kit under $PDK_ROOT (default: the template's, sky130A)")
+    command.add_argument("--build", default="build", help="folder of the built otter_ncl files (default: %(default)s)")
+    command.add_argument("--tap", default=None, help="tap cell (default: the template's, or the kit's tapvpwrvgnd_1)")
 
 
 def main(argv=None):
@@ -41,6 +57,14 @@ def main(argv=None):
     if args.command == "study-leakage":
         from otter_lint.study import run
         return run.main(args, None if argv is None else list(argv)[1:])
+
+    if args.command == "check":
+        from otter_lint.qa import command
+        return command.main(args)
+
+    if args.command == "study":
+        from otter_lint.qa import study
+        return study.main(args)
 
     # Import the generator only when it is used
     from otter_lint.layout import build

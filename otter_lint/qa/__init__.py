@@ -1,0 +1,21 @@
+# QA checks
+
+import dataclasses
+
+# Check modules, in the order that they run
+CHECKS = ("grid", "wells")
+
+
+@dataclasses.dataclass
+class Result:
+    """What one check found on one item (a cell or a site): a summary line, findings and figures."""
+    check: str
+    item: str
+    summary: str
+    findings: list = dataclasses.field(default_factory=list)
+    figures: dict = dataclasses.field(default_factory=dict)
+
+    def lines(self):
+        yield f"{self.check} {self.item}: {self.summary}"
+        for finding in self.findings:
+            yield f"{self.check} {self.item}: FINDING {finding}"
