@@ -4,8 +4,10 @@ Design review
 Before any design work, the design review of the first plan worked concrete failing cases through it (R1 to
 R11), and a second reading of the plan and the specification added case S1. When TH34w2 did not route in one
 row, the plan changed to two-row cells, two gate forms and a sizing study, and the changed plan had a review of
-its own (R12 to R15). This table keeps each failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. A case stays open in ``signoff/pending`` until what covers it has run and passed.
+its own (R12 to R15). The plan change for the QA checks and the characteriser had a third review (R16 to R21).
+This table keeps each failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. R16 and R18 to R21 join it with the work that closes them. A case stays open in ``signoff/pending``
+until what covers it has run and passed.
 
 The second review also found that a two-row cell must fit between the taps of both of its rows. With taps
 every 7 um an OpenROAD probe found 12 sites free in both rows of the first and last row pairs, so
@@ -44,8 +46,12 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - The study is a report. It reads signoff's report.json and not the verdict, and it exits non-zero only
        when it could not run.
-     - A test that the study exits 0 with findings and non-zero with a missing kit file. Not built yet
-       ("QA checks", ``spec:report:hd_study``).
+     - ``tests/test_qa_study.py``: the study exits 0 with a finding of its own and two of signoff's
+       (``test_findings_do_not_fail_the_study``), and 1 with a missing kit GDS, an unknown kit, signoff exit 2,
+       a missing or garbled report.json, a missing report section, an item that signoff could not judge, or a
+       listed cell that it did not read. The stage ``study-hd`` runs it on all 437 kit cells in every CI run.
+       The pin access check, whose findings on the kit's pins this case is about, is not written yet
+       (``spec:qa:pin_access``).
    * - R4
      - TH23w2 (A branch) and TH22d (reset nfet) hold a single off nfet on a NULL leakage path, which at 100 C
        leaks as much as the output pfet that the plan counted alone.
@@ -157,6 +163,20 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        Every check of signoff and the study ran at 1e-18 (``.ci/run`` on a clean clone of main at commit 1ce5e13). A
        DC sweep for the hold test fell back to gmin stepping there and flipped held states of TH34w2, so ``dc_CELL``
        holds its states in a transient instead (the guide's "Benches").
+   * - R17
+     - Two QA checks duplicated signoff. signoff ``drc`` runs the kit's KLayout deck with its off-grid rules, so a
+       check of every GDS vertex on the grid is signoff's. signoff ``drc`` places each row cell between taps and
+       ``routed`` runs Magic's rules with LU.2 and LU.3 (15 um), so tap reach is signoff's too. KLayout's LEF
+       reader also rounds to its database unit, so a SIZE of 0.4601 reads back as 460 nm, on the grid.
+     - medium
+     - The grid check holds the LEF's coordinates on the manufacturing grid, read at a resolution finer than
+       the grid. The wells check holds nwell continuity at every side edge and the tap cell's ties. GDS grid
+       and tap reach are cited as signoff's, and the study runs signoff's ``drc`` on the kit cells of
+       ``signoff/hd.toml``.
+     - ``tests/test_qa_grid.py``: a value 0.1 nm off the grid fails in SIZE, ORIGIN, a pin RECT and POLYGON, the
+       nwell pin, OBS and a SITE, and SIZE 0.4601 fails (``test_kit_reader_resolution_would_miss_it``).
+       ``tests/test_qa_wells.py``: a notch one grid step past an edge fails and one that stops at the edge
+       passes. The guide's "QA checks" names which check holds what.
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

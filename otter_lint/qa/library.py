@@ -222,7 +222,7 @@ def _own(template, kit_name, build, library, tap):
     if not sites:
         raise QAError(f"LEF {build / 'lef' / f'{OWN}_sites.lef'} holds no SITE")
 
-    # Band of one row: the template's nwell, up to its overhang past the top edge
+    # Take one row's band from the template, up to the nwell overhang past the top edge
     row = template.site.height
     band = (template.wells.nwell_bottom, row + template.wells.nwell_overhang)
     return Library(OWN, kit_name, tech_lef, grid, sites, macros, gds, tap or template.taps.cell, template, row, band)

@@ -123,7 +123,7 @@ def read_report(path, cells):
         if section.get("status") not in ("pass", "fail"):
             raise StudyError(f"signoff's {check} check ended {section.get('status')}")
 
-        # Every cell must have been read by the checks that judge cells one by one
+        # Require an item of every cell from the checks that judge cells one by one
         if check != "abutment":
             unread = [cell for cell in cells if not any(item.get("name", "").split("/")[0] == cell for item in items)]
             if unread:

@@ -57,7 +57,7 @@ def check(library, cell):
         summary = (f"nwell {heights['left']:.3f} um at the left edge, {heights['right']:.3f} um at the right edge, "
                    f"least {heights[least]:.3f} um, band {low:.3f} to {high:.3f} um")
 
-    # Ties of the tap cell
+    # Check the tap cell's ties
     if cell == library.tap:
         tie_summary, tie_findings = ties(library, cell)
         summary += f"; {tie_summary}"
@@ -81,7 +81,7 @@ def edge(nwell, dbu, x, side, low, high):
         runs = _runs(piece.bbox() for piece in (nwell & strip).merged().each())
     runs = [(bottom * dbu, top * dbu) for bottom, top in runs]
 
-    # Take the run that holds the band's bottom, or the longest one that overlaps the band
+    # Take the longest run that overlaps the band
     overlapping = [run for run in runs if run[1] > low and run[0] < high]
     height = round(max((top - bottom for bottom, top in overlapping), default=0.0), 6)
 

@@ -58,9 +58,8 @@ prints this line:
 ERROR: Package 'otter-lint' requires a different Python: 3.13.5 not in '<3.12,>=3.11'
 ```
 
-Install Python 3.11, or name it with `make PYTHON=/path/to/python3.11`, and remove `.venv` before you run
-make again. The venv stage keeps the interpreter of a `.venv` that it finds, so a rerun over the failed
-`.venv` stops the same way.
+Install Python 3.11, or name it with `make PYTHON=/path/to/python3.11`, and run make again. The venv stage
+clears any `.venv` that it finds, so the new interpreter replaces the one of the failed run.
 
 The project needs `signoff` for its sign-off, because every check that the library is held to is run by
 `signoff run signoff/otter_ncl.toml`. The last line of that run is the verdict, and only a run whose last line
@@ -85,24 +84,26 @@ make
 make test
 ```
 
-`make` creates the Python environment, builds the GDS and LEF of every cell into `build/`, runs the sign-off
-and prints the open items. `make test` runs the unit tests first and then does the same. It is the command
+`make` creates the Python environment, builds the GDS and LEF of every cell into `build/`, runs otter-lint's
+own checks on them and on sky130_fd_sc_hd, runs the sign-off and prints the open items. `make test` runs the unit tests first and then does the same. It is the command
 that CI runs, through `.ci/run`. That script installs make and rsync when they are missing, fails when `signoff` or
 one of the EDA tools above is not on PATH, and runs `make test` with an empty temporary HOME, so nothing in
 your home folder is read.
 
 | target | what it does |
 |---|---|
-| `all` | the default: `venv`, `layout`, `block`, `kit-extract`, `signoff` and `pending` |
-| `test` | `venv`, `unit`, `layout`, `block`, `kit-extract`, `signoff` and `pending`, in that order, stopping at the first failure |
+| `all` | the default: `venv`, `layout`, `qa`, `block`, `kit-extract`, `study-hd`, `signoff` and `pending` |
+| `test` | `venv`, `unit`, `layout`, `qa`, `block`, `kit-extract`, `study-hd`, `signoff` and `pending`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
+| `qa` | runs `otter-lint check`, the grid and wells checks, on every otter_ncl cell in `build/`, and fails on any finding |
 | `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
 | `block` | places and routes the full adder `block/fa` in OpenROAD, one stage at a time, streams its GDS with KLayout and runs `block-sim` (files in `build/block/fa/`) |
 | `block-floorplan` to `block-final` | one OpenROAD stage of the block each (`floorplan`, `tapcell`, `pdn`, `place`, `fill`, `route`, `final`), reading the database that the stage before wrote |
 | `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
 | `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/7_final.v` |
 | `kit-extract` | writes `build/extracted/` netlists of sky130_fd_sc_hd__and2_1 and maj3_1 with `signoff extract`, for the hold and leakage benches |
+| `study-hd` | runs `otter-lint study`: the grid and wells checks on all 437 cells of sky130_fd_sc_hd, and signoff's `drc`, `lef` and `abutment` on the kit cells of `signoff/hd.toml`; it writes `HD_REPORT` (default `build/study/hd/hd_findings.md`) and fails only when it could not run |
 | `study-leakage` | the NULL leakage study of TH22, TH23 and TH34w2 beside and2_1 and maj3_1, with `STUDY_JOBS` ngspice sessions at once (default 4); writes `build/study/leakage/` and is not part of `test` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml`, and when that exits non-zero prints the open items and fails |
@@ -117,12 +118,12 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the layout generator (`layout/`), the block testbench runner (`blocksim.py`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
 | `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
-| `signoff/` | the sign-off configuration `otter_ncl.toml` and the open items in `pending` |
+| `signoff/` | the sign-off configuration `otter_ncl.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
 | `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
-| `doc/` | the user guide (`guide.md`), the leakage study (`leakage.md`) and the design review table (`design_review.rst`) |
+| `doc/` | the user guide (`guide.md`), the leakage study (`leakage.md`), the findings on sky130_fd_sc_hd (`reports/hd_findings.md`) and the design review table (`design_review.rst`) |
 | `views/` | the committed LEF |
 
 ## Budget

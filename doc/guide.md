@@ -380,6 +380,116 @@ in its own runs and hands it to the benches, and the leakage study reads it from
 would add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C, and 1e-15 still adds half as
 much again to a gate's NULL leakage at tt 25 C (`doc/leakage.md`).
 
+## QA checks
+
+A library can pass DRC and LVS cell by cell and still fail in a block, because a router or a placer reads
+its LEF and abuts its cells. The QA checks hold the views and edges that a block depends on. signoff holds
+most of them, and otter-lint adds what signoff does not.
+
+| check | by | holds |
+|---|---|---|
+| abutment | signoff `abutment` | every pair of row cells, normal and mirrored, clean in the kit's DRC |
+| LEF against GDS | signoff `lef` | pins on their labelled shapes, size a whole number of sites, all metal under a pin or OBS |
+| GDS grid | signoff `drc` | the kit's KLayout deck, with its off-grid rules |
+| tap reach | signoff `drc` and `routed` | each row cell between taps, and LU.2 and LU.3 (15 um) in Magic's rules on the block |
+| grid | otter-lint | every LEF coordinate on the manufacturing grid of the technology LEF |
+| wells | otter-lint | nwell over the whole nwell band at both side edges, and a tap cell that ties both wells |
+| pin access | otter-lint | not written yet (`spec:qa:pin_access`) |
+
+### Running the checks
+
+Each otter-lint check is a pytest module in `otter_lint/qa/` (`grid.py`, `wells.py`), and `otter-lint check`
+runs them on one library. It prints a line for each cell and site as it goes, and a line starting with
+`FINDING` for each finding. It exits 0 only when every check passed on every cell.
+
+```
+.venv/bin/otter-lint check                                   # otter_ncl, from build/
+.venv/bin/otter-lint check wells                             # one check
+.venv/bin/otter-lint check --library sky130_fd_sc_hd         # a library of the kit
+```
+
+| option | meaning | default |
+|---|---|---|
+| `CHECK ...` | `grid`, `wells` | both |
+| `--library NAME` | `otter_ncl`, or a library under `$PDK_ROOT/KIT/libs.ref/` | `otter_ncl` |
+| `--kit KIT` | the kit under `$PDK_ROOT` | `sky130A`, from `library/template.toml` |
+| `--build DIR` | the folder that holds otter_ncl's `gds/` and `lef/` | `build` |
+| `--tap CELL` | the library's tap cell | the template's, or `sky130_fd_sc_hd__tapvpwrvgnd_1` |
+
+For otter_ncl the checks read `build/lef/CELL.lef`, `build/gds/CELL.gds` and `build/lef/otter_ncl_sites.lef`
+of every cell that has a recipe, so run `make layout` first. For a kit library NAME they read
+`lef/NAME.lef`, `gds/NAME.gds` and `techlef/NAME__nom.tlef` under its folder. The manufacturing grid always
+comes from the technology LEF. To check a library of your own, lay it out in the same way under a folder that
+you name as `PDK_ROOT` (that folder must also hold `KIT/libs.tech/`), and give its tap cell with `--tap`. A
+kit that is not installed (for example `--kit nokit`), a library that is not there, and a missing or garbled
+LEF, GDS or technology LEF stop the command with a message that names the file, before any check runs. Every
+macro of the LEF is taken as a row cell, because the checks do not read CLASS.
+
+### Grid
+
+The grid check reads each LEF with KLayout's LEF reader at a database unit of 0.001 nm, and holds every
+vertex of every pin and OBS shape, and the cell outline that SIZE and ORIGIN give, to the manufacturing grid
+(0.005 um in `sky130_fd_sc_hd__nom.tlef`). KLayout's own unit of 1 nm would round an off-grid value onto the
+grid (a SIZE of 0.4601 reads back as 460 nm). KLayout's reader keeps no SITE statement, so the check reads
+each SITE's SIZE from the text as an exact decimal. A finding names the cell or site, the layer and purpose,
+and the point, for example:
+
+```
+grid otter_ncl__th22_1: FINDING SIZE and ORIGIN point (3.6801, 0) um is off the 0.005 um grid
+```
+
+A value that is off the grid by less than 0.0005 nm reads as on the grid.
+
+### Wells
+
+Abutted cells form one nwell only where each of them covers its side edges over the whole nwell band of the
+row. For otter_ncl the band is the template's, from `nwell_bottom` (1.19 um) to `nwell_overhang` (0.19 um)
+above the top edge, so 1.19 to 2.57 um. For a kit library it is the y range of the nwell that its tap cell
+draws (1.305 to 2.91 um in sky130_fd_sc_hd). A two-row cell is mirrored about its middle rail, so its band runs
+from the bottom of the lower band to the same distance below its top edge (1.19 to 3.57 um in TH34w2), with
+one nwell under the middle rail.
+
+At each side edge, the check reads the nwell of the GDS over a strip one database unit wide just inside the
+cell, and joins it into unbroken runs along the edge. An edge passes when one run spans the band. A notch that
+reaches one grid step past the edge therefore fails, and nwell that is missing only in the overhang past the
+edge does not, because the neighbour's overhang covers it. The check prints the longest run at each edge and
+the least of the two, and names each gap:
+
+```
+wells otter_ncl__th22_1: nwell 1.380 um at the left edge, 0.970 um at the right edge, least 0.970 um, band 1.190 to 2.570 um
+wells otter_ncl__th22_1: FINDING nwell missing at the right edge (x = 3.680) from y = 1.400 to 1.600 um, inside the band 1.190 to 2.570 um
+```
+
+On the library's tap cell the check also extracts the taps with KLayout's netlist extractor (tap, licon, li1,
+mcon and met1, with the labels on li1 and met1). Every ntap (tap in nsdm) must lie inside nwell and connect
+to VPWR, and every ptap (tap in psdm) must lie outside nwell and connect to VGND. The cell's edges come from the
+LEF SIZE, so the check needs ORIGIN 0 0 and the GDS in the same frame.
+
+The figure of TH22 is compared with its drawn coordinates in `test_th22_height_by_hand`. The LEF pin VPB of
+TH22 is the nwell, `RECT -0.190 1.190 3.870 2.570`, so both edges must read 2.570 - 1.190 = 1.380 um. The kit's
+inv_1 is compared in the same way (2.91 - 1.305 = 1.605 um).
+
+### Fault
+
+The fault `nwell_notch` (`tests/faults/nwell_notch.patch`) makes the generator cut the nwell of TH22 away from
+y = 1.40 to 1.60 um over the last 0.10 um of the cell and the overhang past its right edge. signoff's `faults`
+check plants it in a copy, rebuilds TH22 alone, and runs `otter-lint check wells`, which must fail and print
+`wells otter_ncl__th22_1: FINDING nwell missing at the right edge`. signoff catches the notch too, in its
+`abutment` check (`rows_2.38um/nwell.1` and `rows_2.38um/nwell.2a` in KLayout and Magic), while its `drc` of
+the lone cell passed. That was seen in one run of `signoff run --only drc,abutment,lef,lvs` on a patched copy.
+
+### Study on sky130_fd_sc_hd
+
+`otter-lint study` (`make study-hd`) runs every otter-lint check on every cell of the kit's LEF and GDS, 437
+macros, and then signoff's `drc`, `lef` and `abutment` on the cells listed in `signoff/hd.toml`. It copies
+those cells' GDS and the kit's LEF into `build/study/hd/` first, runs `signoff run signoff/hd.toml --only
+drc,lef,abutment`, and reads `build/signoff/hd/report.json` and not the verdict. The kit's findings never fail
+the study. It exits non-zero only when it could not run: a missing tool or kit file, a file it can't parse, a
+crash, signoff exit 2, a missing report.json or report section, an item that signoff could not judge, or a
+kit cell that a check did not read (finding R3 of the design review). It writes its counts and first findings
+to `build/study/hd/hd_findings.md`, and `make study-hd HD_REPORT=doc/reports/hd_findings.md` renews the
+committed report, `doc/reports/hd_findings.md`.
+
 ## Benches
 
 The hold and NULL leakage benches `dc_th22`, `dc_th23` and `dc_th34w2` are signoff `[[bench]]` entries, so
@@ -468,8 +578,8 @@ and row pairs (the lower left corner moved from 2.72, 2.72 um to 2.76, 4.76 um),
 | total | 104 |
 
 Liberty for the tt and ss corners will go in `views/lib/`, with the Verilog delays written from it into
-`views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd and the
-findings on sky130_fd_sc_hd will go in `doc/reports/`. The NULL leakage, delay, energy and area of TH22, TH23 and
-TH34w2 beside and2_1 and maj3_1 are in `doc/leakage.md`. The time of each CI stage is in the
-README's budget table. The design review and the run or test that closes each of its findings are in
-`doc/design_review.rst`.
+`views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd will go
+in `doc/reports/`. The findings of the QA checks on sky130_fd_sc_hd are in `doc/reports/hd_findings.md`. The
+NULL leakage, delay, energy and area of TH22, TH23 and TH34w2 beside and2_1 and maj3_1 are in
+`doc/leakage.md`. The time of each CI stage is in the README's budget table. The design review and the run or
+test that closes each of its findings are in `doc/design_review.rst`.
