@@ -59,6 +59,18 @@ def test_site_just_off_the_grid(tmp_path, size, expected):
     assert "case.lef:8" in found[0]
 
 
+# Site definitions and references
+def test_macro_site_references_are_not_sites(tmp_path):
+    path = edit(tmp_path, "  SITE case7t ;\n", "  SITE case7t 0.000 0.000 N ;\n")
+    assert [(site.name, str(site.width), str(site.height)) for site in read_sites(path)] == [("case7t", "0.460", "2.380")]
+    assert [site.name for site in read_sites(CASES / "grid_cell.lef")] == ["case7t"]
+
+
+def test_site_opening_with_another_keyword_is_read(tmp_path):
+    path = edit(tmp_path, "SITE case7t\n  CLASS CORE ;", "SITE case7t\n  PROPERTY note 1 ;\n  CLASS CORE ;")
+    assert [site.line for site in read_sites(path)] == [9]
+
+
 # Garbled and missing input
 def test_garbled_site_size_fails(tmp_path):
     path = edit(tmp_path, "SIZE 0.460 BY 2.380 ;", "SIZE 0.460 BY two ;")

@@ -19,8 +19,8 @@ KIT_TAPS = {"sky130_fd_sc_hd": "sky130_fd_sc_hd__tapvpwrvgnd_1"}
 # 1 nm would round an off-grid value onto the grid.
 LEF_DBU = 1e-6
 
-# Keywords that may follow a name in a SITE definition, and not in a macro's SITE reference
-SITE_KEYWORDS = {"CLASS", "SYMMETRY", "SIZE", "ROWPATTERN"}
+# A macro's SITE reference ends at once or goes on with its origin; a SITE definition goes on with a keyword
+SITE_REFERENCE = re.compile(r";|[-+]?[\d.]+")
 
 
 class QAError(Exception):
@@ -146,7 +146,7 @@ def read_sites(path):
     k = 0
     while k < len(tokens):
         word, number = tokens[k]
-        if word != "SITE" or k + 2 >= len(tokens) or tokens[k + 2][0] not in SITE_KEYWORDS:
+        if word != "SITE" or k + 2 >= len(tokens) or SITE_REFERENCE.fullmatch(tokens[k + 2][0]):
             k += 1
             continue
 
