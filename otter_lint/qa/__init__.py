@@ -2,6 +2,8 @@
 
 import dataclasses
 
+import pytest
+
 # Check modules, in the order that they run
 CHECKS = ("grid", "wells")
 
@@ -19,3 +21,10 @@ class Result:
         yield f"{self.check} {self.item}: {self.summary}"
         for finding in self.findings:
             yield f"{self.check} {self.item}: FINDING {finding}"
+
+    def judge(self):
+        """Print the result, and fail the pytest item that holds it when there is a finding."""
+        for line in self.lines():
+            print(line, flush=True)
+        if self.findings:
+            pytest.fail(f"{self.item}: {len(self.findings)} finding(s)", pytrace=False)

@@ -3,7 +3,6 @@
 from decimal import Decimal
 
 import klayout.db as kdb
-import pytest
 
 from . import Result
 from .library import LEF_DBU, QAError
@@ -80,8 +79,4 @@ def _um(value):
 
 
 def test_grid(library, item):
-    result = check(library, item)
-    for line in result.lines():
-        print(line, flush=True)
-    if result.findings:
-        pytest.fail(f"{item}: {len(result.findings)} finding(s)", pytrace=False)
+    check(library, item).judge()

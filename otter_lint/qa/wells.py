@@ -1,7 +1,6 @@
 # Wells check
 
 import klayout.db as kdb
-import pytest
 
 from . import Result
 from .library import QAError
@@ -167,8 +166,4 @@ def ties(library, cell):
 
 
 def test_wells(library, item):
-    result = check(library, item)
-    for line in result.lines():
-        print(line, flush=True)
-    if result.findings:
-        pytest.fail(f"{item}: {len(result.findings)} finding(s)", pytrace=False)
+    check(library, item).judge()
