@@ -469,6 +469,19 @@ The figure of TH22 is compared with its drawn coordinates in `test_th22_height_b
 TH22 is the nwell, `RECT -0.190 1.190 3.870 2.570`, so both edges must read 2.570 - 1.190 = 1.380 um. The kit's
 inv_1 is compared in the same way (2.91 - 1.305 = 1.605 um).
 
+The `qa` stage of `.ci/run` on a clean clone of main at commit 2e37683 printed these figures, with no
+finding.
+
+| cell | LEF coordinates on the grid | nwell at the left edge (um) | nwell at the right edge (um) | band (um) |
+|---|---|---|---|---|
+| `otter_ncl__th22_1` | 560 | 1.380 | 1.380 | 1.19 to 2.57 |
+| `otter_ncl__th23_1` | 704 | 1.380 | 1.380 | 1.19 to 2.57 |
+| `otter_ncl__th34w2_1` | 776 | 2.380 | 2.380 | 1.19 to 3.57 |
+| `otter_ncl__tap_1` | 72 | 1.380 | 1.380 | 1.19 to 2.57 |
+| `otter_ncl__fill_1` | 40 | 1.380 | 1.380 | 1.19 to 2.57 |
+
+Both sites, `otter7t` and `otter7t2`, are on the grid, and the tap cell's ntap and ptap tie VPWR and VGND.
+
 ### Fault
 
 The fault `nwell_notch` (`tests/faults/nwell_notch.patch`) makes the generator cut the nwell of TH22 away from
@@ -489,6 +502,12 @@ crash, signoff exit 2, a missing report.json or report section, an item that sig
 kit cell that a check did not read (finding R3 of the design review). It writes its counts and first findings
 to `build/study/hd/hd_findings.md`, and `make study-hd HD_REPORT=doc/reports/hd_findings.md` renews the
 committed report, `doc/reports/hd_findings.md`.
+
+In the same CI run at 2e37683, the otter-lint checks found nothing on the 437 kit cells and its 2 sites, in
+0.5 s. signoff's `drc` passed all 10 cells, its `lef` failed 1 of 30 items (the two-row
+`sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1` has a SIZE 5.44 um high over a drawn boundary 2.72 um high), and
+its `abutment` failed 1 of 2 (npc.2 where and3_1 meets conb_1). The kit's pins are not on the li1 tracks, and
+that finding waits for the pin access check.
 
 ## Benches
 
