@@ -64,6 +64,12 @@ def test_unknown_kit_fails(built, name):
     print(f"refused as expected: {caught.value}")
 
 
+@pytest.mark.parametrize("name", [OWN, "sky130_fd_sc_hd"])
+def test_tap_cell_not_in_the_library_fails(built, name):
+    with pytest.raises(QAError, match=f"tap cell notap_1 is not a MACRO of {name}"):
+        open_library(name, None, built / "build", built / "library", tap="notap_1")
+
+
 def test_unknown_library_fails():
     with pytest.raises(QAError, match=r"library 'nolib' is not otter_ncl and not in .*libs.ref, which holds: .*sky130_fd_sc_hd"):
         open_library("nolib")

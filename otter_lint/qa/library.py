@@ -190,8 +190,14 @@ def open_library(name=OWN, kit_name=None, build="build", library="library", tap=
     except kit.KitError as error:
         raise QAError(str(error)) from None
     if name == OWN:
-        return _own(template, kit_name, Path(build), Path(library), tap)
-    return _kit_library(template, kit_name, kit_root, name, tap)
+        loaded = _own(template, kit_name, Path(build), Path(library), tap)
+    else:
+        loaded = _kit_library(template, kit_name, kit_root, name, tap)
+
+    # Refuse a tap cell that is no cell of the library, whose ties would then never be checked
+    if loaded.tap not in loaded.macros:
+        raise QAError(f"tap cell {loaded.tap} is not a MACRO of {loaded.name}")
+    return loaded
 
 
 def _grid(path):
@@ -247,6 +253,6 @@ def _kit_library(template, kit_name, kit_root, name, tap):
     if tap is None:
         raise QAError(f"no tap cell is known for {name}; name one with --tap")
     if tap not in macros:
-        raise QAError(f"tap cell {tap} is not a MACRO of {root / 'lef' / f'{name}.lef'}")
+        raise QAError(f"tap cell {tap} is not a MACRO of {name}")
     row = macros[tap].outline().height()
     return Library(name, kit_name, tech_lef, grid, sites, macros, {cell: layout for cell in macros}, tap, template, row)

@@ -489,7 +489,8 @@ y = 1.40 to 1.60 um over the last 0.10 um of the cell and the overhang past its 
 check plants it in a copy, rebuilds TH22 alone, and runs `otter-lint check wells`, which must fail and print
 `wells otter_ncl__th22_1: FINDING nwell missing at the right edge`. signoff catches the notch too, in its
 `abutment` check (`rows_2.38um/nwell.1` and `rows_2.38um/nwell.2a` in KLayout and Magic), while its `drc` of
-the lone cell passed. That was seen in one run of `signoff run --only drc,abutment,lef,lvs` on a patched copy.
+the lone cell passed. That was seen in one run of `signoff run --only drc,abutment,lef,lvs` on a copy of main
+at commit 8395191, before the checks were committed, with the patch applied and TH22 rebuilt, on 2026-12-20.
 
 ### Study on sky130_fd_sc_hd
 
