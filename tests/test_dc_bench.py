@@ -7,15 +7,18 @@ from pathlib import Path
 
 import pytest
 
+from otter_lint import gates
 from otter_lint.bench import dc
 from otter_lint.kit import pdk_root
 from otter_lint.layout import build
+from otter_lint.spice import netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TH22 = "otter_ncl__th22_1"
 AND2 = "sky130_fd_sc_hd__and2_1"
 VDD = 1.8
+CORNER = "tt_025C_1v80"
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
@@ -23,9 +26,11 @@ def figures(output):
     return {match[1]: float(match[2]) for match in map(FIGURE.fullmatch, output.splitlines()) if match}
 
 
-def bench(monkeypatch, capsys, cell, header, netlist, workdir, kit_netlists):
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", workdir),
-                        ("SIGNOFF_VDD", VDD), ("SIGNOFF_CORNER", "tt_025C_1v80")):
+def bench(monkeypatch, capsys, cell, header, cells, workdir, kit_netlists, corner=CORNER):
+    print(f"running the dc bench on {cell} at {corner}")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells), ("SIGNOFF_DIR", workdir),
+                        ("SIGNOFF_VDD", VDD), ("SIGNOFF_TEMP", 25), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_CORNER", corner)):
         monkeypatch.setenv(name, str(value))
     status = dc.main([cell, "--kit-netlists", str(kit_netlists)])
     output = capsys.readouterr().out
@@ -41,7 +46,7 @@ def bench(monkeypatch, capsys, cell, header, netlist, workdir, kit_netlists):
     ("otter_ncl__th34w2_1", 32, 14),
 ])
 def test_state_counts(cell, total, held):
-    cases = dc.states(dc.GATES[cell])
+    cases = dc.states(gates.for_cell(cell))
     print(f"{cell}: {len(cases)} states, {sum(case.held for case in cases)} held")
     assert len(cases) == total
     assert sum(case.held for case in cases) == held
@@ -49,8 +54,9 @@ def test_state_counts(cell, total, held):
 
 
 def test_th34w2_weight_on_a():
-    expected = {case.vector: case.expected for case in dc.states(dc.GATES["otter_ncl__th34w2_1"]) if not case.held}
-    held = {case.vector for case in dc.states(dc.GATES["otter_ncl__th34w2_1"]) if case.held}
+    cases = dc.states(gates.for_cell("otter_ncl__th34w2_1"))
+    expected = {case.vector: case.expected for case in cases if not case.held}
+    held = {case.vector for case in cases if case.held}
 
     # A alone and two of B C D hold, A with one more input or B C D sets
     assert (1, 0, 0, 0) in held and (0, 1, 1, 0) in held
@@ -106,32 +112,31 @@ Note: Simulation executed from .control section
 """
 
 
+def read_values(log):
+    return runner.parse(log, NAMES, "dc.cir")
+
+
 def test_values_read():
-    values = dc.read_values(LOG, NAMES)
+    values = read_values(LOG)
     assert values["v(s0_xb)[last]"] == pytest.approx(3.829718e-06)
     assert dc.leakage_pw(values, "null", VDD) == pytest.approx(VDD * (1.89103e-14 + 3.05311e-16) * 1e12)
 
 
-@pytest.mark.parametrize("case, log, message", [
-    ("missing value", LOG.replace("v(s0_xb)[last] = 3.829718e-06\n", ""), "no value for v\\(s0_xb\\)"),
-    ("garbled value", LOG.replace("3.829718e-06", "3.8297e-"), "is not a value"),
-    ("garbled line", LOG.replace("v(s0_xb)[last] = ", "v(s0_xb)[last] "), "is not a value"),
-    ("not a number", LOG.replace("3.829718e-06", "nan"), "is not a value"),
-    ("printed twice", LOG + "v(s0_x)[last] = 0.0\n", "a second time"),
-    ("ngspice error", LOG.replace("No. of", "Error: unknown subckt: xs0 0 high\nNo. of"), "ngspice: Error: unknown subckt"),
-    ("missing vector", LOG.replace("No. of", "Warning from checkvalid: vector s0_x is not available\nNo. of"), "checkvalid"),
-    ("transient fallback", "Note: Transient op started\nNote: Transient op finished successfully\n" + LOG, "did not converge"),
-])
-def test_bad_output_fails(case, log, message):
-    with pytest.raises(dc.DcBenchError, match=message) as caught:
-        dc.read_values(log, NAMES)
-    print(f"{case}: {caught.value}")
+def test_deck_prints_every_name_once():
+    gate = gates.for_cell("otter_ncl__th34w2_1")
+    cases = dc.states(gate)
+    ports = list(gate.inputs) + list(dc.SUPPLIES) + [dc.OUTPUT]
+    text = dc.deck("otter_ncl__th34w2_1", gate, cases, VDD, ("h", "n", "p", None), ports, [], "case")
+    wanted = dc.names(gate, cases)
+    print(f"{len(wanted)} names for {len(cases)} states")
+    assert len(wanted) == len(set(wanted)) == 2 + 4 * len(cases) + 2
+    assert "i(vkit_pwr)" not in wanted and "xkit" not in text
 
 
 @pytest.mark.parametrize("end, release", [(2.9e-05, 0.0), (3.0e-05, 0.25), (3.1e-05, 0.0)])
 def test_unfinished_release_fails(end, release):
-    values = dc.read_values(LOG.replace("time[last] = 3.000000e-05", f"time[last] = {end}").replace(
-        "v(release)[last] = 0.0", f"v(release)[last] = {release}"), NAMES)
+    values = read_values(LOG.replace("time[last] = 3.000000e-05", f"time[last] = {end}").replace(
+        "v(release)[last] = 0.0", f"v(release)[last] = {release}"))
     with pytest.raises(dc.DcBenchError, match="hold transient ended") as caught:
         dc.check_release(values)
     print(caught.value)
@@ -140,7 +145,7 @@ def test_unfinished_release_fails(end, release):
 @pytest.mark.parametrize("late, settled", [(1.800000 - 0.0179, True), (1.800000 - 0.0181, False),
                                            (1.800000 + 0.0179, True), (1.800000 + 0.0181, False)])
 def test_state_still_moving_is_undecided(late, settled):
-    values = dc.read_values(LOG.replace("late_s0_x           =  1.800000e+00", f"late_s0_x = {late:.6e}"), NAMES)
+    values = read_values(LOG.replace("late_s0_x           =  1.800000e+00", f"late_s0_x = {late:.6e}"))
     cases = [dc.State((1, 0), 1, 1, True)]
     if settled:
         dc.check_settled(values, cases, VDD)
@@ -152,74 +157,83 @@ def test_state_still_moving_is_undecided(late, settled):
 
 
 def test_finished_release_passes():
-    dc.check_release(dc.read_values(LOG, NAMES))
+    dc.check_release(read_values(LOG))
 
 
 # Netlists
 
-SUBCKT = """* two-input gate
-.subckt otter_ncl__th22_1 A B VGND VNB
-+ VPB VPWR X
-X0 xb A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-X1 X xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-.ends otter_ncl__th22_1
-"""
+SUBCKT = (CASES / "th22_two_devices.spice").read_text()
 
 
-def test_probe_copy_adds_xb():
-    ports, body = dc.subckt(SUBCKT, TH22, "case")
+def flat(tmp_path, text, cell=TH22):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return netlist.flat(path, cell)
+
+
+def test_probe_copy_adds_xb(tmp_path):
+    ports, body = flat(tmp_path, SUBCKT)
     assert ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
-    copy = dc.probe_copy(TH22, ports, body)
+    copy = netlist.probe_copy(TH22, ports, body)
     print(copy)
     assert ".subckt otter_ncl__th22_1_xb A B VGND VNB VPB VPWR X xb\n" in copy
     assert copy.count("\nX") == 2
 
 
-def test_netlist_without_xb_fails():
-    ports, body = dc.subckt(SUBCKT.replace("xb", "inner"), TH22, "case")
-    with pytest.raises(dc.DcBenchError, match="no net xb"):
-        dc.probe_copy(TH22, ports, body)
+def test_netlist_without_xb_fails(tmp_path):
+    ports, body = flat(tmp_path, SUBCKT.replace("xb", "inner"))
+    with pytest.raises(netlist.NetlistError, match="no net xb"):
+        netlist.probe_copy(TH22, ports, body)
 
 
-def test_wrong_ports_fail():
-    ports, _ = dc.subckt(SUBCKT.replace("+ VPB", "+ C VPB"), TH22, "case")
+def test_wrong_ports_fail(tmp_path):
+    ports, _ = flat(tmp_path, SUBCKT.replace("+ VPB", "+ C VPB"))
     with pytest.raises(dc.DcBenchError, match="the bench expects"):
-        dc.check_ports(TH22, ports, dc.GATES[TH22].inputs)
-
-
-def test_missing_subckt_fails():
-    with pytest.raises(dc.DcBenchError, match="0 subcircuits"):
-        dc.subckt(SUBCKT, "otter_ncl__th23_1", "case")
+        dc.check_ports(TH22, ports, gates.for_cell(TH22).inputs)
 
 
 # Whole runs that must fail before or in ngspice
 
+HEADER = "* tt_025C_1v80\n.option seed=1 gmin=1e-18\n.temp 25\n.param vdd=1.8\n"
+
+
+def written(tmp_path, header=HEADER, cells=SUBCKT):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(cells)
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
+
+
 def test_header_without_gmin_fails(tmp_path, monkeypatch, capsys):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n.option seed=1\n.temp 25\n")
-    netlist.write_text(SUBCKT)
-    status, output = bench(monkeypatch, capsys, TH22, header, netlist, tmp_path / "run", tmp_path)
+    header, cells = written(tmp_path, HEADER.replace(" gmin=1e-18", ""))
+    status, output = bench(monkeypatch, capsys, TH22, header, cells, tmp_path / "run", tmp_path)
     assert status == 1
-    assert "sets no gmin" in output
+    assert "sets no gmin" in output and not figures(output)
+
+
+@pytest.mark.parametrize("corner, first, says", [
+    ("nosuch_corner", "* tt_025C_1v80", "unknown corner nosuch_corner"),
+    (CORNER, "* ss_100C_1v60", "begins '* ss_100C_1v60'"),
+])
+def test_corner_that_is_not_the_table_fails(tmp_path, monkeypatch, capsys, corner, first, says):
+    header, cells = written(tmp_path, HEADER.replace("* tt_025C_1v80", first))
+    status, output = bench(monkeypatch, capsys, TH22, header, cells, tmp_path / "run", tmp_path, corner)
+    assert status == 1
+    assert says in output and not figures(output)
 
 
 def test_missing_kit_netlist_fails(tmp_path, monkeypatch, capsys):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n.option gmin=1e-18\n")
-    netlist.write_text(SUBCKT)
-    status, output = bench(monkeypatch, capsys, TH22, header, netlist, tmp_path / "run", tmp_path / "nokit")
+    header, cells = written(tmp_path)
+    status, output = bench(monkeypatch, capsys, TH22, header, cells, tmp_path / "run", tmp_path / "nokit")
     assert status == 1
     assert f"kit netlist {tmp_path / 'nokit' / AND2}.spice not found" in output
 
 
 def test_ngspice_error_fails(tmp_path, monkeypatch, capsys):
     # A device model that no header defines
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n.option gmin=1e-18\n")
-    netlist.write_text(SUBCKT.replace("otter_ncl__th22_1", "otter_ncl__th34w2_1").replace("B VGND", "B C D VGND"))
-    status, output = bench(monkeypatch, capsys, "otter_ncl__th34w2_1", header, netlist, tmp_path / "run", tmp_path)
+    header, cells = written(tmp_path, cells=SUBCKT.replace("otter_ncl__th22_1", "otter_ncl__th34w2_1").replace("B VGND", "B C D VGND"))
+    status, output = bench(monkeypatch, capsys, "otter_ncl__th34w2_1", header, cells, tmp_path / "run", tmp_path)
     assert status == 1
-    assert "FAILED: ngspice exited" in output
+    assert "FAILED: ngspice exited 1" in output and "unknown subckt" in output
     assert not figures(output)
 
 
@@ -247,32 +261,29 @@ def extracted(tmp_path_factory):
     section = text[text.index("\n.lib tt\n") + 9:text.index("\n.endl tt\n")]
     lines = [f".include {combined / line.split()[1]}" if line.startswith(".include") else line for line in section.splitlines()]
     header = root / "header.spice"
-    header.write_text("\n".join(["* tt_025C_1v80"] + lines + [".option seed=1 gmin=1e-18", ".temp 25", ""]))
+    header.write_text("\n".join(["* tt_025C_1v80"] + lines + [".option seed=1 gmin=1e-18", ".temp 25", ".param vdd=1.8", ""]))
     return root, header
 
 
 def test_th22_holds_at_tt(extracted, tmp_path, monkeypatch, capsys):
     root, header = extracted
-    netlist = root / "build" / "extracted" / f"{TH22}.spice"
-    status, output = bench(monkeypatch, capsys, TH22, header, netlist, tmp_path / "run", root / "build" / "extracted")
+    cells = root / "build" / "extracted" / f"{TH22}.spice"
+    status, output = bench(monkeypatch, capsys, TH22, header, cells, tmp_path / "run", root / "build" / "extracted")
     assert status == 0
     values = figures(output)
-    assert values["hold_failures"] == 0 and values["hold_states"] == 4
+    assert values["state_failures"] == 0 and values["hold_states"] == 4
     assert values["null_leakage_ratio"] == pytest.approx(values["null_leakage_pw"] / values["kit_null_leakage_pw"], rel=1e-4)
 
     # Check the NULL leakage with a plain deck, VPWR and VPB on one source
-    ports = dc.subckt(netlist.read_text(), TH22, netlist.name)[0]
+    ports = netlist.flat(cells, TH22)[0]
     assert ports == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]
-    plain = tmp_path / "plain"
-    plain.mkdir()
-    (plain / ".spiceinit").write_text(dc.SPICEINIT)
-    (plain / "plain.spice").write_text(
-        f"* TH22 at NULL\n.include {header}\n.include {netlist}\nvdd vdd 0 {VDD}\n"
-        f"xnull 0 0 0 0 vdd vdd x {TH22}\n.control\nset num_threads=1\nop\nprint i(vdd)\n.endc\n.end\n"
+    print("running a plain deck of TH22 at NULL")
+    plain = runner.run(
+        f"* TH22 at NULL\n.include {header}\n.include {cells}\nvdd vdd 0 {VDD}\n"
+        f"xnull 0 0 0 0 vdd vdd x {TH22}\n.control\nset num_threads=1\nop\nprint i(vdd)\n.endc\n.end\n",
+        tmp_path / "plain", "plain", ["i(vdd)"],
     )
-    result = subprocess.run(["ngspice", "-b", "plain.spice"], cwd=plain, capture_output=True, text=True)
-    current = float(re.search(r"^i\(vdd\) = (\S+)$", result.stdout, re.MULTILINE)[1])
-    plain_pw = -VDD * current * 1e12
+    plain_pw = -VDD * plain.values["i(vdd)"] * 1e12
     print(f"NULL leakage: bench {values['null_leakage_pw']:.6g} pW, plain deck {plain_pw:.6g} pW")
     assert values["null_leakage_pw"] == pytest.approx(plain_pw, rel=0.01)
 
@@ -285,19 +296,19 @@ def test_th22_without_hold_nfet_fails_at_tt(extracted, tmp_path, monkeypatch, ca
     cut = [line for line in text.splitlines()
            if line.startswith("X") and "nfet" in line and line.split()[2] == "X" and {*line.split()[1:4:2]} == {"xb", "h1"}]
     assert len(cut) == 1
-    netlist = tmp_path / "cut.spice"
-    netlist.write_text(text.replace(cut[0] + "\n", ""))
+    cells = tmp_path / "cut.spice"
+    cells.write_text(text.replace(cut[0] + "\n", ""))
 
-    status, output = bench(monkeypatch, capsys, TH22, header, netlist, tmp_path / "run", root / "build" / "extracted")
+    status, output = bench(monkeypatch, capsys, TH22, header, cells, tmp_path / "run", root / "build" / "extracted")
     assert status == 0
-    assert figures(output)["hold_failures"] == 2
-    assert "hold: FAIL A0 B1 from X1 (hold): X 0.00 V, xb 1.80 V" in output
-    assert "hold: FAIL A1 B0 from X1 (hold): X 0.00 V, xb 1.80 V" in output
+    assert figures(output)["state_failures"] == 2
+    assert "state: FAIL A0 B1 from X1 (hold): X 0.00 V, xb 1.80 V" in output
+    assert "state: FAIL A1 B0 from X1 (hold): X 0.00 V, xb 1.80 V" in output
 
 
 def test_th34w2_keeps_its_starting_states(extracted, tmp_path, monkeypatch, capsys):
     _, header = extracted
-    netlist = CASES / "dc_th34w2_gmin_stepping.spice"
-    status, output = bench(monkeypatch, capsys, "otter_ncl__th34w2_1", header, netlist, tmp_path / "run", tmp_path)
+    cells = CASES / "dc_th34w2_gmin_stepping.spice"
+    status, output = bench(monkeypatch, capsys, "otter_ncl__th34w2_1", header, cells, tmp_path / "run", tmp_path)
     assert status == 0
-    assert figures(output)["hold_failures"] == 0 and figures(output)["hold_states"] == 14
+    assert figures(output)["state_failures"] == 0 and figures(output)["hold_states"] == 14

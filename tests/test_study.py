@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from otter_lint.study import form, measure, netlist, ngspice, picker, settings
+from otter_lint.spice import corners, netlist, runner
+from otter_lint.study import form, measure, picker, settings
 from otter_lint.study.leakage import LeakageError, null_state, off_paths
-from otter_lint.study.ngspice import NgspiceError
 from otter_lint.study.sweep import Sweep, positions
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -16,14 +16,6 @@ EXTRACTED = CASES / "study_th22.spice"
 SCHEMATIC = CASES / "study_th22_schematic.spice"
 TH22 = "otter_ncl__th22_1"
 CORNERS = ["tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60"]
-
-CLEAN_LOG = """Circuit: * probe
-No. of Data Rows : 1
-p_v1 = 3.460036e-14
-m_rise = 5.0e-10 targ= 1e-9 trig= 5e-10
-n_v1_xb = 1.800000e+00
-"""
-
 
 def case_text(old=None, new=None, path=EXTRACTED):
     text = path.read_text()
@@ -43,96 +35,27 @@ def th22(path=EXTRACTED):
     return form.load(settings.CELLS[TH22], path, SCHEMATIC)
 
 
-# ngspice output parser
-
-def test_parser_reads_the_expected_values():
-    values = ngspice.parse(CLEAN_LOG, ["p_v1", "n_v1_xb"], "probe.cir")
-    print(f"parsed {values}")
-    assert values == {"p_v1": 3.460036e-14, "n_v1_xb": 1.8}
-
-
-@pytest.mark.parametrize("line", [
-    "Warning: singular matrix:  check nodes xv1.sa and xv1.sa",
-    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: trouble with node a",
-    "Note: no convergence in op analysis",
-    "Error: no such vector p_v2",
-    " Reference value :  0.00000e+00Error: measure limited to tran",
-])
-def test_parser_fails_on_an_ngspice_failure(line):
-    with pytest.raises(NgspiceError, match=r"probe\.cir: ngspice reported a failure at output line 3") as caught:
-        ngspice.parse(CLEAN_LOG.replace("p_v1 = 3.460036e-14", line + "\np_v1 = 3.460036e-14"), ["p_v1"], "probe.cir")
-    print(f"refused as expected: {caught.value}")
-
-
-def test_parser_fails_on_a_missing_name():
-    with pytest.raises(NgspiceError, match=r"probe\.cir: no value printed for p_v2") as caught:
-        ngspice.parse(CLEAN_LOG, ["p_v1", "p_v2"], "probe.cir")
-    print(f"refused as expected: {caught.value}")
-
-
-@pytest.mark.parametrize("value", ["nan", "inf", "failed", "1.2e-13pA"])
-def test_parser_fails_on_a_garbled_value(value):
-    with pytest.raises(NgspiceError, match=r"probe\.cir: garbled value at output line 3") as caught:
-        ngspice.parse(CLEAN_LOG.replace("3.460036e-14", value), ["p_v1"], "probe.cir")
-    print(f"refused as expected: {caught.value}")
-
-
-def test_parser_fails_on_a_duplicate_name():
-    with pytest.raises(NgspiceError, match=r"p_v1 is printed twice, at output lines 3 and 6") as caught:
-        ngspice.parse(CLEAN_LOG + "p_v1 = 3.5e-14\n", ["p_v1"], "probe.cir")
-    print(f"refused as expected: {caught.value}")
-
-
-# ngspice sessions, on decks without the kit's models
-
-DIVIDER = """* divider
-v1 a 0 1
-r1 a b 1k
-r2 b 0 3k
-.control
-op
-let half = v(b)
-{body}
-.endc
-.end
-"""
-
-
-def test_session_reads_a_value(tmp_path):
-    session = ngspice.run(DIVIDER.format(body="print half"), tmp_path, "divider", ["half"])
-    print(f"divider: half = {session.values['half']} in {session.seconds:.2f} s, log {session.log.name}")
-    assert session.values["half"] == pytest.approx(0.75)
-    assert (tmp_path / ".spiceinit").read_text() == ngspice.SPICEINIT
-
-
-def test_session_fails_on_a_nonzero_exit(tmp_path):
-    with pytest.raises(NgspiceError, match=r"ngspice exited 3; .*divider\.cir") as caught:
-        ngspice.run(DIVIDER.format(body="print half\nquit 3"), tmp_path, "divider", ["half"])
-    print(f"refused as expected: {caught.value}")
-
-
-def test_session_fails_on_a_deck_error(tmp_path):
-    deck = DIVIDER.format(body="print half").replace("r2 b 0 3k", "x2 b 0 nosuch")
-    with pytest.raises(NgspiceError, match=r"divider\.cir: ngspice reported a failure at output line \d+: Error") as caught:
-        ngspice.run(deck, tmp_path, "divider", ["half"])
-    print(f"refused as expected: {caught.value}")
-
-
 # Settings
 
-def test_gmin_is_read_from_the_configuration():
-    options, gmin = settings.spice_options()
-    print(f"[spice] options {options!r}, gmin {gmin:g}")
-    assert gmin > 0
+@pytest.mark.parametrize("cell, rise, fall", [
+    ("otter_ncl__th22_1", {"B": 1}, {"B": 0}),
+    ("otter_ncl__th23_1", {"B": 1, "C": 0}, {"B": 0, "C": 0}),
+    ("otter_ncl__th34w2_1", {"B": 1, "C": 0, "D": 0}, {"B": 0, "C": 0, "D": 0}),
+])
+def test_arcs_come_from_the_gates(cell, rise, fall):
+    item = settings.CELLS[cell]
+    print(f"{cell}: A rises with {item.rise} and falls with {item.fall}, kit cell {item.kit}")
+    assert (item.rise, item.fall) == (rise, fall)
+    assert item.ours and item.hints == settings.NULL_HINTS
 
 
-def test_missing_gmin_fails(tmp_path):
-    config = written(tmp_path, '[spice]\noptions = "reltol=1e-4"\n', "config.toml")
-    with pytest.raises(settings.StudyError, match="must set gmin exactly once") as caught:
-        settings.spice_options(config)
-    print(f"refused as expected: {caught.value}")
-    with pytest.raises(settings.StudyError, match=r"has no \[spice\] options"):
-        settings.spice_options(written(tmp_path, "[library]\n", "empty.toml"))
+def test_study_cells():
+    print(f"cells {list(settings.CELLS)}, by default {settings.DEFAULT_CELLS}")
+    assert settings.DEFAULT_CELLS == ["otter_ncl__th22_1", "otter_ncl__th23_1", "otter_ncl__th34w2_1"]
+    assert settings.CELLS["otter_ncl__th22_1"].kit == "sky130_fd_sc_hd__and2_1"
+    assert settings.CELLS["otter_ncl__th23_1"].kit == "sky130_fd_sc_hd__maj3_1"
+    assert settings.CELLS["otter_ncl__th34w2_1"].kit is None
+    assert not settings.CELLS["sky130_fd_sc_hd__maj3_1"].ours
 
 
 def test_missing_max_length_fails(tmp_path):
@@ -404,11 +327,12 @@ def test_finished_descent_run_again_changes_nothing():
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     item = th22()
-    options, _ = settings.spice_options()
-    corner = settings.CORNERS[0]
-    pool = ngspice.Pool(1)
+    options, _ = corners.spice_options()
+    corner = corners.find("tt_025C_1v80")
+    pool = runner.Pool(1)
+    print(f"measuring {TH22} at {corner.name}")
     try:
-        job = measure.Job(TH22, item.cell, item.subckt, item.path, corner, options, settings.models(),
+        job = measure.Job(TH22, item.cell, item.subckt, item.path, corner, options, corners.models(),
                           settings.REFERENCE_GMIN, tmp_path_factory.mktemp("measure"), item.label)
         result = job.submit(pool).result()
     finally:
@@ -441,11 +365,12 @@ def test_arc_by_a_second_method(measured):
 
 def test_sweep_step(tmp_path):
     item = th22()
-    options, _ = settings.spice_options()
+    options, _ = corners.spice_options()
     geometry = settings.Geometry(0.36, 0.15, 0.16, 0.46, 2.38)
-    pool = ngspice.Pool(1)
+    pool = runner.Pool(1)
+    print(f"sweeping three variants of {TH22} at tt_025C_1v80")
     try:
-        sweep = Sweep(item, geometry, settings.CORNERS[:1], options, settings.models(), pool, tmp_path)
+        sweep = Sweep(item, geometry, [corners.find("tt_025C_1v80")], options, corners.models(), pool, tmp_path)
         base = {position: 0.15 for position in sweep.positions}
         trials = [(base, None), (dict(base, MNHX=0.16), None), (base, 0.16)]
         figures = sweep.evaluate(trials)

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from otter_lint.gates import GATES
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS = REPOSITORY / "library" / "cells"
 FAMILIES = sorted(path.name for path in CELLS.iterdir() if path.is_dir())
@@ -18,12 +20,6 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 INPUT_NAMES = "ABCD"
 TIMEOUT_S = 120
 
-# Input weights (A first) and threshold of each gate
-GATES = {
-    "th22": ((1, 1), 2),
-    "th23": ((1, 1, 1), 2),
-    "th34w2": ((2, 1, 1, 1), 3),
-}
 SEQUENCE_COUNTS = {2: 6, 3: 51, 4: 748}
 
 
@@ -37,20 +33,12 @@ def model_path(family):
 
 # Reference model
 
-def next_state(weights, threshold, inputs, state):
-    if sum(weight for weight, value in zip(weights, inputs) if value == 1) >= threshold:
-        return 1
-    if not any(inputs):
-        return 0
-    return state
-
-
-def resolve(weights, threshold, inputs, state):
+def resolve(gate, inputs, state):
     """Next X for inputs and state over 0, 1 and x, as '0', '1' or 'x'."""
     choices = [(0, 1) if value == "x" else (int(value),) for value in inputs]
     states = (0, 1) if state == "x" else (int(state),)
     outcomes = {
-        next_state(weights, threshold, levels, start)
+        gate.next(levels, start)
         for levels in itertools.product(*choices)
         for start in states
     }
@@ -58,11 +46,11 @@ def resolve(weights, threshold, inputs, state):
 
 
 def expected_outputs(family, vectors):
-    weights, threshold = GATES[family]
+    gate = GATES[family]
     state = "x"
     outputs = []
     for vector in vectors:
-        state = resolve(weights, threshold, vector, state)
+        state = resolve(gate, vector, state)
         outputs.append(state)
     return outputs
 
@@ -183,7 +171,7 @@ def compare(model, family, vectors, workdir):
 
 
 def ndn_check(model, family, workdir):
-    width = len(GATES[family][0])
+    width = len(GATES[family].inputs)
     sequences = list(ndn_sequences(width))
     vectors = [vector for rising, falling in sequences for vector in sequence_vectors(width, rising, falling)]
     mismatches = compare(model, family, vectors, workdir)
@@ -244,14 +232,14 @@ def load_definition(family):
 @pytest.mark.parametrize("family", sorted(GATES))
 def test_ndn_sequences_match_reference(family, tmp_path):
     count, mismatches = ndn_check(model_path(family), family, tmp_path)
-    width = len(GATES[family][0])
+    width = len(GATES[family].inputs)
     assert count == SEQUENCE_COUNTS[width]
     assert mismatches == [], f"{family}: first mismatches {mismatches[:5]}"
 
 
 @pytest.mark.parametrize("family", sorted(GATES))
 def test_unknown_inputs_give_x_or_hold(family, tmp_path):
-    width = len(GATES[family][0])
+    width = len(GATES[family].inputs)
     low, high, unknown = "0" * width, "1" * width, "x" * width
     starts = {"0": [low], "1": [high], "x": [low, unknown]}
 
@@ -269,7 +257,7 @@ def test_unknown_inputs_give_x_or_hold(family, tmp_path):
 
 @pytest.mark.parametrize("family", sorted(GATES))
 def test_udp_rows_do_not_conflict(family):
-    width = len(GATES[family][0])
+    width = len(GATES[family].inputs)
     rows = table_rows(model_path(family).read_text(), width)
     levels = {"0": "0", "1": "1", "x": "x", "b": "01", "?": "01x"}
     outputs = {}

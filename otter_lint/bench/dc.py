@@ -2,14 +2,11 @@
 
 import argparse
 import dataclasses
-import itertools
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from otter_lint import gates
+from otter_lint.spice import corners, netlist, runner
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 OUTPUT = "X"
@@ -30,39 +27,14 @@ LATE_US = 22.5
 STEP_NS = 50
 SETTLED = 0.01
 KIT_NETLISTS = "build/extracted"
-DECK = "dc.spice"
-LOG = "dc.log"
-
-# ngbehavior hsa matches signoff's own runs on the same models
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-GMIN = re.compile(r"^\s*\.options?\b.*?\bgmin\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-VALUE_LINE = re.compile(r"\s*(\S+)\s+=\s+(\S+)\s*")
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|simulation interrupted|doanalyses:|warning from checkvalid|"
-    r"iteration limit|singular matrix|timestep too small|no convergence",
-    re.IGNORECASE,
-)
-FALLBACK_LINE = re.compile(r"transient op started", re.IGNORECASE)
+DECK = "dc"
 
 
 class DcBenchError(RuntimeError):
     pass
 
 
-@dataclasses.dataclass(frozen=True)
-class Gate:
-    inputs: tuple
-    weights: tuple
-    threshold: int
-    kit: str = ""
-
-
-GATES = {
-    "otter_ncl__th22_1": Gate(("A", "B"), (1, 1), 2, "sky130_fd_sc_hd__and2_1"),
-    "otter_ncl__th23_1": Gate(("A", "B", "C"), (1, 1, 1), 2, "sky130_fd_sc_hd__maj3_1"),
-    "otter_ncl__th34w2_1": Gate(("A", "B", "C", "D"), (2, 1, 1, 1), 3),
-}
+FAILURES = (DcBenchError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -84,17 +56,8 @@ class State:
 
 def states(gate):
     """Every input vector from both output values, with the value that X must take."""
-    found = []
-    for vector in itertools.product((0, 1), repeat=len(gate.inputs)):
-        weight = sum(weight for weight, level in zip(gate.weights, vector) if level)
-        for start in (0, 1):
-            if weight >= gate.threshold:
-                found.append(State(vector, start, 1, False))
-            elif not any(vector):
-                found.append(State(vector, start, 0, False))
-            else:
-                found.append(State(vector, start, start, True))
-    return found
+    return [State(vector, start, gate.next(vector, start), gate.holds(vector))
+            for vector in gate.vectors() for start in (0, 1)]
 
 
 def near(value, rail, vdd):
@@ -109,59 +72,10 @@ def holds(state, x, xb, vdd):
 
 # Netlists
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(text, name, source):
-    """Ports and body lines of one flat subcircuit."""
-    lines = joined_lines(text)
-    starts = [k for k, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
-    if len(starts) != 1:
-        raise DcBenchError(f"{source} holds {len(starts)} subcircuits {name}, not one")
-    start = starts[0]
-    ports = lines[start].split()[2:]
-    if any("=" in port or port.lower() == "params:" for port in ports):
-        raise DcBenchError(f"{source}: subcircuit {name} takes parameters, which this bench does not pass")
-
-    for end in range(start + 1, len(lines)):
-        first = lines[end].split()[:1]
-        if first and first[0].lower() == ".subckt":
-            raise DcBenchError(f"{source}: subcircuit {name} is not flat")
-        if first and first[0].lower() == ".ends":
-            return ports, lines[start + 1:end]
-    raise DcBenchError(f"{source}: subcircuit {name} has no .ends")
-
-
 def check_ports(cell, ports, inputs):
     wanted = sorted(list(inputs) + list(SUPPLIES) + [OUTPUT])
     if sorted(port.upper() for port in ports) != wanted:
         raise DcBenchError(f"{cell} has ports {' '.join(ports)}, the bench expects {' '.join(wanted)}")
-
-
-def probe_copy(cell, ports, body):
-    """The cell's subcircuit again, renamed, with xb added as its last port."""
-    nets = {word.lower() for line in body if line.strip() and line.lstrip()[0] not in "*."
-            for word in line.split()[1:]}
-    if INNER in (port.lower() for port in ports):
-        raise DcBenchError(f"{cell} already has a port {INNER}")
-    if INNER not in nets:
-        raise DcBenchError(f"{cell} has no net {INNER} in its netlist")
-    lines = [f"* {cell} with {INNER} as a port", f".subckt {cell}_{INNER} {' '.join(ports)} {INNER}"]
-    return "\n".join(lines + body + [f".ends {cell}_{INNER}", ""])
-
-
-def header_gmin(text, source):
-    found = GMIN.findall(text)
-    if not found:
-        raise DcBenchError(f"{source} sets no gmin in an .option line, so the [spice] options did not reach it")
-    return found[-1]
 
 
 def instance(name, ports, nodes, model, extra=()):
@@ -169,10 +83,10 @@ def instance(name, ports, nodes, model, extra=()):
 
 
 def deck(cell, gate, cases, vdd, paths, ports, kit_ports, title):
-    header, netlist, probe, kit_netlist = paths
+    header, cells, probe, kit_netlist = paths
     level = f"{vdd:g}"
-    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {probe}"]
-    if gate.kit:
+    lines = [f"* {title}", f".include {header}", f".include {cells}", f".include {probe}"]
+    if gate.counterpart:
         lines.append(f".include {kit_netlist}")
 
     # Supplies, the high input level and the release control
@@ -200,11 +114,11 @@ def deck(cell, gate, cases, vdd, paths, ports, kit_ports, title):
     nodes = {"VGND": 0, "VNB": 0, "VPB": "null_pb", "VPWR": "null_pwr", OUTPUT: "null_x"}
     nodes.update({name: 0 for name in gate.inputs})
     lines += [instance("xnull", ports, nodes, cell), ".nodeset v(null_x)=0"]
-    if gate.kit:
-        lines += [f"* {gate.kit} at NULL", f"vkit_pwr kit_pwr 0 {level}", f"vkit_pb kit_pb 0 {level}"]
+    if gate.counterpart:
+        lines += [f"* {gate.counterpart} at NULL", f"vkit_pwr kit_pwr 0 {level}", f"vkit_pb kit_pb 0 {level}"]
         nodes = {"VGND": 0, "VNB": 0, "VPB": "kit_pb", "VPWR": "kit_pwr", OUTPUT: "kit_x"}
         nodes.update({port.upper(): 0 for port in kit_ports if port.upper() not in nodes})
-        lines.append(instance("xkit", kit_ports, nodes, gate.kit))
+        lines.append(instance("xkit", kit_ports, nodes, gate.counterpart))
 
     # Release, hold, then measure NULL leakage
     lines += ["", ".control", "set num_threads=1", f"tran {STEP_NS}n {WINDOW_US}u",
@@ -225,7 +139,7 @@ def printed(gate, cases):
     hold = [("time[last]", "v(release)[last]")]
     hold += [(f"v(s{k}_x)[last]", f"v(s{k}_xb)[last]") for k in range(len(cases))]
     leakage = [("i(vnull_pwr)", "i(vnull_pb)")]
-    if gate.kit:
+    if gate.counterpart:
         leakage.append(("i(vkit_pwr)", "i(vkit_pb)"))
     return hold, leakage
 
@@ -236,66 +150,7 @@ def names(gate, cases):
     return [name for groups in printed(gate, cases) for group in groups for name in group] + late
 
 
-# ngspice
-
-def simulate(workdir, text):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise DcBenchError("ngspice not found on PATH")
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    (workdir / DECK).write_text(text)
-    # Keep stderr apart, because ngspice's notes there land in the middle of printed lines
-    result = subprocess.run(
-        [ngspice, "-b", DECK], cwd=workdir, stdin=subprocess.DEVNULL,
-        stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-    )
-    output = result.stdout + "\n" + result.stderr
-    (workdir / LOG).write_text(output)
-    if result.returncode != 0:
-        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
-        raise DcBenchError(f"ngspice exited {result.returncode}" + (f": {errors[0]}" if errors else ""))
-    return output
-
-
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
-def read_values(log, names):
-    """The printed value of every name; an ngspice error, a garbled or repeated line or a missing name fails."""
-    lines = log.splitlines()
-    for line in lines:
-        # The transient fallback ignores .nodeset, so its state says nothing about holding
-        if FALLBACK_LINE.search(line):
-            raise DcBenchError("the operating point did not converge, ngspice fell back to a transient run")
-        if ERROR_LINE.search(line):
-            raise DcBenchError(f"ngspice: {line.strip()}")
-
-    wanted = {name.lower() for name in names}
-    values = {}
-    for count, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].lower() not in wanted:
-            continue
-        match = VALUE_LINE.fullmatch(line)
-        value = number(match[2]) if match else None
-        if value is None:
-            raise DcBenchError(f"{LOG} line {count} is not a value: {line.strip()}")
-        name = words[0].lower()
-        if name in values:
-            raise DcBenchError(f"{LOG} line {count} prints {name} a second time")
-        values[name] = value
-
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
-        raise DcBenchError(f"ngspice printed no value for {', '.join(missing[:3])}{more}")
-    return values
-
+# Figures
 
 def check_release(values):
     """The transient must reach the end of its window, where every forcing conductance is zero."""
@@ -322,56 +177,38 @@ def leakage_pw(values, prefix, vdd):
 
 # Bench
 
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise DcBenchError(f"{name} is not set, so the bench was not started by signoff")
-    return value
-
-
 def run(cell, kit_netlists):
-    if cell not in GATES:
-        raise DcBenchError(f"{cell} is none of the gates {', '.join(GATES)}")
-    gate = GATES[cell]
-    header = Path(setting("SIGNOFF_HEADER"))
-    netlist = Path(setting("SIGNOFF_NETLIST"))
-    workdir = Path(setting("SIGNOFF_DIR"))
-    vdd = number(setting("SIGNOFF_VDD"))
-    corner = os.environ.get("SIGNOFF_CORNER", "") or "unnamed corner"
-    if vdd is None or vdd <= 0:
-        raise DcBenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']} is not a supply voltage")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise DcBenchError(f"{path} not found")
-    workdir.mkdir(parents=True, exist_ok=True)
-
-    # Check that the header carries gmin
-    gmin = header_gmin(header.read_text(), header.name)
-    print(f"dc {cell} {corner}: VDD {vdd:g} V, gmin {gmin} from {header.name}", flush=True)
+    gate = gates.for_cell(cell)
+    signoff = corners.from_signoff()
+    corner, vdd, folder = signoff.corner.name, signoff.corner.vdd, signoff.folder
+    print(f"dc {cell} {corner}: VDD {vdd:g} V, {signoff.corner.temperature:g} C, gmin {signoff.gmin} "
+          f"from {signoff.header.name}", flush=True)
 
     # Copy the cell with xb as a port
-    ports, body = subckt(netlist.read_text(), cell, netlist.name)
+    ports, body = netlist.flat(signoff.netlist, cell)
     check_ports(cell, ports, gate.inputs)
-    probe = workdir / f"{cell}_{INNER}.spice"
-    probe.write_text(probe_copy(cell, ports, body))
+    probe = folder / f"{cell}_{INNER}.spice"
+    probe.write_text(netlist.probe_copy(cell, ports, body, INNER))
 
     # Find the kit counterpart
     kit_netlist, kit_ports = None, []
-    if gate.kit:
-        kit_netlist = (Path(kit_netlists) / f"{gate.kit}.spice").resolve()
+    if gate.counterpart:
+        kit_netlist = (Path(kit_netlists) / f"{gate.counterpart}.spice").resolve()
         if not kit_netlist.is_file():
             raise DcBenchError(f"kit netlist {kit_netlist} not found, make kit-extract writes it")
-        kit_ports, _ = subckt(kit_netlist.read_text(), gate.kit, kit_netlist.name)
+        kit_ports, _ = netlist.flat(kit_netlist, gate.counterpart)
 
     # Release and hold every state in one transient, then take the NULL operating point
     cases = states(gate)
     title = f"{cell} hold and NULL leakage at {corner}"
-    paths = (header.resolve(), netlist.resolve(), probe.resolve(), kit_netlist)
+    paths = (signoff.header.resolve(), signoff.netlist.resolve(), probe.resolve(), kit_netlist)
     text = deck(cell, gate, cases, vdd, paths, ports, kit_ports, title)
     held = sum(state.held for state in cases)
     print(f"dc {cell} {corner}: {len(cases)} states ({held} held) in one ngspice run, held for {WINDOW_US} us, "
-          f"log {workdir / LOG}", flush=True)
-    values = read_values(simulate(workdir, text), names(gate, cases))
+          f"log {folder / DECK}.log", flush=True)
+    session = runner.run(text, folder, DECK, names(gate, cases))
+    print(f"dc {cell} {corner}: ngspice took {session.seconds:.1f} s, {session.cpu_seconds:.1f} s of CPU", flush=True)
+    values = session.values
     check_release(values)
     check_settled(values, cases, vdd)
 
@@ -382,18 +219,18 @@ def run(cell, kit_netlists):
         passed = holds(state, x, xb, vdd)
         failures += not passed
         verdict = "pass" if passed else "FAIL"
-        print(f"hold: {verdict} {state.label(gate.inputs)} ({state.kind()}): X {x:.2f} V, xb {xb:.2f} V", flush=True)
+        print(f"state: {verdict} {state.label(gate.inputs)} ({state.kind()}): X {x:.2f} V, xb {xb:.2f} V", flush=True)
 
     # Leakage at NULL
-    figures = {"hold_failures": failures, "hold_states": held}
+    figures = {"state_failures": failures, "hold_states": held}
     ours = leakage_pw(values, "null", vdd)
     if ours <= 0:
         raise DcBenchError(f"{cell} at NULL draws {ours:.4g} pW, which is not a leakage")
     figures["null_leakage_pw"] = ours
-    if gate.kit:
+    if gate.counterpart:
         kit = leakage_pw(values, "kit", vdd)
         if kit <= 0:
-            raise DcBenchError(f"{gate.kit} at NULL draws {kit:.4g} pW, which is not a leakage")
+            raise DcBenchError(f"{gate.counterpart} at NULL draws {kit:.4g} pW, which is not a leakage")
         figures["kit_null_leakage_pw"] = kit
         figures["null_leakage_ratio"] = ours / kit
     return figures
@@ -410,7 +247,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         figures = run(args.cell, args.kit_netlists)
-    except (DcBenchError, OSError, subprocess.SubprocessError) as error:
+    except FAILURES as error:
         # Keep "=" out, since signoff reads every name = value
         print(f"dc {args.cell}: FAILED: {str(error).replace('=', ' is ')}", flush=True)
         return 1

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from otter_lint.study import netlist
+from otter_lint.spice import netlist
 from otter_lint.study.leakage import null_state
 from otter_lint.study.settings import Cell
 

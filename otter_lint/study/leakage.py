@@ -3,7 +3,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from otter_lint.study.netlist import RAILS, NetlistError, Subckt, format_number
+from otter_lint.spice.corners import header
+from otter_lint.spice.netlist import RAILS, NetlistError, Subckt, format_number
 
 PARAMETERS = ("id", "ibd", "ibs", "igidl", "igisl", "isub", "igs", "igd", "igb")
 GROUPS = {
@@ -247,14 +248,7 @@ class Bench:
         return lines
 
     def text(self):
-        corner = self.corner
-        lines = [
-            f"* {self.title}",
-            f'.lib "{self.models}" {corner.process}',
-            f".options {self.options}",
-            ".options seed=1",
-            f".temp {format_number(corner.temperature)}",
-        ]
+        lines = [header(self.corner, self.options, self.models).rstrip("\n"), f"* {self.title}"]
         lines += [f'.include "{path}"' for path in self.includes]
         lines += self.elements + self.nodesets
         lines += [".control", "set num_threads=1"] + self.control + [".endc", ".end"]

@@ -5,14 +5,14 @@ from pathlib import Path
 
 import numpy
 
-from otter_lint.study import netlist
+from otter_lint.spice import netlist
+from otter_lint.spice.netlist import RAILS, format_number
 from otter_lint.study.leakage import (
     OUTPUT, Bench, Leakage, LeakageError, inputs, null_bench, null_state, off_paths, path_subckt, read_null,
     read_power,
 )
-from otter_lint.study.netlist import RAILS, format_number
+from otter_lint.study.settings import SWITCHED
 
-SWITCHED = "A"
 RAMP_PS = 50.0
 RAMP_SHARE = 0.6
 LOAD_FF = 5.0

@@ -7,14 +7,17 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from otter_lint.study import form, measure, netlist, report, settings
+from otter_lint.spice import corners, netlist
+from otter_lint.spice.corners import CornerError
+from otter_lint.spice.runner import NgspiceError, Pool
+from otter_lint.study import form, measure, report, settings
 from otter_lint.study.leakage import LeakageError
-from otter_lint.study.ngspice import NgspiceError, Pool
 from otter_lint.study.picker import PickError
-from otter_lint.study.settings import CELLS, CORNERS, DEFAULT_CELLS, EXCLUDED, EXCLUDED_REASON, REFERENCE_GMIN, StudyError
+from otter_lint.study.settings import CELLS, DEFAULT_CELLS, EXCLUDED, EXCLUDED_REASON, REFERENCE_GMIN, StudyError
 from otter_lint.study.sweep import Sweep
 
-FAILURES = (StudyError, NgspiceError, LeakageError, PickError, measure.MeasureError, netlist.NetlistError, OSError)
+FAILURES = (StudyError, CornerError, NgspiceError, LeakageError, PickError, measure.MeasureError, netlist.NetlistError,
+            OSError)
 EXTRACT = "signoff extract signoff/otter_ncl.toml"
 
 
@@ -28,8 +31,8 @@ class Run:
     geometry: settings.Geometry
     jobs: int
     pool: Pool
+    corners: tuple
     cells: dict = field(default_factory=lambda: CELLS)
-    corners: tuple = CORNERS
     excluded: tuple = EXCLUDED
     excluded_reason: str = EXCLUDED_REASON
     reference_gmin: float = REFERENCE_GMIN
@@ -93,9 +96,10 @@ def study(args, command):
     start = time.monotonic()
 
     # Read the settings
-    options, gmin = settings.spice_options()
+    options, gmin = corners.spice_options()
+    table = corners.table()
     geometry = settings.geometry()
-    models = settings.models()
+    models = corners.models()
     schematics = settings.schematics() | pairs(args.schematic, "--schematic")
     netlists = pairs(args.netlist, "--netlist")
     lefs = pairs(args.lef, "--lef")
@@ -105,6 +109,7 @@ def study(args, command):
     out.mkdir(parents=True, exist_ok=True)
 
     print(f"study-leakage: cells {' '.join(cells)}", flush=True)
+    print(f"study-leakage: corners {' '.join(corner.name for corner in table)}", flush=True)
     print(f"study-leakage: {settings.CONFIG.name} [spice] options {options!r}, gmin {gmin:g}", flush=True)
     print(f"study-leakage: L from {geometry.length:g} to {geometry.max_length:g} um in steps of "
           f"{settings.LENGTH_STEP:g} at W {geometry.width:g} um", flush=True)
@@ -122,21 +127,21 @@ def study(args, command):
 
     pool = Pool(args.jobs)
     threads = ThreadPoolExecutor(max_workers=max(1, len(forms)))
-    run = Run(command, settings.CONFIG, models, options, gmin, geometry, args.jobs, pool)
+    run = Run(command, settings.CONFIG, models, options, gmin, geometry, args.jobs, pool, table)
     try:
         # Start the measurements of the netlists as given
         jobs = []
         for name, item in forms.items():
             run.cell_of[name] = name
             run.netlists[name] = item.path
-            for corner in CORNERS:
+            for corner in table:
                 job = measure.Job(name, item.cell, item.subckt, item.path, corner, options, models, REFERENCE_GMIN,
                                   decks / "measure" / name, item.label)
                 jobs.append(job.submit(pool))
 
         # Sweep our cells, one thread each
         futures = [
-            threads.submit(Sweep(item, geometry, CORNERS, options, models, pool, decks / "sweep" / item.name).study)
+            threads.submit(Sweep(item, geometry, table, options, models, pool, decks / "sweep" / item.name).study)
             for item in forms.values() if item.cell.ours
         ]
         run.sweeps = [future.result() for future in futures]
@@ -149,7 +154,7 @@ def study(args, command):
                                  f"{label}, the swept choice for {item.path}")
             run.cell_of[label] = item.name
             run.netlists[label] = path
-            for corner in CORNERS:
+            for corner in table:
                 job = measure.Job(label, item.cell, result.chosen, path, corner, options, models, REFERENCE_GMIN,
                                   decks / "measure" / label, item.label)
                 jobs.append(job.submit(pool))
@@ -195,5 +200,5 @@ def main(args, argv=None):
         print(f"study-leakage: FAILED: hand check of {item.label} at {item.corner}: paths {item.paths_pw:.6g} pW "
               f"against NULL {item.leakage.power_pw:.6g} pW ({item.hand_error * 100:+.2f} %)", flush=True)
     print(f"study-leakage: {'FAIL' if failed else 'PASS'} in {run.seconds:.0f} s, {run.pool.sessions} ngspice sessions "
-          f"({run.pool.seconds:.0f} s of session time)", flush=True)
+          f"({run.pool.seconds:.0f} s of session time, {run.pool.cpu_seconds:.0f} s of CPU)", flush=True)
     return 1 if failed else 0

@@ -1,22 +1,15 @@
 # Study settings
 
-import math
-import re
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from otter_lint import template
+from otter_lint import gates, template
 from otter_lint.kit import KitError, check_kit
+from otter_lint.spice.corners import CONFIG, KIT, REPOSITORY, read_toml
 
-REPOSITORY = Path(__file__).resolve().parents[2]
-CONFIG = REPOSITORY / "signoff" / "otter_ncl.toml"
 TEMPLATE = REPOSITORY / "library" / "template.toml"
 EXTRACTED = REPOSITORY / "build" / "extracted"
 LEF = REPOSITORY / "build" / "lef"
-KIT = "sky130A"
 KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-MODELS = "libs.tech/combined/sky130.lib.spice"
 
 # gmin of the earlier runs, kept only to report the shift
 REFERENCE_GMIN = 1e-15
@@ -33,21 +26,6 @@ class StudyError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temperature: float
-    vdd: float
-
-
-CORNERS = (
-    Corner("tt_025C_1v80", "tt", 25, 1.8),
-    Corner("tt_100C_1v80", "tt", 100, 1.8),
-    Corner("ss_100C_1v60", "ss", 100, 1.6),
-)
-
-
-@dataclass(frozen=True)
 class Cell:
     name: str
     kit: str | None
@@ -58,15 +36,28 @@ class Cell:
 
 
 # Arcs toggle A. The side inputs are set before A rises and changed before A falls.
+SWITCHED = "A"
 NULL_HINTS = {"X": 0, "xb": 1}
+
+
+def side_levels(gate, vector):
+    return {pin: level for pin, level in zip(gate.inputs, vector) if pin != SWITCHED}
+
+
+def gate_cell(gate):
+    """A gate's arcs: it rises with the fewest other inputs high, the earliest in port order first, and
+    falls with every other input low."""
+    rise = min(gate.rise_sides(SWITCHED), key=lambda vector: (sum(vector), [-level for level in vector]))
+    return Cell(gate.cell(), gate.counterpart, side_levels(gate, rise), side_levels(gate, gate.fall_side(SWITCHED)),
+                hints=NULL_HINTS)
+
+
+# The kit cells fall with the same side inputs as they rise
 CELLS = {
-    cell.name: cell for cell in (
-        Cell("otter_ncl__th22_1", "sky130_fd_sc_hd__and2_1", {"B": 1}, {"B": 0}, hints=NULL_HINTS),
-        Cell("otter_ncl__th23_1", "sky130_fd_sc_hd__maj3_1", {"B": 1, "C": 0}, {"B": 0, "C": 0}, hints=NULL_HINTS),
-        Cell("otter_ncl__th34w2_1", None, {"B": 1, "C": 0, "D": 0}, {"B": 0, "C": 0, "D": 0}, hints=NULL_HINTS),
+    cell.name: cell for cell in [gate_cell(gate) for gate in gates.GATES.values()] + [
         Cell("sky130_fd_sc_hd__and2_1", None, {"B": 1}, {"B": 1}, ours=False),
         Cell("sky130_fd_sc_hd__maj3_1", None, {"B": 1, "C": 0}, {"B": 1, "C": 0}, ours=False),
-    )
+    ]
 }
 DEFAULT_CELLS = [name for name, cell in CELLS.items() if cell.ours]
 
@@ -89,34 +80,6 @@ class Geometry:
         return round(self.pitch * self.height, DIGITS)
 
 
-def read_toml(path, what):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise StudyError(f"{what} {path} does not exist") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{what} {path} cannot be read ({error})") from None
-
-
-def spice_options(config=CONFIG):
-    """The [spice] options line of the sign-off configuration and the gmin it sets."""
-    document = read_toml(config, "sign-off configuration")
-    options = document.get("spice", {}).get("options")
-    if not isinstance(options, str):
-        raise StudyError(f"{config} has no [spice] options, which must set gmin")
-    found = re.findall(r"(?i)\bgmin\s*=\s*(\S+)", options)
-    if len(found) != 1:
-        raise StudyError(f"{config} [spice] options {options!r} must set gmin exactly once")
-    try:
-        gmin = float(found[0])
-    except ValueError:
-        gmin = math.nan
-    if not math.isfinite(gmin) or gmin <= 0:
-        raise StudyError(f"{config} [spice] options {options!r} has no usable gmin")
-    return options, gmin
-
-
 def schematics(config=CONFIG):
     document = read_toml(config, "sign-off configuration")
     return {entry["name"]: REPOSITORY / entry["schematic"] for entry in document.get("cell", []) if "schematic" in entry}
@@ -132,17 +95,6 @@ def geometry(path=TEMPLATE):
     if device.max_length < device.length:
         raise StudyError(f"{path} [device] max_length {device.max_length} is below length {device.length}")
     return Geometry(device.width, device.length, device.max_length, site.width, site.height)
-
-
-def models():
-    try:
-        kit = check_kit(KIT)
-    except KitError as error:
-        raise StudyError(str(error)) from None
-    path = kit / MODELS
-    if not path.is_file():
-        raise StudyError(f"model library {path} does not exist")
-    return path
 
 
 def kit_lef():

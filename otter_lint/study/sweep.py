@@ -3,7 +3,8 @@
 import time
 from dataclasses import dataclass, field
 
-from otter_lint.study import netlist, picker
+from otter_lint.spice import netlist
+from otter_lint.study import picker
 from otter_lint.study.leakage import OUTPUT, Bench, LeakageError, inputs, null_bench, null_state, read_null
 from otter_lint.study.picker import passes
 from otter_lint.study.settings import EXCLUDED, StudyError

@@ -1,4 +1,4 @@
-# Extracted netlists and their variants
+# Netlists and their variants
 
 import re
 from dataclasses import dataclass, field, replace
@@ -119,16 +119,25 @@ def parse_device(tokens, where, extracted):
     return Device(name, drain, gate, source, bulk, model, params)
 
 
-def read(path, name, extracted=True):
-    """The subckt `name` of a netlist. Extracted devices are subckt calls (X) with diffusion areas."""
+@dataclass
+class Block:
+    name: str
+    ports: list
+    lines: list
+
+
+def load(path):
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise NetlistError(f"netlist {path} cannot be read ({error.strerror})") from None
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"netlist {path} cannot be read ({error})") from None
 
+
+def blocks(path):
+    """Every subckt of a netlist, with its body as (line number, line) pairs, comments left out."""
     found, inside = [], None
-    for number, line in logical_lines(text):
+    for number, line in logical_lines(load(path)):
         where = f"{path}:{number}"
         if not line or line.startswith("*"):
             continue
@@ -138,39 +147,69 @@ def read(path, name, extracted=True):
         # Open and close subckts
         if keyword == ".subckt":
             if inside is not None:
-                raise NetlistError(f"{where}: .subckt inside .subckt {inside.name}")
+                raise NetlistError(f"{where}: .subckt inside .subckt {inside.name}, which is therefore not flat")
             if len(tokens) < 2:
                 raise NetlistError(f"{where}: .subckt without a name")
-            inside = Subckt(tokens[1], tokens[2:], [], source=str(path))
-            continue
-        if keyword == ".ends":
+            inside = Block(tokens[1], tokens[2:], [])
+        elif keyword == ".ends":
             if inside is None:
                 raise NetlistError(f"{where}: .ends without .subckt")
-            if len(tokens) > 1 and tokens[1] != inside.name:
+            if len(tokens) > 1 and tokens[1].lower() != inside.name.lower():
                 raise NetlistError(f"{where}: .ends {tokens[1]} closes .subckt {inside.name}")
-            if inside.name == name:
-                found.append(inside)
+            found.append(inside)
             inside = None
-            continue
-        if inside is None or inside.name != name:
-            continue
-
-        # Read the body of the wanted subckt
-        letter = keyword[0]
-        if letter == ("x" if extracted else "m"):
-            inside.devices.append(parse_device(tokens, where, extracted))
-        elif letter in "cr" and len(tokens) == 4 and NUMBER.match(tokens[3]):
-            inside.others.append(line)
-        else:
-            raise NetlistError(f"{where}: cannot read {line!r}")
+        elif inside is not None:
+            inside.lines.append((number, line))
 
     if inside is not None:
         raise NetlistError(f"{path}: .subckt {inside.name} has no .ends")
+    return found
+
+
+def block(path, name):
+    found = [item for item in blocks(path) if item.name.lower() == name.lower()]
     if not found:
         raise NetlistError(f"{path} has no subckt {name}")
     if len(found) > 1:
         raise NetlistError(f"{path} defines subckt {name} {len(found)} times")
-    subckt = found[0]
+    return found[0]
+
+
+def flat(path, name):
+    """The ports and body lines of one flat subckt that takes no parameters, continuations joined."""
+    found = block(path, name)
+    if any("=" in port or port.lower() == "params:" for port in found.ports):
+        raise NetlistError(f"{path}: subckt {name} takes parameters, which a bench does not pass")
+    return found.ports, [line for _, line in found.lines]
+
+
+def probe_copy(cell, ports, body, node="xb"):
+    """A flat subckt again, renamed CELL_NODE, with an inner node added as its last port."""
+    nets = {word.lower() for line in body if line.strip() and line.lstrip()[0] not in "*.+"
+            for word in line.split()[1:]}
+    if node in (port.lower() for port in ports):
+        raise NetlistError(f"{cell} already has a port {node}")
+    if node not in nets:
+        raise NetlistError(f"{cell} has no net {node} in its netlist")
+    lines = [f"* {cell} with {node} as a port", f".subckt {cell}_{node} {' '.join(ports)} {node}"]
+    return "\n".join(lines + list(body) + [f".ends {cell}_{node}", ""])
+
+
+def read(path, name, extracted=True):
+    """The subckt `name` of a netlist. Extracted devices are subckt calls (X) with diffusion areas."""
+    found = block(path, name)
+    subckt = Subckt(found.name, found.ports, [], source=str(path))
+    for number, line in found.lines:
+        where = f"{path}:{number}"
+        tokens = line.split()
+        letter = tokens[0][0].lower()
+        if letter == ("x" if extracted else "m"):
+            subckt.devices.append(parse_device(tokens, where, extracted))
+        elif letter in "cr" and len(tokens) == 4 and NUMBER.match(tokens[3]):
+            subckt.others.append(line)
+        else:
+            raise NetlistError(f"{where}: cannot read {line!r}")
+
     if not subckt.devices:
         raise NetlistError(f"{path}: subckt {name} has no devices")
     names = [device.name for device in subckt.devices]

@@ -118,7 +118,7 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
 | `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
 | `signoff/` | the sign-off configuration `otter_ncl.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |

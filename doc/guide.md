@@ -385,6 +385,16 @@ in its own runs and hands it to the benches, and the leakage study reads it from
 would add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C, and 1e-15 still adds half as
 much again to a gate's NULL leakage at tt 25 C (`doc/leakage.md`).
 
+The benches and the leakage study run ngspice through one package, `otter_lint/spice/`. Its runner starts
+each session in the HSPICE mode of signoff's own runs with one thread, and fails the session when ngspice
+exits non-zero, prints an error, falls back to a transient operating point, or prints a value twice, garbled
+or not at all. When ngspice names an error only by its line, the message also quotes the lines after it,
+where ngspice gives the cause, such as "could not find a valid modelname". Its corner table holds the corners
+of `signoff/otter_ncl.limits.toml` and one more, tt 100 C at 1.8 V, at which the study also picks its
+lengths. That corner is kept out of the signoff files, because signoff would then judge every check there.
+The gates' weights, thresholds and kit counterparts come from each cell's `definition.json`, read by
+`otter_lint/gates.py`, so when you add a gate you write these facts once.
+
 ## QA checks
 
 A library can pass DRC and LVS cell by cell and still fail in a block, because a router or a placer reads
@@ -612,7 +622,9 @@ The hold and NULL leakage benches `dc_th22`, `dc_th23` and `dc_th34w2` are signo
 signoff runs each at tt and ss on the extracted netlist and judges its figures against the `[[spec]]` rows of
 `signoff/otter_ncl.toml`. The bench is `otter_lint/bench/dc.py`. For each corner it runs one ngspice session
 that holds one instance of the gate for every input vector and each starting value of X, with `xb` brought out
-as a port of a copy of the extracted cell.
+as a port of a copy of the extracted cell. It takes its corner, header and netlist from the `SIGNOFF_`
+variables that signoff sets, and it stops without a figure when the corner is not one of signoff's in the corner table, when
+the header's first line names another corner, or when VDD or the temperature differ from the table's.
 
 A transient can't show hysteresis, because a cut hold path leaves `xb` floating with its charge, and a plain DC
 run can't either, because the floating node may settle near the held value by leakage (finding R6). Each
@@ -624,7 +636,7 @@ rails at 30 us, and the bench fails as undecided when either has moved by more t
 
 | figure | meaning | limit |
 |---|---|---|
-| `hold_failures` | states that lose X or `xb` | at most 0 |
+| `state_failures` | set, reset and held states that lose X or `xb` | at most 0 |
 | `hold_states` | held states run (neither set nor reset), from both values of X | at least 4, 6 and 14 |
 | `null_leakage_pw` | VDD times the current from VPWR and VPB with every input low | printed only |
 | `kit_null_leakage_pw` | the same for and2_1 (TH22) or maj3_1 (TH23), in the same session | printed only |
