@@ -17,14 +17,14 @@ BOOT = $(PYTHON) -m otter_lint.stage
 
 PIP = $(PY) -m pip --disable-pip-version-check install --progress-bar off
 
-.PHONY: all test venv layout views qa unit block block-sim signoff pending clean
+.PHONY: all test venv layout views qa unit block block-sim extract characterise signoff pending clean
 
 # Keep the steps in order under -j
 .NOTPARALLEL: all test
 
-all: venv layout qa block kit-extract study-hd signoff pending
+all: venv layout qa block kit-extract characterise study-hd signoff pending
 
-test: venv unit layout qa block kit-extract study-hd signoff pending
+test: venv unit layout qa block kit-extract characterise study-hd signoff pending
 
 # Python environment
 venv: $(VENV)
@@ -41,9 +41,22 @@ qa: $(VENV)
 	$(STAGE) qa -- $(PY) -m otter_lint check
 	$(STAGE) qa-openroad -- $(PY) -m otter_lint openroad-access
 
+# Timing and power views: the cells extracted by signoff, one ngspice session a gate and corner,
+# one Liberty a corner, and Verilog timing models whose delays come from the tt Liberty
+JOBS ?= $(shell nproc)
+TIMING_LIB = build/lib/otter_ncl__tt_025C_1v80.lib
+
+extract: layout
+	$(STAGE) extract -- signoff extract -j $(JOBS) signoff/otter_ncl.toml
+
+characterise: extract
+	$(STAGE) characterise -- $(PY) -m otter_lint characterise --jobs $(JOBS)
+	$(STAGE) verilog -- $(PY) -m otter_lint.characterise.verilog --lib $(TIMING_LIB) --out build/verilog
+
 # Committed views
-views: layout
-	$(STAGE) views -- bash -euc 'mkdir -p views/lef; cp build/lef/*.lef views/lef/'
+views: layout characterise
+	$(STAGE) views -- bash -euc 'mkdir -p views/lef views/lib views/verilog; \
+	    cp build/lef/*.lef views/lef/; cp build/lib/*.lib views/lib/; cp build/verilog/*.v views/verilog/'
 
 # Routed block: one OpenROAD script a stage, then the GDS and the testbench
 # Each stage reads the database of the one before, so `make block-route` reruns

@@ -1,0 +1,128 @@
+# Delay and slew arcs
+
+from otter_lint.characterise import grid as grids
+from otter_lint.characterise.bench import Run, Wave, move_high, node
+from otter_lint.characterise.errors import CharacteriseError
+
+START_NS = 0.1
+SIDE_RAMP_NS = 0.05
+SETTLE_NS = 1.0
+STEP_NS = 0.005
+MAX_STEP_NS = 0.02
+
+# Leave X this long after the input ramp ends: 1 ns and 300 ps a fF of load, which covers the
+# 1 % tail of the slowest rise at ss with room to spare
+WINDOW_NS = 6.0
+WINDOW_NS_PER_PF = 300.0
+
+LEVEL = 0.1
+SETTLED = 0.02
+
+
+def window_ns(load_pf):
+    return WINDOW_NS + WINDOW_NS_PER_PF * load_pf
+
+
+def seconds(time_ns):
+    return f"{time_ns * 1e-9:.9g}"
+
+
+def arc_run(gate, pin, side, number, slew, load, grid, with_fall):
+    """X rises as pin completes the set from side, then falls as pin falls with every other input low."""
+    ramp = grids.ramp_ns(grid.slews_ns[slew])
+    window = window_ns(grid.loads_pf[load])
+
+    # Raise the side inputs, then the pin
+    waves = {name: Wave(0) for name in gate.inputs}
+    move_high(waves, gate.inputs, side, START_NS, 1, SIDE_RAMP_NS)
+    rise = START_NS + SIDE_RAMP_NS + SETTLE_NS
+    waves[pin].move(rise, 1, ramp)
+    drop = rise + ramp + window
+    times = {"rise": rise, "drop": drop}
+    stop = drop
+
+    # Lower the side inputs, then the pin
+    if with_fall:
+        move_high(waves, gate.inputs, side, drop, 0, SIDE_RAMP_NS)
+        fall = drop + SIDE_RAMP_NS + SETTLE_NS
+        waves[pin].move(fall, 0, ramp)
+        stop = fall + ramp + window
+        times |= {"fall": fall, "end": stop}
+
+    name = f"a{pin.lower()}{number}s{slew}l{load}"
+    return Run(name, "arc", stop, STEP_NS, MAX_STEP_NS, waves, grid.loads_pf[load], pin, side, 0, slew, load, times)
+
+
+def runs(gate, grid, vdd):
+    """Every arc run: each pin, each side state that lets it set X, each grid point."""
+    found = []
+    for pin in gate.inputs:
+        sides = gate.rise_sides(pin)
+        if not sides:
+            raise CharacteriseError(f"{gate.family}: input {pin} never completes the set condition")
+        for number, side in enumerate(sides):
+            for slew, load in grid.points():
+                run = arc_run(gate, pin, side, number, slew, load, grid, number == 0)
+                add_measures(run, vdd)
+                found.append(run)
+    return found
+
+
+def add_measures(run, vdd):
+    half, low, high = grids.DELAY_THRESHOLD * vdd, grids.SLEW_LOWER * vdd, grids.SLEW_UPPER * vdd
+    times = {key: seconds(value) for key, value in run.times.items()}
+    pin = f"v({node(run.pin)})"
+    run.measure("x_before", f"find v(x) at={times['rise']}")
+    run.measure("rise_delay", f"trig {pin} val={half:.6g} td={times['rise']} rise=1 targ v(x) val={half:.6g} td={times['rise']} rise=1")
+    run.measure("rise_slew", f"trig v(x) val={low:.6g} td={times['rise']} rise=1 targ v(x) val={high:.6g} td={times['rise']} rise=1")
+    run.measure("x_risen", f"find v(x) at={times['drop']}")
+    if "fall" in times:
+        run.measure("x_held", f"find v(x) at={times['fall']}")
+        run.measure("fall_delay", f"trig {pin} val={half:.6g} td={times['fall']} fall=1 targ v(x) val={half:.6g} td={times['fall']} fall=1")
+        run.measure("fall_slew", f"trig v(x) val={high:.6g} td={times['fall']} fall=1 targ v(x) val={low:.6g} td={times['fall']} fall=1")
+        run.measure("x_fallen", f"find v(x) at={times['end']}")
+
+
+def check_levels(run, values, vdd, where):
+    """X low before the edge, settled high after it, held when the side inputs fall, settled low at the end."""
+    checks = [("x_before", 0, LEVEL, "before the pin rises"), ("x_risen", 1, SETTLED, "at the end of the rise window")]
+    if "fall" in run.times:
+        checks += [("x_held", 1, LEVEL, "after the side inputs fall"), ("x_fallen", 0, SETTLED, "at the end of the fall window")]
+    for quantity, rail, margin, moment in checks:
+        level = run.value(values, quantity)
+        if abs(level - rail * vdd) > margin * vdd:
+            raise CharacteriseError(f"{where}: run {run.name}: X is {level:.3f} V {moment}, "
+                                    f"not within {margin:.0%} of {rail * vdd:g} V")
+
+
+def positive(run, values, quantity, where):
+    """A delay or slew, which must be above zero: X moving before the pin reaches half VDD is no arc."""
+    value = run.value(values, quantity)
+    if value <= 0:
+        raise CharacteriseError(f"{where}: run {run.name}: {quantity} is {value:.4g} s, not above zero")
+    return value
+
+
+def tables(gate, grid, arc_runs, values, vdd, where):
+    """Per pin, the four timing tables in ns: the rise ones the slowest over side states."""
+    found = {}
+    shape = (len(grid.slews_ns), len(grid.loads_pf))
+    for pin in gate.inputs:
+        mine = [run for run in arc_runs if run.pin == pin]
+        table = {key: [[None] * shape[1] for _ in range(shape[0])]
+                 for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        for run in mine:
+            check_levels(run, values, vdd, where)
+            i, j = run.slew, run.load
+            delay = positive(run, values, "rise_delay", where) * 1e9
+            slew = positive(run, values, "rise_slew", where) * 1e9
+            table["cell_rise"][i][j] = max(delay, table["cell_rise"][i][j] if table["cell_rise"][i][j] is not None else delay)
+            table["rise_transition"][i][j] = max(slew, table["rise_transition"][i][j] or slew)
+            if "fall" in run.times:
+                table["cell_fall"][i][j] = positive(run, values, "fall_delay", where) * 1e9
+                table["fall_transition"][i][j] = positive(run, values, "fall_slew", where) * 1e9
+        empty = [key for key, rows in table.items() if any(value is None for row in rows for value in row)]
+        if empty:
+            raise CharacteriseError(f"{where}: pin {pin} has no run for part of {', '.join(empty)}")
+        found[pin] = table
+    return found

@@ -1,0 +1,5 @@
+# Characterisation errors
+
+
+class CharacteriseError(RuntimeError):
+    pass

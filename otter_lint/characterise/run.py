@@ -1,0 +1,128 @@
+# Characterisation run
+
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from otter_lint import gates
+from otter_lint.characterise import grid as grids, liberty, session
+from otter_lint.characterise.errors import CharacteriseError
+from otter_lint.spice import corners
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+CONFIG = REPOSITORY / "signoff" / "otter_ncl.toml"
+GENERATOR = "otter-lint characterise (otter_lint/characterise/)"
+
+
+def library_cells(config=CONFIG):
+    try:
+        with open(config, "rb") as handle:
+            document = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{config} cannot be read ({error})") from None
+    cells = document.get("library", {}).get("cells")
+    if not cells:
+        raise CharacteriseError(f"{config} lists no [library] cells")
+    return cells
+
+
+def split(cells):
+    """Gates, by their Gate, and the cells with no signal pin."""
+    found, plain = {}, []
+    for cell in cells:
+        try:
+            found[cell] = gates.for_cell(cell)
+        except gates.GateError:
+            plain.append(cell)
+    return found, plain
+
+
+def chosen_grid(text):
+    if text is None:
+        return grids.default()
+    try:
+        slews, loads = (int(part) for part in text.lower().split("x"))
+    except ValueError:
+        raise CharacteriseError(f"--grid {text!r} must be SLEWSxLOADS, such as 3x3") from None
+    try:
+        return grids.trimmed(slews, loads)
+    except grids.GridError as error:
+        raise CharacteriseError(f"--grid {text}: {error}") from None
+
+
+def main(args):
+    started = time.monotonic()
+    try:
+        grid = chosen_grid(args.grid)
+        cells = args.cells or library_cells()
+        chosen = [corners.find(name) for name in dict.fromkeys(args.corner)] if args.corner else corners.signoff_corners()
+        options, gmin = corners.spice_options()
+        models = corners.models()
+        found, plain = split(cells)
+        netlists = Path(args.netlists)
+        lef = Path(args.lef)
+        out = Path(args.out)
+        if args.jobs < 1:
+            raise CharacteriseError(f"--jobs must be at least 1, not {args.jobs}")
+    except (CharacteriseError, corners.CornerError) as error:
+        print(f"characterise: FAILED: {error}", flush=True)
+        return 1
+
+    print(f"characterise: {len(found)} gates and {len(plain)} cells with no signal pin at "
+          f"{', '.join(corner.name for corner in chosen)}, grid {grid.size}, gmin {gmin:g}, {args.jobs} sessions at once",
+          flush=True)
+
+    # Remove the Liberty of an earlier run, so that a failed run leaves none
+    for corner in chosen:
+        (Path(args.lib) / f"{liberty.LIBRARY}__{corner.name}.lib").unlink(missing_ok=True)
+
+    # Write each corner's header
+    headers = {}
+    for corner in chosen:
+        folder = out / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        headers[corner.name] = folder / "header.spice"
+        headers[corner.name].write_text(corners.header(corner, options, models))
+
+    # Run one session a cell and corner
+    lock = threading.Lock()
+
+    def one(cell, corner):
+        try:
+            model = session.characterise(cell, corner, grid, headers[corner.name], netlists / f"{cell}.spice",
+                                         out / corner.name / cell)
+        except (CharacteriseError, OSError) as error:
+            with lock:
+                print(f"characterise {cell} {corner.name}: FAILED: {error}", flush=True)
+            return None
+        with lock:
+            print(f"characterise {cell} {corner.name}: {model.runs} runs, wall {model.seconds:.1f} s, "
+                  f"core {model.cpu_seconds:.1f} s", flush=True)
+        return model
+
+    jobs = [(cell, corner) for corner in chosen for cell in found]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        models_found = dict(zip(jobs, pool.map(lambda job: one(*job), jobs)))
+    failed = [f"{cell} at {corner.name}" for (cell, corner), model in models_found.items() if model is None]
+    if failed:
+        print(f"characterise: FAILED: no Liberty written, because {len(failed)} sessions failed: {', '.join(failed)}", flush=True)
+        return 1
+
+    # Write one Liberty a corner
+    try:
+        areas = {cell: liberty.area_um2(lef / f"{cell}.lef") for cell in cells}
+        for corner in chosen:
+            entries = [(found[cell], models_found[(cell, corner)], areas[cell]) for cell in found]
+            path = Path(args.lib) / f"{liberty.LIBRARY}__{corner.name}.lib"
+            liberty.write(path, corner, grid, entries, [(cell, areas[cell]) for cell in plain], GENERATOR)
+            print(f"characterise: wrote {path}", flush=True)
+    except (CharacteriseError, OSError) as error:
+        print(f"characterise: FAILED: {error}", flush=True)
+        return 1
+
+    core = sum(model.cpu_seconds for model in models_found.values())
+    print(f"characterise: {len(jobs)} sessions, wall {time.monotonic() - started:.1f} s, core {core:.1f} s", flush=True)
+    return 0
+
