@@ -6,7 +6,7 @@ R11), and a second reading of the plan and the specification added case S1. When
 row, the plan changed to two-row cells, two gate forms and a sizing study, and the changed plan had a review of
 its own (R12 to R15). The plan change for the QA checks and the characteriser had a third review (R16 to R21).
 This table keeps each failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. R16 and R18 to R21 join it with the work that closes them. A case stays open in ``signoff/pending``
+covers it. R19 to R21 join it with the work that closes them. A case stays open in ``signoff/pending``
 until what covers it has run and passed.
 
 The second review also found that a two-row cell must fit between the taps of both of its rows. With taps
@@ -30,9 +30,12 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - One gmin, 1e-18 (1e-15 until R15 was closed), set once in ``[spice] options`` of
        ``signoff/otter_ncl.toml``, which the benches and the leakage study read as well.
-     - In part. The value is set, and ``dc_CELL`` reads it from signoff's header and fails when the header has none
-       (``test_header_without_gmin_fails``). The characteriser's unit test and signoff ``arcs`` leakage on TH22 wait
-       for "Characterisation and models" (``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+     - Closed. ``dc_CELL`` reads gmin from signoff's header and fails when the header has none
+       (``tests/test_dc_bench.py``). The characteriser writes its header from ``[spice] options`` and refuses a
+       header without gmin (``test_th22_deck_takes_gmin_from_the_configuration`` and
+       ``test_header_without_gmin_fails`` in ``tests/test_characterise.py``). signoff ``arcs`` passed its three
+       leakage items on TH22, TH23 and TH34w2 at tt and ss (TH22 at NULL 0.02036 pW in Liberty against 0.02028 pW
+       in signoff's own run at tt), in ``.ci/run`` on a clean clone of main at commit 129c837.
    * - R2
      - A tapless TH22 has no label on its wells, so it extracts with two unnamed well nodes and the LVS ports
        cannot match.
@@ -89,8 +92,10 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - The statetable is placed on an internal node and X is given by ``state_function``, with no
        ``function``, as the kit's dlclkp_1 does.
-     - signoff ``logic`` and ``liberty`` passing on TH22. Not built yet ("Characterisation and models",
-       ``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+     - Closed. Every gate's Liberty has ``statetable`` on IQ and X by ``state_function`` with no ``function``, and
+       signoff ``logic`` (13 of 13 items) and ``liberty`` (53 of 53) passed at tt and ss, in ``.ci/run`` on a
+       clean clone of main at commit 129c837. ``tests/test_characterise.py`` checks the statetable and that X has
+       no ``function``.
    * - R8
      - One rail of a register is reset to DATA beside NULL bits. The completion and carry gates see a partial
        word, hold x in Icarus, and Ko never resolves.
@@ -119,8 +124,12 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - One ngspice session for each cell and corner, the hold and leakage benches merged, and a budget in
        core-minutes for each stage on 2 cores, signoff's stages included.
-     - The core-minutes of each stage printed by ``.ci/run``. Not built yet ("Characterisation and models",
-       "Continuous integration", ``spec:view:liberty_tt``, ``spec:view:liberty_ss``).
+     - Closed for the characteriser. ``otter-lint characterise`` runs one ngspice session for each gate and
+       corner, which loads the models once and runs every arc, leakage state and input toggle in turn (611 runs
+       for TH34w2), and every stage of ``.ci/run`` prints its wall and core time. The README's budget table gives
+       each stage, signoff's included, from the run at commit 129c837. The hold and leakage benches are one
+       session each already; the NULL-DATA-NULL benches are not built yet (``spec:bench:ndn_th22`` and the
+       rows after it).
    * - R12
      - A reading of OpenROAD's rail code suggested that an ``otter7t2`` row at y = 0 would take VPWR at
        y = 4.76. An OpenROAD probe with six two-row cells among 46 one-row cells found the rails correct with
@@ -164,6 +173,20 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        Every check of signoff and the study ran at 1e-18 (``.ci/run`` on a clean clone of main at commit 1ce5e13). A
        DC sweep for the hold test fell back to gmin stepping there and flipped held states of TH34w2, so ``dc_CELL``
        holds its states in a transient instead (the guide's "Benches").
+   * - R16
+     - TH34w2 has 23 leakage states, and ``dc_th34w2`` runs its 14 held states with a 1 nA test current on one
+       shared supply, so nothing measured 22 of them. A bare ``.op`` fell to gmin stepping and flipped seven held
+       states of TH34w2 at tt, so a characteriser using it could write the IQ = 0 value under the IQ = 1
+       ``when``, and signoff simulates only three states.
+     - high
+     - Each held state's leakage is taken at the end of a transient released into that state, with no test
+       current and on its own supplies, and refused unless X and xb are within 10 % of their rails. One held
+       state at each value of IQ is compared with a second simulation.
+     - Closed. ``otter_lint/characterise/leakage.py`` takes every state that way, and
+       ``tests/test_characterise.py`` holds it to its limits (a node just outside 10 % of its rail, or still
+       moving 1 % of VDD over the last 7.5 us, or the tie still on, fails). ``tests/test_characterise_second.py``
+       compares TH22 at A = 1, B = 0 with an operating point of both states with every node set: 0.11644 and
+       0.15901 pW against 0.11634 and 0.15896 pW at tt, within 0.1 %, where the two states differ by 37 %.
    * - R17
      - Two QA checks duplicated signoff. signoff ``drc`` runs the kit's KLayout deck with its off-grid rules, so a
        check of every GDS vertex on the grid is signoff's. signoff ``drc`` places each row cell between taps and
@@ -178,6 +201,18 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        nwell pin, OBS and a SITE, and SIZE 0.4601 fails (``test_kit_reader_resolution_would_miss_it``).
        ``tests/test_qa_wells.py``: a notch one grid step past an edge fails and one that stops at the edge
        passes. The guide's "QA checks" names which check holds what.
+   * - R18
+     - The locked limits hold tt 25 C and ss 100 C, while the leakage study also decides at tt 100 C, so a
+       study reading its corners from signoff alone would lose that corner and could pick other lengths. Adding
+       tt 100 C to ``otter_ncl.toml`` would make signoff judge every check there.
+     - medium
+     - One corner table, ``otter_lint/spice/corners.py``: signoff's corners plus a named list of corners for the
+       study alone. A bench that signoff runs takes its corner, models and gmin only from the ``SIGNOFF_``
+       variables and ``$SIGNOFF_HEADER``.
+     - Closed. ``make study-leakage`` on the change of commit 55ee97a, before it was committed, chose the lengths
+       that ``doc/leakage.md`` gives, with the same scores. ``tests/test_spice.py`` holds tt_100C_1v80 in the
+       study's list alone and refuses it, an unknown corner, and a header or VDD that disagrees, for a bench
+       started by signoff.
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

@@ -85,19 +85,23 @@ make test
 ```
 
 `make` creates the Python environment, builds the GDS and LEF of every cell into `build/`, runs otter-lint's
-own checks on them and on sky130_fd_sc_hd, runs the sign-off and prints the open items. `make test` runs the unit tests first and then does the same. It is the command
+own checks on them and on sky130_fd_sc_hd, routes the block, characterises the gates into Liberty and Verilog
+timing models, runs the sign-off and prints the open items. `make test` runs the unit tests first and then does
+the same. It is the command
 that CI runs, through `.ci/run`. That script installs make and rsync when they are missing, fails when `signoff` or
 one of the EDA tools above is not on PATH, and runs `make test` with an empty temporary HOME, so nothing in
 your home folder is read.
 
 | target | what it does |
 |---|---|
-| `all` | the default: `venv`, `layout`, `qa`, `block`, `kit-extract`, `study-hd`, `signoff` and `pending` |
-| `test` | `venv`, `unit`, `layout`, `qa`, `block`, `kit-extract`, `study-hd`, `signoff` and `pending`, in that order, stopping at the first failure |
+| `all` | the default: `venv`, `layout`, `qa`, `block`, `kit-extract`, `characterise`, `study-hd`, `signoff` and `pending` |
+| `test` | `venv`, `unit`, `layout`, `qa`, `block`, `kit-extract`, `characterise`, `study-hd`, `signoff` and `pending`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
 | `qa` | runs `otter-lint check`, the grid, wells and pin access checks, on every otter_ncl cell in `build/`, and fails on any finding; then `otter-lint openroad-access`, which compares the pin access check with OpenROAD's pin access on one instance of each cell (files in `build/qa/openroad/`) |
-| `views` | rebuilds the layout and copies `build/lef/*.lef` to `views/lef/` |
+| `extract` | writes `build/extracted/CELL.spice` of every cell with `signoff extract` |
+| `characterise` | runs `extract`, then `otter-lint characterise`, one ngspice session for each gate and corner with `JOBS` at once (default: every core), which writes `build/lib/otter_ncl__CORNER.lib` (sessions in `build/characterise/`), and the Verilog timing models `build/verilog/CELL.v` from the tt Liberty |
+| `views` | rebuilds the layout and the timing and power views, and copies them to `views/lef/`, `views/lib/` and `views/verilog/` |
 | `block` | places and routes the full adder `block/fa` in OpenROAD, one stage at a time, streams its GDS with KLayout and runs `block-sim` (files in `build/block/fa/`) |
 | `block-floorplan` to `block-final` | one OpenROAD stage of the block each (`floorplan`, `tapcell`, `pdn`, `place`, `fill`, `route`, `final`), reading the database that the stage before wrote |
 | `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
@@ -110,21 +114,22 @@ your home folder is read.
 | `pending` | prints `signoff/pending`, and fails when the file is missing |
 | `clean` | removes `build/` |
 
-The files in `views/` are committed, and signoff's `rebuilt` check compares them with the ones just built.
-When you change a cell, run `make views` and commit the new views with it. To build only some cells, name
+The files in `views/` are committed, and signoff's `rebuilt` check compares them with the ones just built
+(Liberty figures within 1 %). When you change a cell or the characteriser, run `make views` and commit the new
+views with it. To build only some cells, name
 them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 ## Repository layout
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
 | `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
 | `signoff/` | the sign-off configuration `otter_ncl.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
 | `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
 | `doc/` | the user guide (`guide.md`), the leakage study (`leakage.md`), the findings on sky130_fd_sc_hd (`reports/hd_findings.md`) and the design review table (`design_review.rst`) |
-| `views/` | the committed LEF |
+| `views/` | the committed LEF, Liberty of each corner (`lib/`) and Verilog timing models (`verilog/`) |
 
 ## Budget
 
@@ -135,34 +140,52 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 32.8 s | 32.0 s |
-| `unit` | the unit tests, among them short ngspice runs of the bench and the study, and one OpenROAD pin access run | 95.8 s | 100.6 s |
-| `layout` | the layout generator on every cell, and the site LEF | 5.7 s | 7.3 s |
-| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 1.1 s | 1.8 s |
-| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 7.6 s | 8.5 s |
-| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.2 s | 0.2 s |
+| `venv` | creating `.venv` and installing the pinned packages | 27.2 s | 26.5 s |
+| `unit` | the unit tests, among them short ngspice runs of the bench, the study and the characteriser, and one OpenROAD pin access run | 119.7 s | 126.4 s |
+| `layout` | the layout generator on every cell, and the site LEF | 4.1 s | 5.8 s |
+| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 0.7 s | 1.5 s |
+| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 6.5 s | 7.4 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.1 s | 0.1 s |
 | `block-tapcell` | tap cells | 0.2 s | 0.2 s |
-| `block-pdn` | power grid | 0.2 s | 0.2 s |
+| `block-pdn` | power grid | 0.1 s | 0.1 s |
 | `block-place` | placement and `check_power_grid` | 0.2 s | 0.2 s |
 | `block-fill` | fillers | 0.2 s | 0.2 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 6.0 s | 10.1 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 5.2 s | 8.7 s |
 | `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
-| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.2 s | 0.2 s |
+| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.1 s | 0.1 s |
 | `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
 | `block-sim` | the testbench on the routed netlist | 0.1 s | 0.1 s |
-| `kit-extract` | `signoff extract` of and2_1 and maj3_1 | 1.8 s | 3.0 s |
-| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 15.3 s | 32.8 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml -v` | 22.4 s | 93.9 s |
+| `kit-extract` | `signoff extract` of and2_1 and maj3_1 | 1.4 s | 2.7 s |
+| `extract` | `signoff extract` of every otter_ncl cell | 1.4 s | 4.2 s |
+| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 61.3 s | 190.0 s |
+| `verilog` | the Verilog timing models from the tt Liberty | 0.8 s | 1.6 s |
+| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 13.7 s | 28.0 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml -v` | 21.8 s | 91.2 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit b253328 on 2026-12-20, on an 8-core
+These figures come from `.ci/run` on a clean clone of main at commit 129c837 on 2026-12-20, on an 8-core
 machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block, the hold and leakage benches,
-the QA checks, the OpenROAD pin access comparison and the kit study. The stages add up to 190 s of wall time
-and 292 s of CPU time. Inside `signoff`, report.json gives 12.7 s to the `spec` check (the benches `dc_th22`,
-`dc_th23` and `dc_th34w2` at tt and ss) and 7.3 s to the `faults` check (`th22_hold_cut`, `nwell_notch`,
-`pin_off_grid` and `pin_under_obstruction`). Inside `study-hd`, the otter-lint checks took 1.7 s on all 437
-kit cells, against a target of 60 s, and signoff took 13.0 s on its 10 cells. The run has not been timed on 2
-cores, but its CPU time is far inside the 100 core-minutes. `make study-leakage` is not part of CI. It took
-179 s of wall time and 1,046 s of CPU time with `STUDY_JOBS=7` at commit 1ce5e13.
+the QA checks, the OpenROAD pin access comparison, the kit study and the characteriser. The stages add up to
+265 s of wall time and 496 s of CPU time, and the run ended with SIGNOFF PASS. The run has not been timed on 2
+cores, but its CPU time is far inside the 100 core-minutes, and the characteriser's 190 s of CPU would take
+about 95 s there. `make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time
+with `STUDY_JOBS=7` at commit 1ce5e13.
+
+The characteriser's time grows with its grid. Each session loads the models once (about 4.5 s) and then
+spends about 0.08 s of CPU on each run, which is one transient of an arc at one grid point, of an input
+toggled with X held, or of a leakage state. The table gives the CPU time of one session, the mean of tt and ss,
+from `otter-lint characterise --grid G --jobs 6` at commit 129c837.
+
+| grid | TH22 runs | TH22 | TH23 runs | TH23 | TH34w2 runs | TH34w2 |
+|---|---|---|---|---|---|---|
+| 1x1 | 12 | 5.0 s | 29 | 6.5 s | 73 | 8.7 s |
+| 2x2 | 22 | 6.7 s | 59 | 9.5 s | 147 | 17.2 s |
+| 4x3 | 46 | 7.6 s | 131 | 15.2 s | 319 | 29.6 s |
+| 6x5 (the default) | 90 | 10.6 s | 263 | 24.2 s | 611 | 50.6 s |
+
+On the default grid the twelve cells of the specification come to about 175 s of CPU at one corner, counting
+TH33 and TH23w2 like TH23, TH22n and TH22d at half again TH22, INV_1 and BUF_2 at 6 s each, and no session for
+TIE, TAP and FILL. Two corners are then about 6 core-minutes, within the target of 10 minutes on 8 cores, and
+the wall time is bounded by the TH34w2 session of about a minute. Four corners would be about 12 core-minutes.
 
 Every added cell, drive or corner is charged against this budget before it lands.

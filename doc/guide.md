@@ -379,8 +379,8 @@ signoff judges the two-row cell like the others. Its `drc` places TH34w2 between
 `abutment` places it in rows 4.76 um high beside itself and beside one-row cells stacked two high.
 
 `signoff extract signoff/otter_ncl.toml otter_ncl__th22_1` writes the extracted netlist
-`build/extracted/otter_ncl__th22_1.spice` in seconds. The benches and the leakage study simulate this
-netlist. ngspice's gmin is set once, to 1e-18, in `[spice] options` of `signoff/otter_ncl.toml`. signoff uses it
+`build/extracted/otter_ncl__th22_1.spice` in seconds. The benches, the characteriser and the leakage study
+simulate this netlist. ngspice's gmin is set once, to 1e-18, in `[spice] options` of `signoff/otter_ncl.toml`. signoff uses it
 in its own runs and hands it to the benches, and the leakage study reads it from there. The default of 1e-12
 would add 1.8 pA at each junction at 1.8 V, more than a whole cell leaks at 25 C, and 1e-15 still adds half as
 much again to a gate's NULL leakage at tt 25 C (`doc/leakage.md`).
@@ -616,6 +616,156 @@ offers points off the tracks, which the check does not count, but the study does
 so whether a router reaches these 92 pins is not measured here. The 58 signal pins that lie only on met1 or
 above are not checked.
 
+## Timing and power views
+
+Each gate has a Liberty model at both sign-off corners and a Verilog timing model. You find them in
+`views/lib/otter_ncl__tt_025C_1v80.lib`, `views/lib/otter_ncl__ss_100C_1v60.lib` and `views/verilog/CELL.v`.
+`make views` rebuilds them and copies them there, and signoff's `rebuilt` check holds the committed files equal
+to the ones that CI has just built. Each file's first line says that it is generated and by what.
+
+`make characterise` makes them in three stages:
+
+| stage | what it does |
+|---|---|
+| `extract` | `signoff extract signoff/otter_ncl.toml` writes `build/extracted/CELL.spice` for every cell |
+| `characterise` | `otter-lint characterise` runs one ngspice session for each gate and corner on that netlist, with the gmin of `[spice] options`, and writes `build/lib/otter_ncl__CORNER.lib` |
+| `verilog` | `python -m otter_lint.characterise.verilog` writes `build/verilog/CELL.v` from the tt Liberty |
+
+The characteriser reads the corners from `signoff/otter_ncl.limits.toml`, and each gate's inputs, weights and
+threshold from its `definition.json`. Its sessions run in parallel (`--jobs`, by default 4, and `make` gives
+it every core). A session prints one line when it ends, with its wall and core time, and any failed
+measurement, unsettled node or lost state fails the cell and writes no Liberty. `--grid 3x3` takes a smaller
+grid spread over the default one, for a quick look.
+
+### Grid and thresholds
+
+The tables follow the grid of sky130_fd_sc_hd, trimmed to the loads that a gate with 0.36 um output devices
+drives. The thresholds are the kit's: delays at 50 % of VDD, slews from 20 % to 80 %. An input is a straight
+ramp from rail to rail, so a slew of 10 ps is a ramp of 16.7 ps.
+
+| index | entries |
+|---|---|
+| input slew (ns) | 0.01, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5 |
+| load (pF) | 0.0005, 0.00130547, 0.00340849, 0.00889933, 0.0232356 |
+
+`max_capacitance` on X is the largest load of the grid, so that a timer does not extrapolate past it.
+
+### State and function
+
+X has no `function`. The gate's state is the internal node IQ, whose next value a `statetable` gives for
+every input vector, and X follows it by `state_function : "IQ"`. For TH22:
+
+```
+statetable ("A B", "IQ") {
+    table : "L L : - : L, \
+        L H : - : N, \
+        H L : - : N, \
+        H H : - : H";
+}
+```
+
+Read each row as the inputs, the present IQ (`-` for any) and the next IQ. `N` means that IQ keeps its value,
+which is the hysteresis. A function of the inputs would be wrong in one held state or the other, and a synthesis
+tool would take the gate for a combinational cell (finding R7 of the design review).
+
+### Arcs
+
+X has one timing group for each input, positive unate, with `cell_rise`, `rise_transition`, `cell_fall` and
+`fall_transition`. X rises when an input completes the set condition, which it can do from several levels of
+the other inputs. The rise tables hold, at every grid point, the slowest of these side states, because a
+timer takes the table for any of them. X falls when the last input falls, so the fall tables are measured with
+every other input low.
+
+| gate | side states for the rise of each input |
+|---|---|
+| TH22 | A: B high. B: A high |
+| TH23 | A: B or C high. B and C alike |
+| TH34w2 | A: one or two of B, C and D high (six states). B: A high, or C and D high. C and D alike |
+
+Every run starts from NULL and reaches its side state through the gate's own inputs.
+
+### Leakage
+
+Every input vector has a `leakage_power` group, and a vector at which the gate holds has two, one for each
+value of IQ. `cell_leakage_power` is their mean. The `when` of a held state names IQ, so you read
+`A&!B&!IQ` as A high, B low, and X held low.
+
+| TH22 state | `when` | tt_025C_1v80 (pW) | ss_100C_1v60 (pW) |
+|---|---|---|---|
+| NULL | `!A&!B` | 0.02036 | 3.303 |
+| A held low | `A&!B&!IQ` | 0.02901 | 4.504 |
+| A held high | `A&!B&IQ` | 0.1068 | 3.840 |
+| B held low | `!A&B&!IQ` | 0.02949 | 3.305 |
+| B held high | `!A&B&IQ` | 0.1044 | 5.066 |
+| set | `A&B` | 0.08509 | 3.780 |
+
+Each state is simulated on the cell's own supply sources. `xb` is tied to its rail through 10 mS for the
+operating point and the first 100 ns, the tie is released over the next 900 ns, and the supplies are read at
+30 us with nothing attached but the inputs. The power is VDD times the current from VPWR, VPB and every high
+input. The state is refused unless X and `xb` end within 10 % of their rails and moved less than 1 % of VDD over
+the last 7.5 us. A bare operating point is never used, because one fell to gmin stepping and settled seven
+held states of TH34w2 on the wrong side (finding R16).
+
+### Capacitance and power
+
+An input's capacitance is its charge over the swing as it rises or falls with X held, the largest over the
+held states, at the slew nearest 50 ps. X's `internal_power` for each input is the energy drawn from VPWR and
+VPB on each edge, less the leakage over the window and half the load's CV2, as in the kit's Liberty, so
+`rise_power` plus `fall_power` is the energy beyond the load's CV2. An input's `internal_power` has one group
+for each level of the other inputs and IQ at which it can rise and fall without moving X, named by its `when`. In that run the input
+toggles once from the state reached from NULL. Each edge moves about 2 to 4 fJ of charge coupled to the
+supplies, with opposite signs, so their sum is a small remainder that depends on the nodes left floating in the
+state.
+
+### Verilog timing model
+
+`views/verilog/CELL.v` is the cell's delay-free model from `library/cells/` with a `specify` block added:
+
+```
+specify
+    (A => X) = (0.220, 0.312);
+    (B => X) = (0.223, 0.322);
+endspecify
+```
+
+Each delay is `cell_rise` and `cell_fall` of the tt Liberty at input slew 0.0531329 ns and load 0.00340849 pF
+(entries 1 and 2, counted from 0), the grid point nearest 50 ps and 3.4 fF, rounded half up to 1 ps. The
+file's second line names the Liberty and the point. TAP and FILL have no arc, so their models are copies.
+Icarus Verilog applies `specify` delays only with `-gspecify`.
+
+TAP and FILL are in the Liberty too, with their area and supply pins and `dont_use`, so that a placer
+can read their size from either view.
+
+### Results
+
+The figures below are from the views in `views/lib/` of commit 129c837, which signoff's `rebuilt` check held
+equal to the views that `.ci/run` built on a clean clone of that commit. The delays are the slowest input's at
+the Verilog grid point.
+
+| cell | corner | leakage states | NULL (pW) | highest state (pW) | `cell_leakage_power` (pW) | input capacitance (fF) | rise (ps) | fall (ps) |
+|---|---|---|---|---|---|---|---|---|
+| `otter_ncl__th22_1` | tt_025C_1v80 | 6 | 0.02036 | 0.1068 | 0.06252 | 2.48 to 3.06 | 223 | 322 |
+| `otter_ncl__th23_1` | tt_025C_1v80 | 11 | 0.02203 | 0.1068 | 0.07018 | 2.46 to 2.69 | 283 | 631 |
+| `otter_ncl__th34w2_1` | tt_025C_1v80 | 23 | 0.02281 | 0.1049 | 0.07078 | 2.36 to 2.65 | 339 | 850 |
+| `otter_ncl__th22_1` | ss_100C_1v60 | 6 | 3.303 | 5.066 | 3.966 | 2.35 to 2.86 | 474 | 704 |
+| `otter_ncl__th23_1` | ss_100C_1v60 | 11 | 4.578 | 9.847 | 5.939 | 2.33 to 2.51 | 596 | 1401 |
+| `otter_ncl__th34w2_1` | ss_100C_1v60 | 23 | 4.579 | 14.68 | 6.082 | 2.23 to 2.47 | 754 | 1933 |
+
+The fall is the slow edge, because the reset network is a series stack of hvt pfets, one for each input.
+
+### What signoff re-simulates, and what the tests check
+
+signoff's `arcs` check re-simulates the delays and slews at a grid point and at sharp bends, the pin
+capacitances, three leakage states and each pin's rise plus fall energy, and `liberty` checks that each
+`specify` delay lies within its arc's tables. The rest is checked by the project's own tests.
+
+| figure | test | against |
+|---|---|---|
+| each `specify` delay | `tests/test_verilog_timing.py` | exactly the table entry that the file names, for every arc, rise and fall |
+| held-state leakage of TH22 at both values of IQ | `tests/test_characterise_second.py` | an operating point of both states with every node set, at tt and ss, within 2 % |
+| energy of TH22's input A, B and IQ low | `tests/test_characterise_second.py` | a hand calculation of the charge that A couples into the supply-tied nodes, within 35 %, with the sign of each edge |
+| limits, the slowest side state, failed runs | `tests/test_characterise.py` | a case just past each limit, unequal side states in both orders, and garbled or missing ngspice output, which must fail the cell |
+
 ## Benches
 
 The hold and NULL leakage benches `dc_th22`, `dc_th23` and `dc_th34w2` are signoff `[[bench]]` entries, so
@@ -665,7 +815,7 @@ sequences. The case is S1 of the design review.
 ## Open items
 
 `signoff/pending` is the one list of what is not met. Rows keyed `spec:KIND:ITEM` are parts of the
-specification that are not built yet, such as the cells still to come, Liberty, the benches, the faults and the
+specification that are not built yet, such as the cells still to come, the benches, the faults and the
 routed block. Rows keyed `otter_ncl:CHECK:ITEM` are signoff items that fail, each with its reason. A signoff row
 under which nothing fails must be removed, and no release is cut while the list holds a row. `make test` prints
 the list after the sign-off run.
@@ -705,9 +855,8 @@ and row pairs (the lower left corner moved from 2.72, 2.72 um to 2.76, 4.76 um),
 | `otter_ncl__fill_1` | 82 |
 | total | 104 |
 
-Liberty for the tt and ss corners will go in `views/lib/`, with the Verilog delays written from it into
-`views/verilog/`. Each cell will get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd will go
-in `doc/reports/`. The findings of the QA checks on sky130_fd_sc_hd are in `doc/reports/hd_findings.md`. The
+The Liberty and Verilog timing models of the gates are described under "Timing and power views". Each cell will
+get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd will go in `doc/reports/`. The findings of the QA checks on sky130_fd_sc_hd are in `doc/reports/hd_findings.md`. The
 NULL leakage, delay, energy and area of TH22, TH23 and TH34w2 beside and2_1 and maj3_1 are in
 `doc/leakage.md`. The time of each CI stage is in the README's budget table. The design review and the run or
 test that closes each of its findings are in `doc/design_review.rst`.
