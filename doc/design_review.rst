@@ -185,8 +185,10 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - Closed. ``otter_lint/characterise/leakage.py`` takes every state that way, and
        ``tests/test_characterise.py`` holds it to its limits (a node just outside 10 % of its rail, or still
        moving 1 % of VDD over the last 7.5 us, or the tie still on, fails). ``tests/test_characterise_second.py``
-       compares TH22 at A = 1, B = 0 with an operating point of both states with every node set: 0.11644 and
-       0.15901 pW against 0.11634 and 0.15896 pW at tt, within 0.1 %, where the two states differ by 37 %.
+       compares TH22's schematic netlist at A = 1, B = 0 with an operating point of both states with every node
+       set, within 2 %. Run on the change of commit 129c837 before it was committed, it gave 0.11644 and 0.15901
+       pW against 0.11634 and 0.15896 pW at tt, where the two states differ by 37 %, and the test passed in the
+       ``unit`` stage of ``.ci/run`` at that commit.
    * - R17
      - Two QA checks duplicated signoff. signoff ``drc`` runs the kit's KLayout deck with its off-grid rules, so a
        check of every GDS vertex on the grid is signoff's. signoff ``drc`` places each row cell between taps and

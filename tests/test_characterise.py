@@ -644,3 +644,45 @@ def test_th22_deck_takes_gmin_from_the_configuration(th22, corner):
     probe = th22["session"] / f"{CELL}_{bench.INNER}.spice"
     for text in (deck, probe.read_text()):
         assert not re.search(r"(?i)\bgmin\b", text)
+
+
+# Areas and cells with no gate
+
+def lef_case(tmp_path, body):
+    path = tmp_path / "otter_ncl__tap_1.lef"
+    path.write_text("VERSION 5.7 ;\n" + body + "END LIBRARY\n")
+    return path
+
+
+def test_area_is_read_from_the_macro_size(tmp_path):
+    path = lef_case(tmp_path, "# SIZE 9 BY 9 ;\nMACRO otter_ncl__tap_1\n  SIZE 0.920 BY 2.380 ;\nEND otter_ncl__tap_1\n")
+    area = liberty.area_um2(path)
+    print(f"area {area} um2 from {path.name}, the commented SIZE left out")
+    assert area == pytest.approx(0.92 * 2.38, rel=1e-12)
+
+
+@pytest.mark.parametrize("body, message", [
+    ("MACRO a\n  SIZE 1 BY 2 ;\nEND a\nMACRO b\n  SIZE 1 BY 2 ;\nEND b\n", "holds 2 macros"),
+    ("MACRO a\nEND a\n", "0 SIZE statements"),
+    ("MACRO a\n  SIZE 0.92 BY ;\nEND a\n", "cannot read SIZE"),
+    ("MACRO a\n  SIZE 0.92 BY -2.38 ;\nEND a\n", "cannot read SIZE"),
+])
+def test_bad_area_fails(tmp_path, body, message):
+    refused(liberty.area_um2, lef_case(tmp_path, body), match=message)
+
+
+def test_missing_lef_fails(tmp_path):
+    refused(liberty.area_um2, tmp_path / "none.lef", match="does not exist")
+
+
+def test_signal_cell_with_no_gate_is_refused(tmp_path):
+    (tmp_path / "otter_ncl__inv_1.lef").write_text(
+        "VERSION 5.7 ;\nMACRO otter_ncl__inv_1\n  PIN A\n    DIRECTION INPUT ;\n  END A\n"
+        "  PIN VPWR\n    USE POWER ;\n  END VPWR\n  SIZE 0.46 BY 2.38 ;\nEND otter_ncl__inv_1\nEND LIBRARY\n")
+    refused(command.split, ["otter_ncl__inv_1"], tmp_path, match="signal pins A but no threshold")
+
+
+def test_cells_with_supplies_only_are_plain():
+    found, plain = command.split([CELL, "otter_ncl__tap_1", "otter_ncl__fill_1"], ROOT / "views" / "lef")
+    print(f"gates {sorted(found)}, plain {plain}")
+    assert sorted(found) == [CELL] and plain == ["otter_ncl__tap_1", "otter_ncl__fill_1"]

@@ -1,14 +1,14 @@
 # Liberty writer
 
-import re
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from otter_lint import techlef
 from otter_lint.characterise import grid as grids
 from otter_lint.characterise.errors import CharacteriseError
 
 INTERNAL = "IQ"
 LIBRARY = "otter_ncl"
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 PG_PINS = (
     ("VGND", "primary_ground", "VNB"),
     ("VNB", "pwell", None),
@@ -26,19 +26,27 @@ def row(values):
 
 
 def area_um2(lef):
-    """Width times height of the one macro of a LEF file."""
+    """Width times height of the one macro of a LEF file, from its SIZE statement."""
     try:
-        text = Path(lef).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"LEF {lef} cannot be read ({error})") from None
-    sizes = SIZE.findall(text)
+        words = [word for word, _ in techlef.tokens(lef, "LEF")]
+    except techlef.TechLefError as error:
+        raise CharacteriseError(str(error)) from None
+    macros = [k for k, word in enumerate(words) if word == "MACRO"]
+    if len(macros) != 1:
+        raise CharacteriseError(f"LEF {lef} holds {len(macros)} macros, not one")
+    sizes = [k for k in range(macros[0], len(words)) if words[k] == "SIZE"]
     if len(sizes) != 1:
-        raise CharacteriseError(f"LEF {lef} gives {len(sizes)} SIZE lines, not one")
+        raise CharacteriseError(f"LEF {lef} gives its macro {len(sizes)} SIZE statements, not one")
+    statement = words[sizes[0]:sizes[0] + 5]
     try:
-        width, height = (float(value) for value in sizes[0])
-    except ValueError:
-        raise CharacteriseError(f"LEF {lef} SIZE {' BY '.join(sizes[0])} is not a size") from None
-    return round(width * height, 6)
+        if len(statement) < 5 or statement[2] != "BY" or statement[4] != ";":
+            raise InvalidOperation
+        width, height = Decimal(statement[1]), Decimal(statement[3])
+        if not (width.is_finite() and height.is_finite() and width > 0 and height > 0):
+            raise InvalidOperation
+    except InvalidOperation:
+        raise CharacteriseError(f"LEF {lef}: cannot read {' '.join(statement)}") from None
+    return float(width * height)
 
 
 class Writer:

@@ -2,13 +2,13 @@
 
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from otter_lint import gates
 from otter_lint.characterise import grid as grids, liberty, session
 from otter_lint.characterise.errors import CharacteriseError
+from otter_lint.qa.library import QAError, SUPPLY_USES, read_pin_uses
 from otter_lint.spice import corners
 
 REPOSITORY = Path(__file__).resolve().parents[2]
@@ -18,24 +18,37 @@ GENERATOR = "otter-lint characterise (otter_lint/characterise/)"
 
 def library_cells(config=CONFIG):
     try:
-        with open(config, "rb") as handle:
-            document = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"{config} cannot be read ({error})") from None
+        document = corners.read_toml(config, "signoff configuration")
+    except corners.CornerError as error:
+        raise CharacteriseError(str(error)) from None
     cells = document.get("library", {}).get("cells")
     if not cells:
         raise CharacteriseError(f"{config} lists no [library] cells")
     return cells
 
 
-def split(cells):
-    """Gates, by their Gate, and the cells with no signal pin."""
+def split(cells, lef):
+    """Gates, by their Gate, and the cells with no signal pin, which the LEF shows."""
     found, plain = {}, []
     for cell in cells:
         try:
             found[cell] = gates.for_cell(cell)
+            continue
         except gates.GateError:
-            plain.append(cell)
+            pass
+
+        # Refuse a cell with signal pins that no gate definition describes
+        try:
+            uses = read_pin_uses(lef / f"{cell}.lef").get(cell)
+        except QAError as error:
+            raise CharacteriseError(str(error)) from None
+        if uses is None:
+            raise CharacteriseError(f"{lef / f'{cell}.lef'} has no MACRO {cell}")
+        signals = sorted(pin for pin, use in uses.items() if use not in SUPPLY_USES)
+        if signals:
+            raise CharacteriseError(f"{cell} has signal pins {', '.join(signals)} but no threshold in its "
+                                    f"definition.json, and the characteriser knows no other kind of cell")
+        plain.append(cell)
     return found, plain
 
 
@@ -60,9 +73,9 @@ def main(args):
         chosen = [corners.find(name) for name in dict.fromkeys(args.corner)] if args.corner else corners.signoff_corners()
         options, gmin = corners.spice_options()
         models = corners.models()
-        found, plain = split(cells)
-        netlists = Path(args.netlists)
         lef = Path(args.lef)
+        found, plain = split(cells, lef)
+        netlists = Path(args.netlists)
         out = Path(args.out)
         if args.jobs < 1:
             raise CharacteriseError(f"--jobs must be at least 1, not {args.jobs}")

@@ -2,7 +2,7 @@
 
 import json
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from otter_lint import gates
@@ -27,7 +27,6 @@ class Model:
     seconds: float = 0.0
     cpu_seconds: float = 0.0
     runs: int = 0
-    extra: dict = field(default_factory=dict)
 
     def to_json(self):
         data = dict(self.__dict__)
