@@ -22,9 +22,9 @@ PIP = $(PY) -m pip --disable-pip-version-check install --progress-bar off
 # Keep the steps in order under -j
 .NOTPARALLEL: all test
 
-all: venv layout qa block kit-extract characterise study-hd signoff pending
+all: venv layout qa block kit-extract characterise kit-characterise study-hd signoff signoff-kit kit-comparison pending
 
-test: venv unit layout qa block kit-extract characterise study-hd signoff pending
+test: venv unit layout qa block kit-extract characterise kit-characterise study-hd signoff signoff-kit kit-comparison pending
 
 # Python environment
 venv: $(VENV)
@@ -53,10 +53,33 @@ characterise: extract
 	$(STAGE) characterise -- $(PY) -m otter_lint characterise --jobs $(JOBS)
 	$(STAGE) verilog -- $(PY) -m otter_lint.characterise.verilog --lib $(TIMING_LIB) --out build/verilog
 
+# Kit counterparts of the gates, characterised like the gates on the netlists that signoff extracts,
+# at the locked tt corner that signoff/kit_models.toml holds to the kit's tables and at ss for the report
+KIT_CONFIG = signoff/kit_models.toml
+KIT_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_CORNERS = --corner tt_025C_1v80 --corner ss_100C_1v60
+
+.PHONY: kit-extract kit-characterise signoff-kit kit-comparison
+kit-extract: $(VENV)
+	$(STAGE) kit-extract -- signoff extract -j $(JOBS) $(KIT_CONFIG)
+
+kit-characterise: kit-extract
+	$(STAGE) kit-characterise -- $(PY) -m otter_lint characterise --config $(KIT_CONFIG) $(KIT_CORNERS) \
+	    --jobs $(JOBS) --lef $(KIT_LEF) --out build/kit/characterise --lib build/kit/lib
+
+# The gates beside their kit counterparts, from both Liberty files of each corner
+KIT_REPORT ?= build/report/kit_comparison.md
+RUN ?= make $(shell git describe --always --dirty 2>/dev/null || echo outside git) on $(shell date -u +%F)
+
+kit-comparison: $(VENV)
+	$(STAGE) kit-comparison -- $(PY) -m otter_lint.report.kit_comparison --out $(KIT_REPORT) \
+	    --signoff-report build/signoff/kit_models/report.json --run "$(RUN)"
+
 # Committed views
-views: layout characterise
-	$(STAGE) views -- bash -euc 'mkdir -p views/lef views/lib views/verilog; \
-	    cp build/lef/*.lef views/lef/; cp build/lib/*.lib views/lib/; cp build/verilog/*.v views/verilog/'
+views: layout characterise kit-characterise
+	$(STAGE) views -- bash -euc 'mkdir -p views/lef views/lib views/verilog views/kit; \
+	    cp build/lef/*.lef views/lef/; cp build/lib/*.lib views/lib/; cp build/verilog/*.v views/verilog/; \
+	    cp build/kit/lib/*.lib views/kit/'
 
 # Routed block: one OpenROAD script a stage, then the GDS and the testbench
 # Each stage reads the database of the one before, so `make block-route` reruns
@@ -93,11 +116,6 @@ block-sim: $(VENV)
 unit: $(VENV)
 	$(STAGE) unit -- $(PY) -m pytest -q tests
 
-# Kit counterparts of the gates, for the hold and leakage benches
-.PHONY: kit-extract
-kit-extract: $(VENV)
-	$(STAGE) kit-extract -- signoff extract signoff/otter_ncl.toml sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__maj3_1
-
 # Study of sky130_fd_sc_hd: every otter-lint check on every kit cell, and signoff's drawn
 # checks on the cells of signoff/hd.toml. Findings never fail it.
 HD_REPORT ?= build/study/hd/hd_findings.md
@@ -119,6 +137,11 @@ study-leakage: layout
 # Sign-off; the open items are printed even when it fails
 signoff: $(VENV)
 	$(STAGE) signoff -- signoff run signoff/otter_ncl.toml -v || { $(MAKE) --no-print-directory pending; exit 1; }
+	@echo "Bench figures at each corner (build/signoff/otter_ncl/spec/values.csv):"
+	@cat build/signoff/otter_ncl/spec/values.csv
+
+signoff-kit: $(VENV)
+	$(STAGE) signoff-kit -- signoff run $(KIT_CONFIG) -v || { $(MAKE) --no-print-directory pending; exit 1; }
 
 # Open items
 pending: $(VENV)

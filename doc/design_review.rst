@@ -6,7 +6,7 @@ R11), and a second reading of the plan and the specification added case S1. When
 row, the plan changed to two-row cells, two gate forms and a sizing study, and the changed plan had a review of
 its own (R12 to R15). The plan change for the QA checks and the characteriser had a third review (R16 to R21).
 This table keeps each failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. R19 to R21 join it with the work that closes them. A case stays open in ``signoff/pending``
+covers it. R20 and R21 join it with the work that closes them. A case stays open in ``signoff/pending``
 until what covers it has run and passed.
 
 The second review also found that a two-row cell must fit between the taps of both of its rows. With taps
@@ -108,8 +108,14 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        recharacterises every cell and reroutes the block, 8 to 30 minutes for each fault.
      - high
      - Each fault's ``build`` remakes only what its catching check reads.
-     - The time of signoff's ``faults`` stage, printed in CI. Not built yet ("Faults", the ``spec:fault:*``
-       rows).
+     - Closed for the faults built so far. ``th22_hold_cut``, ``nwell_notch``, ``pin_off_grid`` and
+       ``pin_under_obstruction`` rebuild TH22 alone, and ``liberty_leakage_halved`` (with its second entry
+       ``liberty_leakage_halved_arcs``) writes the Liberty again with ``otter-lint characterise
+       --from-models`` from the measurements in ``build/characterise``, with no simulation.
+       ``tests/test_characterise_kit.py`` holds the Liberty so written equal to the first
+       (``test_liberty_again_from_the_models``, with ngspice off the PATH). signoff's ``faults`` stage passed
+       all six entries in the sign-off run on that change before it was committed; its time is printed in
+       CI. ``th23w2_weight_swap`` waits for TH23w2.
    * - R10
      - The four-input NULL-DATA-NULL run has 748 sequences and 5,576 edges at a 1 ps step, about 33 to 60
        minutes for TH34w2 at ss.
@@ -215,6 +221,21 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        that ``doc/leakage.md`` gives, with the same scores. ``tests/test_spice.py`` holds tt_100C_1v80 in the
        study's list alone and refuses it, an unknown corner, and a header or VDD that disagrees, for a bench
        started by signoff.
+   * - R19
+     - The first lock of ``signoff/kit_models.limits.toml`` held ss 100 C. In kind ``models`` a corner with no
+       Liberty fails, a locked corner can't take ``unlike_kit``, and the kit's shipped ss tables disagree with
+       its own extracted cells (0 of 16 delays within 5 %), so the configuration could never pass.
+     - high
+     - The lock holds tt only. CI runs ``signoff/kit_models.toml`` whole and charges it to the budget. The ss
+       Liberty of the kit cells is written for the comparison report, which gives its measured difference
+       from the kit's ss tables.
+     - Closed. ``make test`` runs ``kit-characterise`` (and2_1, and3_1 and maj3_1 at tt and ss) and
+       ``signoff-kit``, ``signoff run signoff/kit_models.toml -v``. On the change before it was committed that
+       run passed ``reference`` at a median error of 5.09 % over 960 delays and slews (maj3_1 the furthest at
+       6.55 %), with ``arcs`` 92 of 92 and ``logic`` 3 of 3. ``doc/kit_comparison.md`` gives the ss medians
+       against the kit's shipped tables. The first run of the configuration also found the characteriser's
+       20 ps time step, which read fast output slews up to 28 % high, and the step is now 5 ps (the guide's
+       "Grid and thresholds").
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

@@ -29,14 +29,16 @@ def parser():
     study.add_argument("--out", default="build/study/leakage", help="output folder (default: %(default)s)")
 
     characterise = commands.add_parser("characterise", help="simulate the extracted cells and write their Liberty, one file a corner")
-    characterise.add_argument("cells", nargs="*", default=[], help="cells to characterise (default: every cell of signoff/otter_ncl.toml)")
+    characterise.add_argument("cells", nargs="*", default=[], help="cells to characterise (default: every cell of the configuration)")
+    characterise.add_argument("--config", default="signoff/otter_ncl.toml", help="signoff configuration whose cells, corners and gmin are used, and whose name the Liberty takes (default: %(default)s)")
     characterise.add_argument("--corner", action="append", help="corner of the table, such as tt_025C_1v80 (default: the sign-off corners)")
     characterise.add_argument("--grid", default=None, metavar="SLEWSxLOADS", help="a smaller grid spread over the default one, such as 3x3")
     characterise.add_argument("--jobs", type=int, default=4, help="ngspice sessions at once (default: %(default)s)")
     characterise.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract (default: %(default)s)")
-    characterise.add_argument("--lef", default="build/lef", help="folder of CELL.lef, for the areas (default: %(default)s)")
+    characterise.add_argument("--lef", default="build/lef", help="folder of CELL.lef, or one LEF of every cell such as the kit's, for the areas (default: %(default)s)")
     characterise.add_argument("--out", default="build/characterise", help="folder for the sessions (default: %(default)s)")
     characterise.add_argument("--lib", default="build/lib", help="folder for the Liberty files (default: %(default)s)")
+    characterise.add_argument("--from-models", action="store_true", help="write the Liberty again from the model.json that each session left in --out, with no simulation")
 
     check = commands.add_parser("check", help="run otter-lint's QA checks on a library")
     check.add_argument("checks", nargs="*", default=[], metavar="CHECK", help="grid, wells, pin_access (default: all)")

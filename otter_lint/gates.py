@@ -8,6 +8,7 @@ from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELLS = REPOSITORY / "library" / "cells"
+KIT_CELLS = REPOSITORY / "library" / "kit"
 DRIVE = re.compile(r"_(\d+)$")
 
 
@@ -23,7 +24,10 @@ class Reset:
 
 @dataclass(frozen=True)
 class Gate:
-    """A threshold gate with hysteresis: X rises at the threshold, falls when every input is low, else holds."""
+    """A threshold gate: X rises at the threshold and, with hysteresis, falls only when every input is low.
+
+    Without hysteresis X is the threshold function itself, as in the kit's and2, and3 and maj3.
+    """
     family: str
     prefix: str
     inputs: tuple
@@ -31,6 +35,7 @@ class Gate:
     threshold: int
     reset: Reset | None = None
     counterpart: str | None = None
+    hysteresis: bool = True
 
     def weight(self, vector):
         return sum(weight for weight, level in zip(self.weights, vector) if level)
@@ -39,7 +44,7 @@ class Gate:
         return self.weight(vector) >= self.threshold
 
     def holds(self, vector):
-        return any(vector) and not self.sets(vector)
+        return self.hysteresis and any(vector) and not self.sets(vector)
 
     def next(self, vector, state, reset=0):
         """X after the inputs settle at vector from X = state, with RESET at its level."""
@@ -51,7 +56,7 @@ class Gate:
             return self.reset.value
         if self.sets(vector):
             return 1
-        if not any(vector):
+        if not self.holds(vector):
             return 0
         return state
 
@@ -90,6 +95,28 @@ class Gate:
         """The vector, pin high and every other input low, from which pin falling clears X."""
         index = self.position(pin)
         return tuple(int(k == index) for k in range(len(self.inputs)))
+
+    def fall_sides(self, pin):
+        """Vectors, pin low, at which X holds high while pin is high and falls as pin falls."""
+        index = self.position(pin)
+        found = []
+        for vector in self.sides(pin):
+            raised = vector[:index] + (1,) + vector[index + 1:]
+            if self.next(raised, 1) == 1 and self.next(vector, 1) == 0:
+                found.append(vector)
+        return found
+
+    def function(self):
+        """X as a Liberty function, a sum of the least input sets that reach the threshold."""
+        if self.hysteresis:
+            raise GateError(f"{self.family} holds its state, so X is no function of the inputs")
+        terms = []
+        for vector in self.vectors():
+            least = self.sets(vector) and not any(
+                self.sets(vector[:k] + (0,) + vector[k + 1:]) for k, level in enumerate(vector) if level)
+            if least:
+                terms.append("(" + "&".join(pin for pin, level in zip(self.inputs, vector) if level) + ")")
+        return "|".join(sorted(terms, key=lambda term: (len(term), term)))
 
     def quiet_sides(self, pin):
         """Vectors with pin low, and values of X, at which pin can rise and fall while X stays put."""
@@ -137,9 +164,14 @@ def read(path):
     counterpart = data.get("counterpart")
     if counterpart is not None and (not isinstance(counterpart, str) or not counterpart):
         raise GateError(f"{path} counterpart {counterpart!r} must name a kit cell")
+    hysteresis = data.get("hysteresis", True)
+    if not isinstance(hysteresis, bool):
+        raise GateError(f"{path} hysteresis {hysteresis!r} must be true or false")
 
     # Read the reset pin and its value
     reset = data.get("reset")
+    if reset is not None and not hysteresis:
+        raise GateError(f"{path} gives a reset pin to a gate without hysteresis, which has no state to reset")
     if reset is not None:
         if (not isinstance(reset, dict) or set(reset) != {"pin", "value"} or not isinstance(reset["pin"], str)
                 or not whole(reset["value"]) or reset["value"] not in (0, 1)):
@@ -166,7 +198,7 @@ def read(path):
         raise GateError(f"{path} weights {weights} must be whole numbers of at least 1")
     if not whole(threshold) or not 1 <= threshold <= sum(values):
         raise GateError(f"{path} threshold {threshold} must lie between 1 and {sum(values)}")
-    return Gate(family, prefix, inputs, values, threshold, reset, counterpart)
+    return Gate(family, prefix, inputs, values, threshold, reset, counterpart, hysteresis)
 
 
 def load(folder=CELLS):
@@ -183,13 +215,14 @@ def load(folder=CELLS):
 
 
 GATES = load()
+KIT_GATES = load(KIT_CELLS)
 
 
 def for_cell(cell, gates=None):
-    """The gate of a cell name such as otter_ncl__th22_1."""
-    gates = GATES if gates is None else gates
+    """The gate of a cell name such as otter_ncl__th22_1, or of a kit cell that library/kit describes."""
+    candidates = list(GATES.values()) + list(KIT_GATES.values()) if gates is None else list(gates.values())
     prefix = DRIVE.sub("", cell)
-    for gate in gates.values():
+    for gate in candidates:
         if gate.prefix == prefix:
             return gate
-    raise GateError(f"{cell} is none of the gates {', '.join(gate.cell() for gate in gates.values())}")
+    raise GateError(f"{cell} is none of the gates {', '.join(gate.cell() for gate in candidates)}")

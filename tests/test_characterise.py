@@ -1,7 +1,6 @@
 # Characteriser tests
 
 import json
-import os
 import re
 import shutil
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+import fake_ngspice as fake
 from otter_lint import cli, gates
 from otter_lint.characterise import bench, capacitance, delay, energy, grid as grids, leakage, liberty, session
 from otter_lint.characterise import run as command
@@ -406,16 +406,7 @@ def clean_printout(corner, header, folder):
 
 
 def fake_ngspice(tmp_path, monkeypatch, lines, status=0):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    printout = tmp_path / "printout.txt"
-    printout.write_text("\n".join(lines) + "\n")
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{printout}'\nexit {status}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    assert shutil.which("ngspice") == str(script)
-    print(f"fake ngspice prints {len(lines)} lines and exits {status}")
+    fake.install(tmp_path, monkeypatch, lines, status)
 
 
 def test_missing_ngspice_fails_the_cell(tmp_path, monkeypatch, corner, header):

@@ -1,5 +1,6 @@
 # Hold and NULL leakage bench tests
 
+import json
 import re
 import shutil
 import subprocess
@@ -11,11 +12,14 @@ from otter_lint import gates
 from otter_lint.bench import dc
 from otter_lint.kit import pdk_root
 from otter_lint.layout import build
-from otter_lint.spice import netlist, runner
+from otter_lint.spice import corners, netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+LIBERTY = CASES / "dc_null_leakage.lib"
 TH22 = "otter_ncl__th22_1"
+TH22_NULL = 'value : 2.035841e-05;\n            when : "!A&!B";'
+TH22_NULL_PW = 0.02035841
 AND2 = "sky130_fd_sc_hd__and2_1"
 VDD = 1.8
 CORNER = "tt_025C_1v80"
@@ -26,12 +30,24 @@ def figures(output):
     return {match[1]: float(match[2]) for match in map(FIGURE.fullmatch, output.splitlines()) if match}
 
 
-def bench(monkeypatch, capsys, cell, header, cells, workdir, kit_netlists, corner=CORNER):
+def signoff_file(path, libs, corner=CORNER):
+    """A signoff file that gives the locked corner its lib, as signoff/otter_ncl.toml does."""
+    lines = ['include = "signoff/otter_ncl.limits.toml"', "", "[[corner]]", f'name = "{corner}"']
+    if libs is not None:
+        lines.append(f"lib = [{', '.join(json.dumps(str(lib)) for lib in libs)}]")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bench(monkeypatch, capsys, cell, header, cells, workdir, kit_netlists, corner=CORNER, libs=(LIBERTY,)):
     print(f"running the dc bench on {cell} at {corner}")
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells), ("SIGNOFF_DIR", workdir),
                         ("SIGNOFF_VDD", VDD), ("SIGNOFF_TEMP", 25), ("SIGNOFF_PROCESS", "tt"),
                         ("SIGNOFF_CORNER", corner)):
         monkeypatch.setenv(name, str(value))
+
+    # Point the bench at the case Liberty through a signoff file of its own
+    monkeypatch.setattr(dc, "CONFIG", signoff_file(Path(workdir).parent / "signoff.toml", libs))
     status = dc.main([cell, "--kit-netlists", str(kit_netlists)])
     output = capsys.readouterr().out
     print(output)
@@ -160,6 +176,46 @@ def test_finished_release_passes():
     dc.check_release(read_values(LOG))
 
 
+# NULL leakage against the Liberty
+
+def test_null_levels_hold_iq_low():
+    levels = dc.null_levels(gates.for_cell("otter_ncl__th34w2_1"))
+    print(f"NULL levels of TH34w2: {levels}")
+    assert levels == {"A": 0, "B": 0, "C": 0, "D": 0, "IQ": 0}
+
+
+@pytest.mark.parametrize("liberty_pw, bench_pw, error", [(11.0, 10.0, 10.0), (9.0, 10.0, 10.0), (10.0, 10.0, 0.0)])
+def test_error_is_absolute_and_in_percent_of_the_bench(liberty_pw, bench_pw, error):
+    print(f"Liberty {liberty_pw} pW, bench {bench_pw} pW: {dc.error_pct(liberty_pw, bench_pw):.6g} %")
+    assert dc.error_pct(liberty_pw, bench_pw) == pytest.approx(error)
+
+
+def test_corner_liberty_comes_from_the_signoff_file():
+    assert dc.CONFIG == corners.CONFIG
+    for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+        libraries = corners.corner_libraries(corner)
+        print(f"{corner}: {', '.join(str(path) for path in libraries)}")
+        assert libraries == (corners.REPOSITORY / "build" / "lib" / f"otter_ncl__{corner}.lib",)
+
+
+def test_lib_merges_with_the_locked_corner(tmp_path):
+    config = signoff_file(tmp_path / "signoff.toml", ["build/lib/a.lib", str(LIBERTY)], "ss_100C_1v60")
+    libraries = corners.corner_libraries("ss_100C_1v60", config)
+    print(f"ss_100C_1v60 of {config.name}: {libraries}")
+    assert libraries == (corners.REPOSITORY / "build" / "lib" / "a.lib", LIBERTY)
+    with pytest.raises(corners.CornerError, match="unknown corner tt_100C_1v80") as caught:
+        corners.corner_libraries("tt_100C_1v80", config)
+    print(f"refused as expected: {caught.value}")
+
+
+def test_lib_given_twice_fails(tmp_path):
+    config = signoff_file(tmp_path / "signoff.toml", [str(LIBERTY)])
+    config.write_text(config.read_text() + f'\n[[corner]]\nname = "{CORNER}"\nlib = ["b.lib"]\n')
+    with pytest.raises(corners.CornerError, match="gives lib a second time") as caught:
+        corners.corner_libraries(CORNER, config)
+    print(f"refused as expected: {caught.value}")
+
+
 # Netlists
 
 SUBCKT = (CASES / "th22_two_devices.spice").read_text()
@@ -228,6 +284,68 @@ def test_missing_kit_netlist_fails(tmp_path, monkeypatch, capsys):
     assert f"kit netlist {tmp_path / 'nokit' / AND2}.spice not found" in output
 
 
+def case_edited(tmp_path, old, new, name="edited.lib"):
+    """A copy of the case Liberty with one piece of text replaced, which must be there once."""
+    content = LIBERTY.read_text()
+    assert content.count(old) == 1, f"{old!r} is not in {LIBERTY.name} exactly once"
+    path = tmp_path / name
+    path.write_text(content.replace(old, new))
+    return path
+
+
+def second_copy(tmp_path):
+    shutil.copy(LIBERTY, tmp_path / "copy.lib")
+    return (LIBERTY, tmp_path / "copy.lib")
+
+
+# Name: (lib list of the corner, part of the message)
+LIBERTY_FAULTS = {
+    "missing Liberty": (lambda tmp: (tmp / "absent.lib",), "absent.lib cannot be read"),
+    "garbled Liberty": (lambda tmp: (case_edited(tmp, 'cell ("otter_ncl__th23_1") {', 'cell ("otter_ncl__th23_1") {{'),),
+                        "cannot be parsed"),
+    "cell missing": (lambda tmp: (case_edited(tmp, f'cell ("{TH22}")', 'cell ("otter_ncl__th99_1")'),),
+                     f"cell {TH22} is in no Liberty of the corner"),
+    "no NULL state": (lambda tmp: (case_edited(tmp, TH22_NULL, 'value : 2.035841e-05;\n            when : "!A&B";'),),
+                      f"the Liberty has no NULL state for {TH22}"),
+    "two groups at NULL": (lambda tmp: (case_edited(tmp, TH22_NULL, TH22_NULL + '\n        }\n        leakage_power () {\n'
+                                                    '            value : 1;\n            when : "!A";'),),
+                           "2 leakage_power groups at NULL (!A&!B, !A), not one"),
+    "juxtaposed when": (lambda tmp: (case_edited(tmp, '"A&!B&IQ"', "\"A'B'&IQ\""),),
+                        f"cell {TH22}: expression \"A'B'&IQ\": 'B' at character 2 follows an operand with no operator"),
+    "garbled when": (lambda tmp: (case_edited(tmp, '"A&B";', '"A&&B";'),), f"cell {TH22}: expression 'A&&B'"),
+    "group with no when": (lambda tmp: (case_edited(tmp, TH22_NULL, "value : 2.035841e-05;"),),
+                           "leakage_power group with no when"),
+    "zero at NULL": (lambda tmp: (case_edited(tmp, TH22_NULL, TH22_NULL.replace("2.035841e-05", "0")),),
+                     "0 pW at NULL (!A&!B), which is no leakage"),
+    "negative at NULL": (lambda tmp: (case_edited(tmp, TH22_NULL, TH22_NULL.replace("2.035841e-05", "-2.035841e-05")),),
+                         "-0.02036 pW at NULL (!A&!B), which is no leakage"),
+    "unknown power unit": (lambda tmp: (case_edited(tmp, '"1nW"', '"1nA"'),), "leakage_power_unit '1nA'"),
+    "cell in two files": (second_copy, f"cell {TH22} is in 2 Liberty files of the corner"),
+    "corner with no lib": (lambda tmp: None, f"give corner {CORNER} no lib"),
+    "empty lib list": (lambda tmp: (), f"corner {CORNER} must name its lib"),
+}
+
+
+@pytest.mark.parametrize("name", LIBERTY_FAULTS)
+def test_liberty_fault_fails_before_ngspice(tmp_path, monkeypatch, capsys, name):
+    libs, says = LIBERTY_FAULTS[name]
+    header, cells = written(tmp_path)
+    started = []
+
+    # Refuse ngspice, with an error that the bench does not catch
+    def launch(deck):
+        started.append(deck)
+        raise AssertionError(f"ngspice started on {deck}")
+    monkeypatch.setattr(runner, "launch", launch)
+
+    status, output = bench(monkeypatch, capsys, TH22, header, cells, tmp_path / "run", tmp_path, libs=libs(tmp_path))
+    failed = [line for line in output.splitlines() if line.startswith(f"dc {TH22}: FAILED: ")]
+    assert status == 1 and len(failed) == 1 and "=" not in failed[0]
+    assert says in failed[0], failed[0]
+    assert not figures(output) and not started and not (tmp_path / "run" / f"{dc.DECK}.cir").exists()
+    print(f"{name}: failed before ngspice as expected")
+
+
 def test_ngspice_error_fails(tmp_path, monkeypatch, capsys):
     # A device model that no header defines
     header, cells = written(tmp_path, cells=SUBCKT.replace("otter_ncl__th22_1", "otter_ncl__th34w2_1").replace("B VGND", "B C D VGND"))
@@ -235,6 +353,46 @@ def test_ngspice_error_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert "FAILED: ngspice exited 1" in output and "unknown subckt" in output
     assert not figures(output)
+
+
+# Whole runs with ngspice stood in for
+
+def settled_run(cell, null_pw):
+    """A stand-in for runner.run whose values hold every state and draw null_pw at NULL."""
+    cases = dc.states(gates.for_cell(cell))
+    values = {"time[last]": dc.WINDOW_US * 1e-6, "v(release)[last]": 0.0,
+              "i(vnull_pwr)": -null_pw * 1e-12 / VDD, "i(vnull_pb)": 0.0}
+    for k, state in enumerate(cases):
+        x = VDD * state.expected
+        values |= {f"v(s{k}_x)[last]": x, f"late_s{k}_x": x, f"v(s{k}_xb)[last]": VDD - x, f"late_s{k}_xb": VDD - x}
+
+    def run(text, folder, name, expected):
+        assert sorted(expected) == sorted(values)
+        return runner.Session(Path(folder) / f"{name}.cir", Path(folder) / f"{name}.log", dict(values), 0.0, 0.0)
+    return run
+
+
+# Liberty against the bench's figure, and whether a max 10 row passes
+MARGIN_CASES = [(1.1001, False), (0.8999, False), (1.0999, True), (0.9001, True)]
+
+
+@pytest.mark.parametrize("ratio, within", MARGIN_CASES)
+def test_error_just_past_ten_percent(tmp_path, monkeypatch, capsys, ratio, within):
+    cell, bench_pw = "otter_ncl__th34w2_1", 0.025
+    liberty_nw = f"{bench_pw * ratio / 1000:.10g}"
+    libs = (case_edited(tmp_path, "value : 2.280935e-05;", f"value : {liberty_nw};"),)
+    header, cells = written(tmp_path, cells=SUBCKT.replace(TH22, cell).replace("B VGND", "B C D VGND"))
+    monkeypatch.setattr(runner, "run", settled_run(cell, bench_pw))
+
+    status, output = bench(monkeypatch, capsys, cell, header, cells, tmp_path / "run", tmp_path, libs=libs)
+    values = figures(output)
+    assert status == 0 and values["state_failures"] == 0
+    assert values["null_leakage_pw"] == pytest.approx(bench_pw, rel=1e-6)
+    assert values["null_leakage_liberty_pw"] == pytest.approx(bench_pw * ratio, rel=1e-6)
+    assert values["null_leakage_error_pct"] == pytest.approx(abs(ratio - 1) * 100, rel=1e-4)
+    assert (values["null_leakage_error_pct"] <= 10) is within
+    print(f"Liberty at {ratio:.4f} of the bench: error {values['null_leakage_error_pct']:.6g} %, "
+          f"{'within' if within else 'past'} 10 %")
 
 
 # Real TH22, extracted by signoff at tt
@@ -286,6 +444,13 @@ def test_th22_holds_at_tt(extracted, tmp_path, monkeypatch, capsys):
     plain_pw = -VDD * plain.values["i(vdd)"] * 1e12
     print(f"NULL leakage: bench {values['null_leakage_pw']:.6g} pW, plain deck {plain_pw:.6g} pW")
     assert values["null_leakage_pw"] == pytest.approx(plain_pw, rel=0.01)
+
+    # Check the comparison with the case Liberty's NULL group
+    print(f"NULL leakage: case Liberty {values['null_leakage_liberty_pw']:.6g} pW, "
+          f"{values['null_leakage_error_pct']:.6g} % from the bench")
+    assert values["null_leakage_liberty_pw"] == pytest.approx(TH22_NULL_PW, rel=1e-6)
+    assert values["null_leakage_error_pct"] == pytest.approx(
+        abs(TH22_NULL_PW - values["null_leakage_pw"]) / values["null_leakage_pw"] * 100, rel=1e-4, abs=1e-4)
 
 
 def test_th22_without_hold_nfet_fails_at_tt(extracted, tmp_path, monkeypatch, capsys):

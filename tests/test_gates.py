@@ -132,3 +132,34 @@ def test_family_given_twice_fails(tmp_path):
     with pytest.raises(GateError, match="describes th22n again") as caught:
         gates.load(tmp_path)
     print(f"refused as expected: {caught.value}")
+
+
+# Gates without hysteresis
+
+def test_definition_without_hysteresis(tmp_path):
+    gate = gates.read(definition(tmp_path, hysteresis=False))
+    print(f"{gate.family} without hysteresis: X = {gate.function()}, states {gate.states()}")
+    assert not gate.hysteresis and gate.function() == "(A&B)"
+    assert [gate.next(vector, 1) for vector in gate.vectors()] == [0, 0, 0, 1]
+    assert gate.states() == [((0, 0), 0), ((0, 1), 0), ((1, 0), 0), ((1, 1), 1)]
+
+
+@pytest.mark.parametrize("hysteresis", ["no", 0, None])
+def test_hysteresis_that_is_not_true_or_false_fails(tmp_path, hysteresis):
+    path = definition(tmp_path)
+    data = json.loads(path.read_text()) | {"hysteresis": hysteresis}
+    path.write_text(json.dumps(data))
+    refused(path, "hysteresis .* must be true or false")
+
+
+def test_reset_without_hysteresis_fails(tmp_path):
+    ports = PORTS[:2] + [["signal", "RESET", "input", ""]] + PORTS[2:]
+    refused(definition(tmp_path, ports=ports, reset={"pin": "RESET", "value": 0}, hysteresis=False),
+            "reset pin to a gate without hysteresis")
+
+
+def test_kit_cells_map_to_their_definitions():
+    print(", ".join(f"{gate.cell()}: {gate.function()}" for gate in gates.KIT_GATES.values()))
+    assert sorted(gates.KIT_GATES) == ["and2", "and3", "maj3"]
+    assert gates.for_cell("sky130_fd_sc_hd__maj3_1") is gates.KIT_GATES["maj3"]
+    assert not set(gates.GATES) & set(gates.KIT_GATES)

@@ -5,7 +5,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from otter_lint import gates
+from otter_lint import gates, libfile
+from otter_lint.characterise.liberty import INTERNAL
 from otter_lint.spice import corners, netlist, runner
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -28,13 +29,15 @@ STEP_NS = 50
 SETTLED = 0.01
 KIT_NETLISTS = "build/extracted"
 DECK = "dc"
+CONFIG = corners.CONFIG
 
 
 class DcBenchError(RuntimeError):
     pass
 
 
-FAILURES = (DcBenchError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError)
+FAILURES = (DcBenchError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError,
+            libfile.LibertyError)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -175,6 +178,49 @@ def leakage_pw(values, prefix, vdd):
     return vdd * drawn * 1e12
 
 
+def error_pct(liberty_pw, bench_pw):
+    return abs(liberty_pw - bench_pw) / bench_pw * 100
+
+
+# Liberty
+
+def null_levels(gate):
+    """Every input low, and the internal node low with X, since NULL resets X."""
+    return {name: 0 for name in gate.inputs} | {INTERNAL: 0}
+
+
+def liberty_null(cell, gate, paths):
+    """The one leakage_power group of the cell that is true at NULL, and the Liberty that holds it."""
+    libraries = [(path, libfile.read(path)) for path in paths]
+    holders = [(path, library) for path, library in libraries if cell in libfile.cell_names(library)]
+    listed = ", ".join(str(path) for path in paths)
+    if not holders:
+        raise DcBenchError(f"cell {cell} is in no Liberty of the corner: {listed}")
+    if len(holders) > 1:
+        raise DcBenchError(f"cell {cell} is in {len(holders)} Liberty files of the corner, not one: {listed}")
+    path, library = holders[0]
+
+    # Find the groups true with every input and IQ low
+    levels = null_levels(gate)
+    groups = libfile.leakages(library, libfile.cell(library, cell, path), path)
+    for group in groups:
+        if group.when is None:
+            raise DcBenchError(f"Liberty {path} gives {cell} a leakage_power group with no when")
+    try:
+        true = [group for group in groups if libfile.evaluate(group.when, levels)]
+    except libfile.LibertyError as error:
+        raise DcBenchError(f"Liberty {path} cell {cell}: {error}") from None
+    if not true:
+        raise DcBenchError(f"the Liberty has no NULL state for {cell}: no leakage_power when of {path} "
+                           f"holds with {' '.join(f'{name}0' for name in levels)}")
+    if len(true) > 1:
+        raise DcBenchError(f"Liberty {path} gives {cell} {len(true)} leakage_power groups at NULL "
+                           f"({', '.join(group.when for group in true)}), not one")
+    if true[0].pw <= 0:
+        raise DcBenchError(f"Liberty {path} gives {cell} {true[0].pw:.4g} pW at NULL ({true[0].when}), which is no leakage")
+    return true[0], path
+
+
 # Bench
 
 def run(cell, kit_netlists):
@@ -183,6 +229,10 @@ def run(cell, kit_netlists):
     corner, vdd, folder = signoff.corner.name, signoff.corner.vdd, signoff.folder
     print(f"dc {cell} {corner}: VDD {vdd:g} V, {signoff.corner.temperature:g} C, gmin {signoff.gmin} "
           f"from {signoff.header.name}", flush=True)
+
+    # Read the NULL leakage of the corner's Liberty
+    null, liberty = liberty_null(cell, gate, corners.corner_libraries(corner, CONFIG))
+    print(f"dc {cell} {corner}: Liberty NULL leakage {null.pw:.6g} pW, when {null.when} in {liberty}", flush=True)
 
     # Copy the cell with xb as a port
     ports, body = netlist.flat(signoff.netlist, cell)
@@ -227,6 +277,8 @@ def run(cell, kit_netlists):
     if ours <= 0:
         raise DcBenchError(f"{cell} at NULL draws {ours:.4g} pW, which is not a leakage")
     figures["null_leakage_pw"] = ours
+    figures["null_leakage_liberty_pw"] = null.pw
+    figures["null_leakage_error_pct"] = error_pct(null.pw, ours)
     if gate.counterpart:
         kit = leakage_pw(values, "kit", vdd)
         if kit <= 0:

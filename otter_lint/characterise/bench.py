@@ -72,6 +72,7 @@ class Run:
     times: dict = field(default_factory=dict)
     release: tuple | None = None
     measures: list = field(default_factory=list)
+    fall_vector: tuple | None = None
 
     def measure(self, quantity, text):
         """Add one ngspice measurement, printed as NAME = value."""
@@ -91,8 +92,13 @@ def source(pin):
     return f"vin_{pin.lower()}"
 
 
-def deck(title, header, probe, cell, ports, inputs, vdd, runs):
-    """One ngspice deck that runs every transient of a cell at one corner."""
+def deck(title, header, probe, cell, ports, inputs, vdd, runs, inner=INNER):
+    """One ngspice deck that runs every transient of a cell at one corner.
+
+    With inner, probe holds CELL_INNER, the cell with its inner node as the last port, which each run can tie
+    to a rail and release. A cell without hysteresis has no state to set, so inner is None and probe is the
+    cell's own netlist.
+    """
     missing = sorted((set(SUPPLIES) | set(inputs) | {OUTPUT}) - {port.upper() for port in ports})
     if missing:
         raise BenchError(f"{cell} has no port {', '.join(missing)}")
@@ -100,28 +106,34 @@ def deck(title, header, probe, cell, ports, inputs, vdd, runs):
     if extra:
         raise BenchError(f"{cell} has ports {', '.join(extra)} that the bench does not drive")
 
-    # Supplies, inputs, load and the release of xb
+    # Supplies, inputs, load and the release of the inner node
     level = number(vdd)
     lines = [f"* {title}", f".include {header}", f".include {probe}", ".option method=gear", ""]
     lines += [f"vvpwr vpwr 0 {level}", f"vvpb vpb 0 {level}", "vvgnd vgnd 0 0", "vvnb vnb 0 0"]
     lines += [f"{source(pin)} {node(pin)} 0 pwl(0 0 {END_S:g} 0)" for pin in inputs]
-    lines += ["cload x 0 1e-15", f"vtarget target 0 pwl(0 0 {END_S:g} 0)", f"vrelease release 0 pwl(0 0 {END_S:g} 0)",
-              f"bforce {INNER} 0 i=v(release)*{FORCE_SIEMENS:g}*(v({INNER})-v(target))"]
+    lines.append("cload x 0 1e-15")
+    if inner:
+        lines += [f"vtarget target 0 pwl(0 0 {END_S:g} 0)", f"vrelease release 0 pwl(0 0 {END_S:g} 0)",
+                  f"bforce {inner} 0 i=v(release)*{FORCE_SIEMENS:g}*(v({inner})-v(target))"]
     nets = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb", OUTPUT: "x"}
     nets.update({pin: node(pin) for pin in inputs})
-    lines.append(" ".join(["xdut"] + [nets[port.upper()] for port in ports] + [INNER, f"{cell}_{INNER}"]))
+    instance = ["xdut"] + [nets[port.upper()] for port in ports]
+    lines.append(" ".join(instance + [inner, f"{cell}_{inner}"] if inner else instance + [cell]))
 
     # Run every transient in turn
-    saved = ["v(x)", f"v({INNER})", "v(release)", "i(vvpwr)", "i(vvpb)"]
+    saved = ["v(x)"] + ([f"v({inner})", "v(release)"] if inner else []) + ["i(vvpwr)", "i(vvpb)"]
     saved += [f"v({node(pin)})" for pin in inputs] + [f"i({source(pin)})" for pin in inputs]
     lines += ["", ".control", "set num_threads=1", f"save {' '.join(saved)}"]
     for run in runs:
+        if run.release and not inner:
+            raise BenchError(f"run {run.name} releases an inner node, but {cell} is simulated without one")
         lines.append(f"* {run.name}")
         for pin in inputs:
             lines.append(f"alter @{source(pin)}[pwl] = [ {run.waves[pin].pwl(vdd)} ]")
         lines.append(f"alter cload = {number(run.load_pf * 1e-12)}")
-        target, release = run.release or (Wave(0), Wave(0))
-        lines += [f"alter @vtarget[pwl] = [ {target.pwl(vdd)} ]", f"alter @vrelease[pwl] = [ {release.pwl(1)} ]"]
+        if inner:
+            target, release = run.release or (Wave(0), Wave(0))
+            lines += [f"alter @vtarget[pwl] = [ {target.pwl(vdd)} ]", f"alter @vrelease[pwl] = [ {release.pwl(1)} ]"]
         stop = run.stop_ns * (1 + TAIL)
         lines.append(f"tran {number(run.step_ns * 1e-9)} {number(stop * 1e-9)} 0 {number(run.max_step_ns * 1e-9)}")
         for name, text in run.measures:

@@ -8,7 +8,11 @@ START_NS = 0.1
 SIDE_RAMP_NS = 0.05
 SETTLE_NS = 1.0
 STEP_NS = 0.005
-MAX_STEP_NS = 0.02
+
+# Cap the step at 5 ps. At 20 ps the step control let the 20 % and 80 % points of a fast output edge fall
+# between time points, and the slews of sky130_fd_sc_hd__and2_1 read up to 28 % (8 ps) high against a
+# 0.5 ps step; at 5 ps they are within 2.4 % (0.7 ps) of it.
+MAX_STEP_NS = 0.005
 
 # Leave X this long after the input ramp ends: 1 ns and 300 ps a fF of load, which covers the
 # 1 % tail of the slowest rise at ss with room to spare
@@ -27,8 +31,9 @@ def seconds(time_ns):
     return f"{time_ns * 1e-9:.9g}"
 
 
-def arc_run(gate, pin, side, number, slew, load, grid, with_fall):
-    """X rises as pin completes the set from side, then falls as pin falls with every other input low."""
+def arc_run(gate, pin, side, fall_side, number, slew, load, grid):
+    """X rises as pin completes the set from side. Given a fall side, the other inputs then move there
+    with X held high, and X falls as pin falls."""
     ramp = grids.ramp_ns(grid.slews_ns[slew])
     window = window_ns(grid.loads_pf[load])
 
@@ -41,28 +46,41 @@ def arc_run(gate, pin, side, number, slew, load, grid, with_fall):
     times = {"rise": rise, "drop": drop}
     stop = drop
 
-    # Lower the side inputs, then the pin
-    if with_fall:
-        move_high(waves, gate.inputs, side, drop, 0, SIDE_RAMP_NS)
+    # Move the side inputs to the fall side, then lower the pin
+    if fall_side is not None:
+        for name, level in zip(gate.inputs, fall_side):
+            if name != pin:
+                waves[name].move(drop, level, SIDE_RAMP_NS)
         fall = drop + SIDE_RAMP_NS + SETTLE_NS
         waves[pin].move(fall, 0, ramp)
         stop = fall + ramp + window
         times |= {"fall": fall, "end": stop}
 
     name = f"a{pin.lower()}{number}s{slew}l{load}"
-    return Run(name, "arc", stop, STEP_NS, MAX_STEP_NS, waves, grid.loads_pf[load], pin, side, 0, slew, load, times)
+    run = Run(name, "arc", stop, STEP_NS, MAX_STEP_NS, waves, grid.loads_pf[load], pin, side, 0, slew, load, times)
+    run.fall_vector = fall_side
+    return run
 
 
 def runs(gate, grid, vdd):
-    """Every arc run: each pin, each side state that lets it set X, each grid point."""
+    """Every arc run: each pin, each side state that lets it set X and each that lets it clear X, each grid point.
+
+    A gate with hysteresis clears X only from NULL, so the first rise run of each pin also measures the fall.
+    Without hysteresis the fall sides are the rise sides, and every run measures both.
+    """
     found = []
     for pin in gate.inputs:
         sides = gate.rise_sides(pin)
         if not sides:
             raise CharacteriseError(f"{gate.family}: input {pin} never completes the set condition")
+        falls = gate.fall_sides(pin)
+        if not falls or len(falls) > len(sides):
+            raise CharacteriseError(f"{gate.family}: input {pin} clears X from {len(falls)} side states, "
+                                    f"which its {len(sides)} rise runs cannot carry")
         for number, side in enumerate(sides):
+            fall_side = falls[number] if number < len(falls) else None
             for slew, load in grid.points():
-                run = arc_run(gate, pin, side, number, slew, load, grid, number == 0)
+                run = arc_run(gate, pin, side, fall_side, number, slew, load, grid)
                 add_measures(run, vdd)
                 found.append(run)
     return found
@@ -103,8 +121,13 @@ def positive(run, values, quantity, where):
     return value
 
 
+def slowest(table, i, j, value):
+    current = table[i][j]
+    table[i][j] = value if current is None else max(current, value)
+
+
 def tables(gate, grid, arc_runs, values, vdd, where):
-    """Per pin, the four timing tables in ns: the rise ones the slowest over side states."""
+    """Per pin, the four timing tables in ns, each the slowest over its side states."""
     found = {}
     shape = (len(grid.slews_ns), len(grid.loads_pf))
     for pin in gate.inputs:
@@ -116,11 +139,11 @@ def tables(gate, grid, arc_runs, values, vdd, where):
             i, j = run.slew, run.load
             delay = positive(run, values, "rise_delay", where) * 1e9
             slew = positive(run, values, "rise_slew", where) * 1e9
-            table["cell_rise"][i][j] = max(delay, table["cell_rise"][i][j] if table["cell_rise"][i][j] is not None else delay)
-            table["rise_transition"][i][j] = max(slew, table["rise_transition"][i][j] or slew)
+            slowest(table["cell_rise"], i, j, delay)
+            slowest(table["rise_transition"], i, j, slew)
             if "fall" in run.times:
-                table["cell_fall"][i][j] = positive(run, values, "fall_delay", where) * 1e9
-                table["fall_transition"][i][j] = positive(run, values, "fall_slew", where) * 1e9
+                slowest(table["cell_fall"], i, j, positive(run, values, "fall_delay", where) * 1e9)
+                slowest(table["fall_transition"], i, j, positive(run, values, "fall_slew", where) * 1e9)
         empty = [key for key, rows in table.items() if any(value is None for row in rows for value in row)]
         if empty:
             raise CharacteriseError(f"{where}: pin {pin} has no run for part of {', '.join(empty)}")

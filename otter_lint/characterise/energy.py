@@ -95,24 +95,24 @@ def check_quiet(run, values, vdd, where):
 def arc_tables(gate, grid, arc_runs, values, vdd, leakage, where):
     """Per pin, rise_power and fall_power of X in pJ: supply energy less half the load's CV2 on each edge.
 
-    The rise table takes the largest over the side states, like the delay tables.
+    Each table takes the largest over the side states, like the delay tables.
     """
     half_cv2 = [0.5 * load * vdd * vdd for load in grid.loads_pf]
     found = {}
     for pin in gate.inputs:
+        index = gate.position(pin)
         rows = len(grid.slews_ns)
         table = {key: [[None] * len(grid.loads_pf) for _ in range(rows)] for key in ("rise_power", "fall_power")}
         for run in (run for run in arc_runs if run.pin == pin):
             i, j = run.slew, run.load
             window = run.times["drop"] - run.times["rise"]
             energy = supply_energy_pj(run, values, "rise", vdd, leakage[(run.vector, 0)], window) - half_cv2[j]
-            current = table["rise_power"][i][j]
-            table["rise_power"][i][j] = energy if current is None else max(current, energy)
+            delay.slowest(table["rise_power"], i, j, energy)
             if "fall" in run.times:
-                index = gate.position(pin)
-                alone = tuple(int(k == index) for k in range(len(gate.inputs)))
+                raised = run.fall_vector[:index] + (1,) + run.fall_vector[index + 1:]
                 window = run.times["end"] - run.times["fall"]
-                table["fall_power"][i][j] = supply_energy_pj(run, values, "fall", vdd, leakage[(alone, 1)], window) - half_cv2[j]
+                energy = supply_energy_pj(run, values, "fall", vdd, leakage[(raised, 1)], window) - half_cv2[j]
+                delay.slowest(table["fall_power"], i, j, energy)
         if any(value is None for rows in table.values() for row in rows for value in row):
             raise CharacteriseError(f"{where}: pin {pin} has no energy for part of its grid")
         found[pin] = table

@@ -21,20 +21,30 @@ def name(vector, state):
     return "l" + "".join(str(level) for level in vector) + f"q{state}"
 
 
+def nets(gate):
+    """The nets whose levels prove a state: X, and xb where the gate holds its state on it."""
+    return ("x", "xb") if gate.hysteresis else ("x",)
+
+
 def runs(gate, vdd):
-    """One run a leakage state: the inputs held, xb released into the state, nothing else attached."""
+    """One run a leakage state: the inputs held, xb released into the state, nothing else attached.
+
+    A gate without hysteresis has one state for each input vector and nothing to release.
+    """
     found = []
     for vector, state in gate.states():
         waves = {pin: Wave(level) for pin, level in zip(gate.inputs, vector)}
-        target = Wave(1 - state)
-        release = Wave(1).move(RELEASE_STARTS_NS, 0, RELEASE_NS)
+        release = None
+        if gate.hysteresis:
+            release = (Wave(1 - state), Wave(1).move(RELEASE_STARTS_NS, 0, RELEASE_NS))
         run = Run(name(vector, state), "leakage", STOP_NS, STEP_NS, STEP_NS, waves, 0.001, "", vector, state,
-                  times={"late": LATE_NS, "end": STOP_NS}, release=(target, release))
+                  times={"late": LATE_NS, "end": STOP_NS}, release=release)
         late, end = f"{LATE_NS * 1e-9:.9g}", f"{STOP_NS * 1e-9:.9g}"
-        for net in ("x", "xb"):
+        for net in nets(gate):
             run.measure(f"{net}_late", f"find v({net}) at={late}")
             run.measure(f"{net}_end", f"find v({net}) at={end}")
-        run.measure("release_end", f"find v(release) at={end}")
+        if release:
+            run.measure("release_end", f"find v(release) at={end}")
         run.measure("i_vpwr", f"find i(vvpwr) at={end}")
         run.measure("i_vpb", f"find i(vvpb) at={end}")
         for pin, level in zip(gate.inputs, vector):
@@ -46,11 +56,11 @@ def runs(gate, vdd):
 
 def power_nw(gate, run, values, vdd, where):
     """Power drawn from the supplies and the high inputs at the end of the run, in nW, once the state is proved."""
-    if run.value(values, "release_end") != 0:
+    if run.release and run.value(values, "release_end") != 0:
         raise CharacteriseError(f"{where}: run {run.name}: xb is still forced at the end")
 
     # Check the state and that it stopped moving
-    for net, rail in (("x", run.state), ("xb", 1 - run.state)):
+    for net, rail in (("x", run.state), ("xb", 1 - run.state))[:len(nets(gate))]:
         late, end = run.value(values, f"{net}_late"), run.value(values, f"{net}_end")
         if abs(end - rail * vdd) > LEVEL * vdd:
             raise CharacteriseError(f"{where}: run {run.name}: {net} ends at {end:.3f} V, not within "

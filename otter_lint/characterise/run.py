@@ -27,6 +27,12 @@ def library_cells(config=CONFIG):
     return cells
 
 
+def lef_file(lef, cell):
+    """The LEF of a cell: CELL.lef in a folder, or a file that holds every macro, as the kit's does."""
+    lef = Path(lef)
+    return lef / f"{cell}.lef" if lef.is_dir() else lef
+
+
 def split(cells, lef):
     """Gates, by their Gate, and the cells with no signal pin, which the LEF shows."""
     found, plain = {}, []
@@ -39,11 +45,11 @@ def split(cells, lef):
 
         # Refuse a cell with signal pins that no gate definition describes
         try:
-            uses = read_pin_uses(lef / f"{cell}.lef").get(cell)
+            uses = read_pin_uses(lef_file(lef, cell)).get(cell)
         except QAError as error:
             raise CharacteriseError(str(error)) from None
         if uses is None:
-            raise CharacteriseError(f"{lef / f'{cell}.lef'} has no MACRO {cell}")
+            raise CharacteriseError(f"{lef_file(lef, cell)} has no MACRO {cell}")
         signals = sorted(pin for pin, use in uses.items() if use not in SUPPLY_USES)
         if signals:
             raise CharacteriseError(f"{cell} has signal pins {', '.join(signals)} but no threshold in its "
@@ -69,9 +75,12 @@ def main(args):
     started = time.monotonic()
     try:
         grid = chosen_grid(args.grid)
-        cells = args.cells or library_cells()
-        chosen = [corners.find(name) for name in dict.fromkeys(args.corner)] if args.corner else corners.signoff_corners()
-        options, gmin = corners.spice_options()
+        config = Path(args.config)
+        library = config.stem
+        cells = args.cells or library_cells(config)
+        known = corners.signoff_corners(config)
+        chosen = [corners.find(name, known + corners.table()) for name in dict.fromkeys(args.corner)] if args.corner else known
+        options, gmin = corners.spice_options(config)
         models = corners.models()
         lef = Path(args.lef)
         found, plain = split(cells, lef)
@@ -83,13 +92,13 @@ def main(args):
         print(f"characterise: FAILED: {error}", flush=True)
         return 1
 
-    print(f"characterise: {len(found)} gates and {len(plain)} cells with no signal pin at "
+    print(f"characterise {library}: {len(found)} gates and {len(plain)} cells with no signal pin at "
           f"{', '.join(corner.name for corner in chosen)}, grid {grid.size}, gmin {gmin:g}, {args.jobs} sessions at once",
           flush=True)
 
     # Remove the Liberty of an earlier run, so that a failed run leaves none
     for corner in chosen:
-        (Path(args.lib) / f"{liberty.LIBRARY}__{corner.name}.lib").unlink(missing_ok=True)
+        (Path(args.lib) / f"{library}__{corner.name}.lib").unlink(missing_ok=True)
 
     # Write each corner's header
     headers = {}
@@ -99,20 +108,27 @@ def main(args):
         headers[corner.name] = folder / "header.spice"
         headers[corner.name].write_text(corners.header(corner, options, models))
 
-    # Run one session a cell and corner
+    # Run one session a cell and corner, or read the model that the last session left
     lock = threading.Lock()
 
     def one(cell, corner):
         try:
-            model = session.characterise(cell, corner, grid, headers[corner.name], netlists / f"{cell}.spice",
-                                         out / corner.name / cell)
+            if args.from_models:
+                model = session.load(out / corner.name / cell / "model.json", cell, corner)
+            else:
+                model = session.characterise(cell, corner, grid, headers[corner.name], netlists / f"{cell}.spice",
+                                             out / corner.name / cell)
         except (CharacteriseError, OSError) as error:
             with lock:
                 print(f"characterise {cell} {corner.name}: FAILED: {error}", flush=True)
             return None
         with lock:
-            print(f"characterise {cell} {corner.name}: {model.runs} runs, wall {model.seconds:.1f} s, "
-                  f"core {model.cpu_seconds:.1f} s", flush=True)
+            if args.from_models:
+                print(f"characterise {cell} {corner.name}: read {out / corner.name / cell / 'model.json'}, "
+                      f"no simulation", flush=True)
+            else:
+                print(f"characterise {cell} {corner.name}: {model.runs} runs, wall {model.seconds:.1f} s, "
+                      f"core {model.cpu_seconds:.1f} s", flush=True)
         return model
 
     jobs = [(cell, corner) for corner in chosen for cell in found]
@@ -125,16 +141,19 @@ def main(args):
 
     # Write one Liberty a corner
     try:
-        areas = {cell: liberty.area_um2(lef / f"{cell}.lef") for cell in cells}
+        areas = {cell: liberty.area_um2(lef_file(lef, cell), cell) for cell in cells}
         for corner in chosen:
             entries = [(found[cell], models_found[(cell, corner)], areas[cell]) for cell in found]
-            path = Path(args.lib) / f"{liberty.LIBRARY}__{corner.name}.lib"
-            liberty.write(path, corner, grid, entries, [(cell, areas[cell]) for cell in plain], GENERATOR)
+            path = Path(args.lib) / f"{library}__{corner.name}.lib"
+            liberty.write(path, corner, grid, entries, [(cell, areas[cell]) for cell in plain], GENERATOR, library)
             print(f"characterise: wrote {path}", flush=True)
     except (CharacteriseError, OSError) as error:
         print(f"characterise: FAILED: {error}", flush=True)
         return 1
 
+    if args.from_models:
+        print(f"characterise: {len(jobs)} models read, wall {time.monotonic() - started:.1f} s", flush=True)
+        return 0
     core = sum(model.cpu_seconds for model in models_found.values())
     print(f"characterise: {len(jobs)} sessions, wall {time.monotonic() - started:.1f} s, core {core:.1f} s", flush=True)
     return 0

@@ -37,6 +37,28 @@ class Model:
         return json.dumps(data, indent=1) + "\n"
 
 
+def load(path, cell, corner):
+    """The Model that a finished session wrote, checked to be of this cell and corner."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path} does not exist, so {cell} was never characterised at {corner.name}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CharacteriseError(f"{path} cannot be read ({error})") from None
+    try:
+        model = Model(**{key: value for key, value in data.items() if key not in ("inputs_power", "leakage")},
+                      inputs_power={(entry.pop("pin"), tuple(entry.pop("vector")), entry.pop("state")): entry
+                                    for entry in data["inputs_power"]},
+                      leakage=[(tuple(entry["vector"]), entry["state"], entry["power_nw"]) for entry in data["leakage"]])
+    except (TypeError, KeyError, AttributeError) as error:
+        raise CharacteriseError(f"{path} is no model of a session ({error})") from None
+    if (model.cell, model.corner) != (cell, corner.name):
+        raise CharacteriseError(f"{path} holds {model.cell} at {model.corner}, not {cell} at {corner.name}")
+    model.slews_ns, model.loads_pf = tuple(model.slews_ns), tuple(model.loads_pf)
+    return model
+
+
 @dataclass
 class Plan:
     cell: str
@@ -70,14 +92,16 @@ def plan(cell, corner, grid, header_path, netlist_path, folder):
     except netlist.NetlistError as error:
         raise CharacteriseError(f"{cell}: {error}") from None
 
-    # Copy the cell with xb as a port
+    # Copy a cell that holds its state with xb as a port
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    probe = folder / f"{cell}_{bench.INNER}.spice"
-    try:
-        probe.write_text(netlist.probe_copy(cell, ports, body, bench.INNER))
-    except netlist.NetlistError as error:
-        raise CharacteriseError(f"{cell}: {error}") from None
+    probe, inner = netlist_path, None
+    if gate.hysteresis:
+        probe, inner = folder / f"{cell}_{bench.INNER}.spice", bench.INNER
+        try:
+            probe.write_text(netlist.probe_copy(cell, ports, body, bench.INNER))
+        except netlist.NetlistError as error:
+            raise CharacteriseError(f"{cell}: {error}") from None
 
     # Lay out every run
     vdd = corner.vdd
@@ -88,7 +112,8 @@ def plan(cell, corner, grid, header_path, netlist_path, folder):
     leak = leakage.runs(gate, vdd)
     title = f"{cell} characterisation at {corner.name}, grid {grid.size}"
     try:
-        text = bench.deck(title, Path(header_path).resolve(), probe.resolve(), cell, ports, gate.inputs, vdd, arcs + quiet + leak)
+        text = bench.deck(title, Path(header_path).resolve(), probe.resolve(), cell, ports, gate.inputs, vdd,
+                          arcs + quiet + leak, inner)
     except bench.BenchError as error:
         raise CharacteriseError(f"{cell}: {error}") from None
     return Plan(cell, gate, corner, text, arcs, quiet, leak)

@@ -1,15 +1,16 @@
 # Verilog timing models
 
 import argparse
+import functools
 import sys
 from dataclasses import dataclass
-from decimal import ROUND_HALF_UP, Decimal, InvalidOperation
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
-from liberty.parser import LibertyParserError, parse_liberty
-
+from otter_lint import libfile
 from otter_lint.characterise import grid as grids
 from otter_lint.characterise.errors import CharacteriseError
+from otter_lint.libfile import LibertyError, text
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 CELLS = REPOSITORY / "library" / "cells"
@@ -57,48 +58,25 @@ class Model:
     ports: set
 
 
-def text(value):
-    return value.value if hasattr(value, "value") else str(value)
-
-
-def numbers(value, where):
-    """Every number of a Liberty list attribute, rows joined, in file order, as written."""
-    parts = value if isinstance(value, list) else [value]
-    found = []
-    for part in ",".join(text(item) for item in parts).split(","):
+def translated(function):
+    """The function with a LibertyError of the shared reader raised as the CharacteriseError that main reports."""
+    @functools.wraps(function)
+    def checked(*args, **kwargs):
         try:
-            number = Decimal(part.strip())
-        except InvalidOperation:
-            raise CharacteriseError(f"{where}: {part.strip()!r} is not a number") from None
-        if not number.is_finite():
-            raise CharacteriseError(f"{where}: {part.strip()!r} is not a finite number")
-        found.append(number)
-    return found
+            return function(*args, **kwargs)
+        except LibertyError as error:
+            raise CharacteriseError(str(error)) from None
+    return checked
 
 
-def rows(value, width, where):
-    parts = value if isinstance(value, list) else [value]
-    found = [numbers(part, where) for part in parts]
-    short = [k for k, row in enumerate(found) if len(row) != width]
-    if short:
-        raise CharacteriseError(f"{where}: row {short[0]} holds {len(found[short[0]])} values, "
-                                f"not the {width} of index_2")
-    return found
+numbers = translated(libfile.numbers)
+rows = translated(libfile.rows)
 
 
 # Liberty
 
 def read_liberty(path):
-    try:
-        content = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"Liberty {path} cannot be read ({error})") from None
-    try:
-        library = parse_liberty(content)
-    except LibertyParserError as error:
-        raise CharacteriseError(f"Liberty {path} cannot be parsed ({error})") from None
-    if library.group_name != "library":
-        raise CharacteriseError(f"Liberty {path} holds a {library.group_name} group, not a library")
+    library = translated(libfile.read)(path)
 
     # Check the units that the delays and the grid point are named in
     time_unit = library.get("time_unit")

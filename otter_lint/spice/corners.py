@@ -84,8 +84,9 @@ def read_corner(entry, path):
     return Corner(name, process, values["vdd"], values["temp"])
 
 
-def signoff_corners(path=CONFIG):
-    """The [[corner]] entries of a signoff file and of the files that it includes, in order."""
+def merged_entries(path=CONFIG):
+    """The [[corner]] entries of a signoff file and of the files that it includes, merged by name, in order,
+    each with the file that first names it."""
     found, files, pending = [], [], [Path(path)]
     while pending:
         current = pending.pop(0)
@@ -119,7 +120,28 @@ def signoff_corners(path=CONFIG):
             merged[name], sources[name] = dict(entry), current
     if not merged:
         raise CornerError(f"{path} and the files it includes name no [[corner]]")
-    return tuple(read_corner(entry, sources[name]) for name, entry in merged.items())
+    return {name: (entry, sources[name]) for name, entry in merged.items()}
+
+
+def signoff_corners(path=CONFIG):
+    """The corners of a signoff file and of the files that it includes, in order."""
+    return tuple(read_corner(entry, source) for entry, source in merged_entries(path).values())
+
+
+def corner_libraries(name, path=CONFIG):
+    """The lib files of a signoff corner, relative to the project's root."""
+    entries = merged_entries(path)
+    if name not in entries:
+        raise CornerError(f"unknown corner {name}; the corners are {', '.join(entries)}")
+    entry, source = entries[name]
+    read_corner(entry, source)
+    libraries = entry.get("lib")
+    if libraries is None:
+        raise CornerError(f"{path} and the files it includes give corner {name} no lib")
+    libraries = [libraries] if isinstance(libraries, str) else libraries
+    if not isinstance(libraries, list) or not libraries or not all(isinstance(item, str) and item for item in libraries):
+        raise CornerError(f"{path}: corner {name} must name its lib as a file or a list of files")
+    return tuple(REPOSITORY / item for item in libraries)
 
 
 def table(path=CONFIG):

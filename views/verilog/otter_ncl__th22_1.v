@@ -63,8 +63,8 @@ module otter_ncl__th22_1 (
     otter_ncl__udp_th22 hysteresis0 (X, A, B);
 
     specify
-        (A => X) = (0.220, 0.312);
-        (B => X) = (0.223, 0.322);
+        (A => X) = (0.221, 0.314);
+        (B => X) = (0.225, 0.324);
     endspecify
 
 endmodule

@@ -77,9 +77,9 @@ module otter_ncl__th23_1 (
     otter_ncl__udp_th23 hysteresis0 (X, A, B, C);
 
     specify
-        (A => X) = (0.272, 0.582);
-        (B => X) = (0.283, 0.631);
-        (C => X) = (0.282, 0.543);
+        (A => X) = (0.274, 0.584);
+        (B => X) = (0.285, 0.632);
+        (C => X) = (0.284, 0.544);
     endspecify
 
 endmodule

@@ -99,10 +99,10 @@ module otter_ncl__th34w2_1 (
     otter_ncl__udp_th34w2 hysteresis0 (X, A, B, C, D);
 
     specify
-        (A => X) = (0.271, 0.850);
-        (B => X) = (0.328, 0.760);
-        (C => X) = (0.331, 0.797);
-        (D => X) = (0.339, 0.828);
+        (A => X) = (0.273, 0.851);
+        (B => X) = (0.330, 0.761);
+        (C => X) = (0.332, 0.799);
+        (D => X) = (0.341, 0.830);
     endspecify
 
 endmodule

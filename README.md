@@ -63,7 +63,8 @@ clears any `.venv` that it finds, so the new interpreter replaces the one of the
 
 The project needs `signoff` for its sign-off, because every check that the library is held to is run by
 `signoff run signoff/otter_ncl.toml`. The last line of that run is the verdict, and only a run whose last line
-is SIGNOFF PASS is signed off.
+is SIGNOFF PASS is signed off. The Liberty that the characteriser writes for the kit counterparts is held to
+the kit's own tables by `signoff run signoff/kit_models.toml`, which is read the same way.
 
 | last line | exit code | meaning |
 |---|---|---|
@@ -86,7 +87,8 @@ make test
 
 `make` creates the Python environment, builds the GDS and LEF of every cell into `build/`, runs otter-lint's
 own checks on them and on sky130_fd_sc_hd, routes the block, characterises the gates into Liberty and Verilog
-timing models, runs the sign-off and prints the open items. `make test` runs the unit tests first and then does
+timing models, characterises their kit counterparts the same way, runs both sign-off configurations, writes
+the comparison with the kit and prints the open items. `make test` runs the unit tests first and then does
 the same. It is the command
 that CI runs, through `.ci/run`. That script installs make and rsync when they are missing, fails when `signoff` or
 one of the EDA tools above is not on PATH, and runs `make test` with an empty temporary HOME, so nothing in
@@ -94,28 +96,31 @@ your home folder is read.
 
 | target | what it does |
 |---|---|
-| `all` | the default: `venv`, `layout`, `qa`, `block`, `kit-extract`, `characterise`, `study-hd`, `signoff` and `pending` |
-| `test` | `venv`, `unit`, `layout`, `qa`, `block`, `kit-extract`, `characterise`, `study-hd`, `signoff` and `pending`, in that order, stopping at the first failure |
+| `all` | the default: `venv`, `layout`, `qa`, `block`, `kit-extract`, `characterise`, `kit-characterise`, `study-hd`, `signoff`, `signoff-kit`, `kit-comparison` and `pending` |
+| `test` | `venv`, `unit` and then the same as `all`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
 | `qa` | runs `otter-lint check`, the grid, wells and pin access checks, on every otter_ncl cell in `build/`, and fails on any finding; then `otter-lint openroad-access`, which compares the pin access check with OpenROAD's pin access on one instance of each cell (files in `build/qa/openroad/`) |
 | `extract` | writes `build/extracted/CELL.spice` of every cell with `signoff extract` |
 | `characterise` | runs `extract`, then `otter-lint characterise`, one ngspice session for each gate and corner with `JOBS` at once (default: every core), which writes `build/lib/otter_ncl__CORNER.lib` (sessions in `build/characterise/`), and the Verilog timing models `build/verilog/CELL.v` from the tt Liberty |
-| `views` | rebuilds the layout and the timing and power views, and copies them to `views/lef/`, `views/lib/` and `views/verilog/` |
+| `kit-characterise` | runs `kit-extract`, then `otter-lint characterise --config signoff/kit_models.toml` on and2_1, and3_1 and maj3_1 at tt and ss, which writes `build/kit/lib/kit_models__CORNER.lib` |
+| `views` | rebuilds the layout and the timing and power views, and copies them to `views/lef/`, `views/lib/`, `views/verilog/` and `views/kit/` |
 | `block` | places and routes the full adder `block/fa` in OpenROAD, one stage at a time, streams its GDS with KLayout and runs `block-sim` (files in `build/block/fa/`) |
 | `block-floorplan` to `block-final` | one OpenROAD stage of the block each (`floorplan`, `tapcell`, `pdn`, `place`, `fill`, `route`, `final`), reading the database that the stage before wrote |
 | `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
 | `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/7_final.v` |
-| `kit-extract` | writes `build/extracted/` netlists of sky130_fd_sc_hd__and2_1 and maj3_1 with `signoff extract`, for the hold and leakage benches |
+| `kit-extract` | writes `build/extracted/` netlists of sky130_fd_sc_hd__and2_1, and3_1 and maj3_1 with `signoff extract signoff/kit_models.toml`, for the benches and the kit's Liberty |
 | `study-hd` | runs `otter-lint study`: the grid, wells and pin access checks on all 437 cells of sky130_fd_sc_hd, and signoff's `drc`, `lef` and `abutment` on the kit cells of `signoff/hd.toml`; it writes `HD_REPORT` (default `build/study/hd/hd_findings.md`) and fails only when it could not run |
 | `study-leakage` | the NULL leakage study of TH22, TH23 and TH34w2 beside and2_1 and maj3_1, with `STUDY_JOBS` ngspice sessions at once (default 4); writes `build/study/leakage/` and is not part of `test` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml -v`, which prints every item that passed too, and when that exits non-zero prints the open items and fails |
+| `signoff-kit` | runs `signoff run signoff/kit_models.toml -v`, which holds the kit cells' tt Liberty to the kit's own tables, and fails like `signoff` |
+| `kit-comparison` | writes `KIT_REPORT` (default `build/report/kit_comparison.md`), the gates beside their kit counterparts from both Liberty files of each corner; it fails when its median error against the kit's tt tables differs from signoff's `reference` figure by more than 0.1 points |
 | `pending` | prints `signoff/pending`, and fails when the file is missing |
 | `clean` | removes `build/` |
 
 The files in `views/` are committed, and signoff's `rebuilt` check compares them with the ones just built
-(Liberty figures within 1 %). When you change a cell or the characteriser, run `make views` and commit the new
+(Liberty figures within 1 %), in `signoff/otter_ncl.toml` and, for `views/kit/`, in `signoff/kit_models.toml`. When you change a cell or the characteriser, run `make views` and commit the new
 views with it. To build only some cells, name
 them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
@@ -123,13 +128,13 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the hold and NULL leakage bench (`bench/dc.py`) and the leakage study (`study/`) |
-| `library/` | `template.toml` with the row's rules, and `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json` |
-| `signoff/` | the sign-off configuration `otter_ncl.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the Liberty reader (`libfile.py`), the hold and NULL leakage bench (`bench/dc.py`), the leakage study (`study/`) and the kit comparison report (`report/`) |
+| `library/` | `template.toml` with the row's rules, `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json`, and `kit/FAMILY/definition.json` for the kit counterparts that the characteriser runs |
+| `signoff/` | the sign-off configuration `otter_ncl.toml`, the kit counterparts' configuration `kit_models.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
 | `tests/` | unit tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
-| `doc/` | the user guide (`guide.md`), the leakage study (`leakage.md`), the findings on sky130_fd_sc_hd (`reports/hd_findings.md`) and the design review table (`design_review.rst`) |
-| `views/` | the committed LEF, Liberty of each corner (`lib/`) and Verilog timing models (`verilog/`) |
+| `doc/` | the user guide (`guide.md`), the leakage study (`leakage.md`), the comparison with the kit (`kit_comparison.md`), the findings on sky130_fd_sc_hd (`reports/hd_findings.md`) and the design review table (`design_review.rst`) |
+| `views/` | the committed LEF, Liberty of each corner (`lib/`), Verilog timing models (`verilog/`) and the kit counterparts' Liberty (`kit/`) |
 
 ## Budget
 

@@ -631,11 +631,17 @@ to the ones that CI has just built. Each file's first line says that it is gener
 | `characterise` | `otter-lint characterise` runs one ngspice session for each gate and corner on that netlist, with the gmin of `[spice] options`, and writes `build/lib/otter_ncl__CORNER.lib` |
 | `verilog` | `python -m otter_lint.characterise.verilog` writes `build/verilog/CELL.v` from the tt Liberty |
 
-The characteriser reads the corners from `signoff/otter_ncl.limits.toml`, and each gate's inputs, weights and
-threshold from its `definition.json`. Its sessions run in parallel (`--jobs`, by default 4, and `make` gives
-it every core). A session prints one line when it ends, with its wall and core time, and any failed
-measurement, unsettled node or lost state fails the cell and writes no Liberty. `--grid 3x3` takes a smaller
-grid spread over the default one, for a quick look.
+The characteriser reads its cells, corners and gmin from the signoff configuration that `--config` names
+(by default `signoff/otter_ncl.toml` with its locked limits), and each gate's inputs, weights and threshold
+from its `definition.json`. The Liberty takes the configuration's name, so `otter_ncl.toml` gives
+`otter_ncl__CORNER.lib`. Its sessions run in parallel (`--jobs`, by default 4, and `make` gives it every
+core). A session prints one line when it ends, with its wall and core time, and any failed measurement,
+unsettled node or lost state fails the cell and writes no Liberty. `--grid 3x3` takes a smaller grid spread
+over the default one, for a quick look.
+
+Each session leaves its figures in `build/characterise/CORNER/CELL/model.json`. `--from-models` writes the
+Liberty again from those files with no simulation, which takes well under a second. Use it when you change
+only the Liberty writer.
 
 ### Grid and thresholds
 
@@ -649,6 +655,14 @@ ramp from rail to rail, so a slew of 10 ps is a ramp of 16.7 ps.
 | load (pF) | 0.0005, 0.00130547, 0.00340849, 0.00889933, 0.0232356 |
 
 `max_capacitance` on X is the largest load of the grid, so that a timer does not extrapolate past it.
+
+Every transient of an arc or an input toggle runs with a largest time step of 5 ps. With 20 ps, ngspice's step
+control let the 20 % and 80 % points of a fast output edge fall between time points, and the output slews
+read high. On sky130_fd_sc_hd__and2_1 at tt the worst slew over the grid was 28 % (8.2 ps) above a run at a
+0.5 ps step, and on TH22 5.1 % (4.4 ps). At 5 ps the worst were 2.4 % (0.71 ps) and 0.33 % (0.30 ps), and the
+delays were within 0.61 %. These figures are from one set of sessions on the extracted netlists at tt, run
+on the change before it was committed. The finer step costs about three times the CPU time of each session
+(TH22 2.1 and TH34w2 3.9 times at tt, in the README's budget).
 
 ### State and function
 
@@ -674,7 +688,8 @@ X has one timing group for each input, positive unate, with `cell_rise`, `rise_t
 `fall_transition`. X rises when an input completes the set condition, which it can do from several levels of
 the other inputs. The rise tables hold, at every grid point, the slowest of these side states, because a
 timer takes the table for any of them. X falls when the last input falls, so the fall tables are measured with
-every other input low.
+every other input low. A cell without hysteresis, such as the kit counterparts below, falls from the same side
+states from which it rises, and its fall tables hold the slowest of those.
 
 | gate | side states for the rise of each input |
 |---|---|
@@ -723,8 +738,8 @@ state.
 
 ```
 specify
-    (A => X) = (0.220, 0.312);
-    (B => X) = (0.223, 0.322);
+    (A => X) = (0.221, 0.314);
+    (B => X) = (0.225, 0.324);
 endspecify
 ```
 
@@ -738,18 +753,18 @@ can read their size from either view.
 
 ### Results
 
-The figures below are from the views in `views/lib/` of commit 129c837, which signoff's `rebuilt` check held
-equal to the views that `.ci/run` built on a clean clone of that commit. The delays are the slowest input's at
-the Verilog grid point.
+The figures below are from the views in `views/lib/`, written by `make characterise` on the change that added
+the 5 ps step, before it was committed, and held to the views that CI builds by signoff's `rebuilt` check. The
+delays are the slowest input's at the Verilog grid point.
 
 | cell | corner | leakage states | NULL (pW) | highest state (pW) | `cell_leakage_power` (pW) | input capacitance (fF) | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| `otter_ncl__th22_1` | tt_025C_1v80 | 6 | 0.02036 | 0.1068 | 0.06252 | 2.48 to 3.06 | 223 | 322 |
-| `otter_ncl__th23_1` | tt_025C_1v80 | 11 | 0.02203 | 0.1068 | 0.07018 | 2.46 to 2.69 | 283 | 631 |
-| `otter_ncl__th34w2_1` | tt_025C_1v80 | 23 | 0.02281 | 0.1049 | 0.07078 | 2.36 to 2.65 | 339 | 850 |
-| `otter_ncl__th22_1` | ss_100C_1v60 | 6 | 3.303 | 5.066 | 3.966 | 2.35 to 2.86 | 474 | 704 |
-| `otter_ncl__th23_1` | ss_100C_1v60 | 11 | 4.578 | 9.847 | 5.939 | 2.33 to 2.51 | 596 | 1401 |
-| `otter_ncl__th34w2_1` | ss_100C_1v60 | 23 | 4.579 | 14.68 | 6.082 | 2.23 to 2.47 | 754 | 1933 |
+| `otter_ncl__th22_1` | tt_025C_1v80 | 6 | 0.02036 | 0.1068 | 0.06252 | 2.48 to 3.02 | 225 | 324 |
+| `otter_ncl__th23_1` | tt_025C_1v80 | 11 | 0.02203 | 0.1068 | 0.07018 | 2.49 to 2.67 | 285 | 632 |
+| `otter_ncl__th34w2_1` | tt_025C_1v80 | 23 | 0.02281 | 0.1049 | 0.07078 | 2.39 to 2.62 | 341 | 851 |
+| `otter_ncl__th22_1` | ss_100C_1v60 | 6 | 3.303 | 5.066 | 3.966 | 2.36 to 2.86 | 476 | 706 |
+| `otter_ncl__th23_1` | ss_100C_1v60 | 11 | 4.578 | 9.847 | 5.939 | 2.38 to 2.52 | 599 | 1402 |
+| `otter_ncl__th34w2_1` | ss_100C_1v60 | 23 | 4.579 | 14.68 | 6.082 | 2.27 to 2.46 | 756 | 1933 |
 
 The fall is the slow edge, because the reset network is a series stack of hvt pfets, one for each input.
 
@@ -765,6 +780,36 @@ capacitances, three leakage states and each pin's rise plus fall energy, and `li
 | held-state leakage of TH22 at both values of IQ | `tests/test_characterise_second.py` | an operating point of both states with every node set, at tt and ss, within 2 % |
 | energy of TH22's input A, B and IQ low | `tests/test_characterise_second.py` | a hand calculation of the charge that A couples into the supply-tied nodes, within 35 %, with the sign of each edge |
 | limits, the slowest side state, failed runs | `tests/test_characterise.py` | a case just past each limit, unequal side states in both orders, and garbled or missing ngspice output, which must fail the cell |
+| cells without hysteresis | `tests/test_characterise_kit.py` | the kit's own function of X for and2_1, and3_1 and maj3_1, the slowest fall side and the largest fall energy in both orders, a deck with no inner node, and a Liberty written again by `--from-models` equal to the first |
+| NULL leakage of every gate | `dc_CELL`, a signoff bench | its own DC operating point, within 10 % (see "Benches") |
+
+### Kit counterparts
+
+The same characteriser writes Liberty for the kit cells that the gates are compared with: and2_1 beside TH22,
+maj3_1 beside TH23 and and3_1 beside TH33. It has no code of its own for them. Each of the three is a
+threshold function without hysteresis, so each has a `definition.json` in `library/kit/` with its weights,
+threshold and `"hysteresis": false`. X is then the threshold function itself, written as the Liberty
+`function` of X, with no statetable and no IQ.
+
+| stage | what it does |
+|---|---|
+| `kit-extract` | `signoff extract signoff/kit_models.toml` writes `build/extracted/CELL.spice` of the three kit cells |
+| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml` at tt and ss, with the kit's LEF for the areas, writes `build/kit/lib/kit_models__CORNER.lib` |
+| `signoff-kit` | `signoff run signoff/kit_models.toml`, the configuration of kind `models` that holds the tt Liberty to the kit's own tables |
+| `kit-comparison` | writes `build/report/kit_comparison.md`, the gates beside their kit cells from both Liberty files (`doc/kit_comparison.md`) |
+
+`signoff/kit_models.toml` includes the locked `signoff/kit_models.limits.toml`, which holds tt only. signoff
+runs `liberty`, `logic` and `arcs` on the kit cells there, and its `reference` check holds the median error
+of every delay and slew against the kit's own tt tables to at most 10 %. The kit's shipped ss tables
+disagree with its own extracted cells (finding R19), so the ss Liberty is not given to signoff. It is
+written for the report, which gives its measured difference from the kit's ss tables. The committed copies are
+in `views/kit/`, and `[[rebuilt]]` of `signoff/kit_models.toml` holds them to the built ones.
+
+The first run of this configuration found the characteriser's 20 ps time step (see "Grid and thresholds"):
+`arcs` failed 19 of 92 items, every one an output slew 5 to 22 % above signoff's own run at a light load. With
+the 5 ps step, the run of `signoff run signoff/kit_models.toml -v` on the change before it was committed
+passed every check: `arcs` 92 of 92 items, `logic` 3 of 3 and `reference` at a median of 5.09 % over 960 entries
+(maj3_1 the furthest at 6.55 %).
 
 ## Benches
 
@@ -791,6 +836,8 @@ rails at 30 us, and the bench fails as undecided when either has moved by more t
 | `null_leakage_pw` | VDD times the current from VPWR and VPB with every input low | printed only |
 | `kit_null_leakage_pw` | the same for and2_1 (TH22) or maj3_1 (TH23), in the same session | printed only |
 | `null_leakage_ratio` | the gate's NULL leakage over its kit cell's | at most 1, a stretch row |
+| `null_leakage_liberty_pw` | the NULL state's `leakage_power` in the Liberty of the corner | printed only |
+| `null_leakage_error_pct` | the difference between the two NULL figures, in percent of the bench's own | at most 10 |
 
 The hold test is a transient and not a DC sweep of the tie down to zero, because such a sweep fell back to
 gmin stepping in the HSPICE mode that signoff uses, at gmin 1e-18 and even at 1e-12, and gmin stepping
@@ -798,9 +845,37 @@ settled seven held states of TH34w2 at tt on the wrong side. Every run of the be
 of 1e-18, and the NULL leakage is a DC operating point after the transient. `make kit-extract` writes the kit
 cells' netlists that the bench reads, before the sign-off run.
 
+The bench is the independent check of the Liberty's NULL leakage. Before it simulates, it reads the `lib` of
+its corner from `signoff/otter_ncl.toml`, finds the cell in exactly one of those files, and takes the one
+`leakage_power` group whose `when` holds with every input low and IQ low. A Liberty that is missing or can't be
+parsed, a cell missing from it, no such group or two of them, a `when` that can't be read, an unknown
+`leakage_power_unit` or a value of zero or less stops the bench with `FAILED` and no figure. The Liberty
+takes its NULL state from a 30 us transient on the cell's own supplies (see "Leakage"), and the bench from
+an operating point after its hold transient, so the two methods differ. They agreed within 3.1 % at tt and
+0.014 % at ss in `signoff sim` runs of the three benches on the change before it was committed, and the
+sign-off run of the same change gave the same errors:
+
+| gate | corner | bench (pW) | Liberty (pW) | `null_leakage_error_pct` |
+|---|---|---|---|---|
+| TH22 | tt_025C_1v80 | 0.020096 | 0.020358 | 1.31 |
+| TH23 | tt_025C_1v80 | 0.021377 | 0.022025 | 3.03 |
+| TH34w2 | tt_025C_1v80 | 0.022920 | 0.022809 | 0.48 |
+| TH22 | ss_100C_1v60 | 3.3029 | 3.3030 | 0.0014 |
+| TH23 | ss_100C_1v60 | 4.5773 | 4.5780 | 0.014 |
+| TH34w2 | ss_100C_1v60 | 4.5795 | 4.5794 | 0.0010 |
+
 The fault `th22_hold_cut` (`tests/faults/th22_hold_cut.patch`) removes the X-gated hold nfet `MNHX` from the
 TH22 schematic and recipe. signoff's `faults` check plants it in a copy, rebuilds TH22 alone, and requires
 `dc_th22` to fail. It fails at tt and at ss, with the states A=1, B=0 and A=0, B=1 from X=1.
+
+The fault `liberty_leakage_halved` (`tests/faults/liberty_leakage_halved.patch`) makes the Liberty writer halve
+the NULL state's `leakage_power` of every gate. Its build is `otter-lint characterise --from-models`, which
+writes the Liberty again from the measurements in `build/characterise` with no simulation (finding R9).
+signoff requires `spec:dc_th22_null_leakage_error_pct` to fail, and it did at tt (49.35 %) and ss (50.00 %). The
+second entry, `liberty_leakage_halved_arcs`, requires signoff's `arcs` to fail on the same patch. On a copy
+with the patch applied, `signoff run --only arcs` failed the NULL leakage item of all three gates at both
+corners (TH22 at tt: 0.01018 pW in the Liberty, 0.02028 pW in signoff's run), run on the change before it was
+committed.
 
 ## Benches to come
 
@@ -856,7 +931,7 @@ and row pairs (the lower left corner moved from 2.72, 2.72 um to 2.76, 4.76 um),
 | total | 104 |
 
 The Liberty and Verilog timing models of the gates are described under "Timing and power views". Each cell will
-get a datasheet in `doc/`, and the comparison with sky130_fd_sc_hd will go in `doc/reports/`. The findings of the QA checks on sky130_fd_sc_hd are in `doc/reports/hd_findings.md`. The
+get a datasheet in `doc/`. The gates beside their sky130_fd_sc_hd counterparts are in `doc/kit_comparison.md`. The findings of the QA checks on sky130_fd_sc_hd are in `doc/reports/hd_findings.md`. The
 NULL leakage, delay, energy and area of TH22, TH23 and TH34w2 beside and2_1 and maj3_1 are in
 `doc/leakage.md`. The time of each CI stage is in the README's budget table. The design review and the run or
 test that closes each of its findings are in `doc/design_review.rst`.
