@@ -69,7 +69,7 @@ kit-characterise: kit-extract
 
 # The gates beside their kit counterparts, from both Liberty files of each corner
 KIT_REPORT ?= build/report/kit_comparison.md
-RUN ?= make $(shell git describe --always --dirty 2>/dev/null || echo outside git) on $(shell date -u +%F)
+RUN ?= make at commit $(shell git describe --always --dirty 2>/dev/null || echo outside git) on $(shell date -u +%F)
 
 kit-comparison: $(VENV)
 	$(STAGE) kit-comparison -- $(PY) -m otter_lint.report.kit_comparison --out $(KIT_REPORT) \

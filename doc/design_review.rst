@@ -113,9 +113,9 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        ``liberty_leakage_halved_arcs``) writes the Liberty again with ``otter-lint characterise
        --from-models`` from the measurements in ``build/characterise``, with no simulation.
        ``tests/test_characterise_kit.py`` holds the Liberty so written equal to the first
-       (``test_liberty_again_from_the_models``, with ngspice off the PATH). signoff's ``faults`` stage passed
-       all six entries in the sign-off run on that change before it was committed; its time is printed in
-       CI. ``th23w2_weight_swap`` waits for TH23w2.
+       (``test_liberty_again_from_the_models``, with ngspice off the PATH). signoff's ``faults`` check passed
+       all six entries in ``.ci/run`` on a clean clone of main at commit aa11c04, and the ``signoff`` stage,
+       faults included, took 42.7 s of wall time and 179.2 s of CPU there. ``th23w2_weight_swap`` waits for TH23w2.
    * - R10
      - The four-input NULL-DATA-NULL run has 748 sequences and 5,576 edges at a 1 ps step, about 33 to 60
        minutes for TH34w2 at ss.
@@ -230,10 +230,11 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        Liberty of the kit cells is written for the comparison report, which gives its measured difference
        from the kit's ss tables.
      - Closed. ``make test`` runs ``kit-characterise`` (and2_1, and3_1 and maj3_1 at tt and ss) and
-       ``signoff-kit``, ``signoff run signoff/kit_models.toml -v``. On the change before it was committed that
-       run passed ``reference`` at a median error of 5.09 % over 960 delays and slews (maj3_1 the furthest at
-       6.55 %), with ``arcs`` 92 of 92 and ``logic`` 3 of 3. ``doc/kit_comparison.md`` gives the ss medians
-       against the kit's shipped tables. The first run of the configuration also found the characteriser's
+       ``signoff-kit``, ``signoff run signoff/kit_models.toml -v``. In ``.ci/run`` on a clean clone of main at
+       commit aa11c04 that run passed ``reference`` at a median error of 5.09 % over 960 delays and slews
+       (maj3_1 the furthest at 6.55 %), with ``arcs`` 92 of 92 and ``logic`` 3 of 3. ``doc/kit_comparison.md``,
+       from the same run, gives the ss median against the kit's shipped tables as 10.02 % (and2_1 the
+       furthest at 11.06 %), and its own tt median agreed with signoff's to four decimals. The first run of the configuration also found the characteriser's
        20 ps time step, which read fast output slews up to 28 % high, and the step is now 5 ps (the guide's
        "Grid and thresholds").
    * - S1

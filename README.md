@@ -145,52 +145,60 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 27.2 s | 26.5 s |
-| `unit` | the unit tests, among them short ngspice runs of the bench, the study and the characteriser, and one OpenROAD pin access run | 119.7 s | 126.4 s |
-| `layout` | the layout generator on every cell, and the site LEF | 4.1 s | 5.8 s |
-| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 0.7 s | 1.5 s |
-| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 6.5 s | 7.4 s |
-| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.1 s | 0.1 s |
-| `block-tapcell` | tap cells | 0.2 s | 0.2 s |
-| `block-pdn` | power grid | 0.1 s | 0.1 s |
+| `venv` | creating `.venv` and installing the pinned packages | 30.0 s | 29.2 s |
+| `unit` | the unit tests, among them short ngspice runs of the bench, the study and the characteriser, and one OpenROAD pin access run | 152.5 s | 160.4 s |
+| `layout` | the layout generator on every cell, and the site LEF | 5.4 s | 7.2 s |
+| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 0.9 s | 1.8 s |
+| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 7.5 s | 8.4 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.3 s | 0.3 s |
+| `block-tapcell` | tap cells | 0.2 s | 0.3 s |
+| `block-pdn` | power grid | 0.2 s | 0.2 s |
 | `block-place` | placement and `check_power_grid` | 0.2 s | 0.2 s |
 | `block-fill` | fillers | 0.2 s | 0.2 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 5.2 s | 8.7 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 7.5 s | 11.9 s |
 | `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
-| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.1 s | 0.1 s |
-| `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
+| `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.2 s | 0.2 s |
+| `block-stream` | GDS of the block with KLayout | 0.2 s | 0.2 s |
 | `block-sim` | the testbench on the routed netlist | 0.1 s | 0.1 s |
-| `kit-extract` | `signoff extract` of and2_1 and maj3_1 | 1.4 s | 2.7 s |
-| `extract` | `signoff extract` of every otter_ncl cell | 1.4 s | 4.2 s |
-| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 61.3 s | 190.0 s |
-| `verilog` | the Verilog timing models from the tt Liberty | 0.8 s | 1.6 s |
-| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 13.7 s | 28.0 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml -v` | 21.8 s | 91.2 s |
+| `kit-extract` | `signoff extract signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 | 2.2 s | 4.4 s |
+| `extract` | `signoff extract` of every otter_ncl cell | 2.4 s | 5.8 s |
+| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 207.9 s | 652.7 s |
+| `verilog` | the Verilog timing models from the tt Liberty | 0.9 s | 1.8 s |
+| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 88.2 s | 280.8 s |
+| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 18.1 s | 36.4 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with six faults | 42.7 s | 179.2 s |
+| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 6.2 s | 15.6 s |
+| `kit-comparison` | the comparison report from both Liberty files of each corner | 1.7 s | 2.6 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit 129c837 on 2026-12-20, on an 8-core
+These figures come from `.ci/run` on a clean clone of main at commit aa11c04 on 2026-12-20, on an 8-core
 machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block, the hold and leakage benches,
-the QA checks, the OpenROAD pin access comparison, the kit study and the characteriser. The stages add up to
-265 s of wall time and 496 s of CPU time, and the run ended with SIGNOFF PASS. The run has not been timed on 2
-cores, but its CPU time is far inside the 100 core-minutes, and the characteriser's 190 s of CPU would take
-about 95 s there. `make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time
-with `STUDY_JOBS=7` at commit 1ce5e13.
+the QA checks, the OpenROAD pin access comparison, the kit study, the characteriser and the kit counterparts.
+The stages add up to 576 s of wall time and 1,400 s (23.3 minutes) of CPU time, and the run ended with
+SIGNOFF PASS for both configurations. The run has not been timed on 2 cores, but its CPU time is within a
+quarter of the 100 core-minutes. The two characterisation stages take 933 s of it, because every transient of
+an arc or a toggle now runs at a time step of 5 ps (the guide's "Grid and thresholds"), which cost about 3.4
+times the CPU time of the 20 ps step at commit 129c837 (190 s). On 2 cores they would take about 470 s.
+`make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time with
+`STUDY_JOBS=7` at commit 1ce5e13.
 
 The characteriser's time grows with its grid. Each session loads the models once (about 4.5 s) and then
-spends about 0.08 s of CPU on each run, which is one transient of an arc at one grid point, of an input
-toggled with X held, or of a leakage state. The table gives the CPU time of one session, the mean of tt and ss,
-from `otter-lint characterise --grid G --jobs 6` at commit 129c837.
+spends about 0.3 s of CPU on each run, which is one transient of an arc at one grid point, of an input
+toggled with X held, or of a leakage state. The table gives the CPU time of one session, the mean of tt and ss.
+The 6x5 row is from the CI run at commit aa11c04, and the others from `otter-lint characterise --grid G
+--jobs 6` on that commit's code (with `--config signoff/kit_models.toml` and both corners for the kit cells).
 
-| grid | TH22 runs | TH22 | TH23 runs | TH23 | TH34w2 runs | TH34w2 |
+| grid | TH22 | TH23 | TH34w2 | and2_1 | and3_1 | maj3_1 |
 |---|---|---|---|---|---|---|
-| 1x1 | 12 | 5.0 s | 29 | 6.5 s | 73 | 8.7 s |
-| 2x2 | 22 | 6.7 s | 59 | 9.5 s | 147 | 17.2 s |
-| 4x3 | 46 | 7.6 s | 131 | 15.2 s | 319 | 29.6 s |
-| 6x5 (the default) | 90 | 10.6 s | 263 | 24.2 s | 611 | 50.6 s |
+| 1x1 | 8.1 s (12 runs) | 10.4 s (29) | 17.8 s (73) | 5.9 s (8) | 6.4 s (20) | 7.8 s (20) |
+| 2x2 | 10.7 s (22) | 21.7 s (59) | 48.6 s (147) | 7.9 s (16) | 10.9 s (38) | 19.1 s (44) |
+| 4x3 | 18.4 s (46) | 46.2 s (131) | 103.4 s (319) | 11.7 s (36) | 18.9 s (80) | 38.4 s (104) |
+| 6x5 (the default) | 32.6 s (90) | 87.9 s (263) | 204.9 s (611) | 18.5 s (76) | 35.0 s (152) | 85.8 s (224) |
 
-On the default grid the twelve cells of the specification come to about 175 s of CPU at one corner, counting
-TH33 and TH23w2 like TH23, TH22n and TH22d at half again TH22, INV_1 and BUF_2 at 6 s each, and no session for
-TIE, TAP and FILL. Two corners are then about 6 core-minutes, within the target of 10 minutes on 8 cores, and
-the wall time is bounded by the TH34w2 session of about a minute. Four corners would be about 12 core-minutes.
+On the default grid the twelve cells of the specification come to about 620 s of CPU at one corner,
+counting TH33 and TH23w2 like TH23, TH22n and TH22d at half again TH22, and INV_1 and BUF_2 at 10 s each, and
+no session for TIE, TAP and FILL. Two corners are then about 21 core-minutes, and the kit counterparts add
+about 5 more. On 8 cores the wall time is bounded by the TH34w2 session of about 3.5 minutes, and on 2 cores
+the characterisation alone takes about 13 minutes of the hour.
 
 Every added cell, drive or corner is charged against this budget before it lands.

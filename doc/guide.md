@@ -661,8 +661,9 @@ control let the 20 % and 80 % points of a fast output edge fall between time poi
 read high. On sky130_fd_sc_hd__and2_1 at tt the worst slew over the grid was 28 % (8.2 ps) above a run at a
 0.5 ps step, and on TH22 5.1 % (4.4 ps). At 5 ps the worst were 2.4 % (0.71 ps) and 0.33 % (0.30 ps), and the
 delays were within 0.61 %. These figures are from one set of sessions on the extracted netlists at tt, run
-on the change before it was committed. The finer step costs about three times the CPU time of each session
-(TH22 2.1 and TH34w2 3.9 times at tt, in the README's budget).
+on the change before it was committed. The finer step costs about 3.4 times the CPU time: the `characterise`
+stage took 652.7 s of CPU in the CI run at commit aa11c04, against 190.0 s at commit 129c837 (the README's
+budget).
 
 ### State and function
 
@@ -807,9 +808,9 @@ in `views/kit/`, and `[[rebuilt]]` of `signoff/kit_models.toml` holds them to th
 
 The first run of this configuration found the characteriser's 20 ps time step (see "Grid and thresholds"):
 `arcs` failed 19 of 92 items, every one an output slew 5 to 22 % above signoff's own run at a light load. With
-the 5 ps step, the run of `signoff run signoff/kit_models.toml -v` on the change before it was committed
-passed every check: `arcs` 92 of 92 items, `logic` 3 of 3 and `reference` at a median of 5.09 % over 960 entries
-(maj3_1 the furthest at 6.55 %).
+the 5 ps step, the stage `signoff-kit` of `.ci/run` on a clean clone of main at commit aa11c04 passed every
+check: `arcs` 92 of 92 items, `logic` 3 of 3, `liberty` 16 of 16 and `reference` at a median of 5.09 % over 960
+entries (maj3_1 the furthest at 6.55 %).
 
 ## Benches
 
@@ -853,7 +854,8 @@ parsed, a cell missing from it, no such group or two of them, a `when` that can'
 takes its NULL state from a 30 us transient on the cell's own supplies (see "Leakage"), and the bench from
 an operating point after its hold transient, so the two methods differ. They agreed within 3.1 % at tt and
 0.014 % at ss in `signoff sim` runs of the three benches on the change before it was committed, and the
-sign-off run of the same change gave the same errors:
+`signoff` stage of `.ci/run` at commit aa11c04 gave the same errors (`make signoff` prints them for each corner
+from signoff's `spec/values.csv`):
 
 | gate | corner | bench (pW) | Liberty (pW) | `null_leakage_error_pct` |
 |---|---|---|---|---|
@@ -871,11 +873,11 @@ TH22 schematic and recipe. signoff's `faults` check plants it in a copy, rebuild
 The fault `liberty_leakage_halved` (`tests/faults/liberty_leakage_halved.patch`) makes the Liberty writer halve
 the NULL state's `leakage_power` of every gate. Its build is `otter-lint characterise --from-models`, which
 writes the Liberty again from the measurements in `build/characterise` with no simulation (finding R9).
-signoff requires `spec:dc_th22_null_leakage_error_pct` to fail, and it did at tt (49.35 %) and ss (50.00 %). The
-second entry, `liberty_leakage_halved_arcs`, requires signoff's `arcs` to fail on the same patch. On a copy
-with the patch applied, `signoff run --only arcs` failed the NULL leakage item of all three gates at both
-corners (TH22 at tt: 0.01018 pW in the Liberty, 0.02028 pW in signoff's run), run on the change before it was
-committed.
+signoff requires `spec:dc_th22_null_leakage_error_pct` to fail, and in `.ci/run` at commit aa11c04 it did at tt
+(49.35 %) and ss (50.00 %). The second entry, `liberty_leakage_halved_arcs`, requires signoff's `arcs` to fail on
+the same patch, and the same run caught it at TH22's NULL state at tt (0.01018 pW in the Liberty, 0.02028 pW in
+signoff's run). On a copy with the patch applied, `signoff run --only arcs` failed the NULL leakage item of all
+three gates at both corners, run on the change before it was committed.
 
 ## Benches to come
 
