@@ -330,6 +330,54 @@ def test_liberty_again_from_a_bad_model_fails(tmp_path, monkeypatch, corner, hea
     assert not (tmp_path / "lib" / f"kit_models__{CORNER}.lib").exists()
 
 
+def drop_state(data):
+    data["leakage"].pop(3)
+
+
+def short_table(data):
+    data["timing"]["B"]["cell_fall"].pop()
+
+
+def nan_entry(data):
+    data["power"]["C"]["rise_power"][0][0] = float("nan")
+
+
+def no_capacitance(data):
+    del data["capacitance"]["A"]["fall_capacitance"]
+
+
+def extra_toggle(data):
+    data["inputs_power"].append(dict(data["inputs_power"][0], state=1 - data["inputs_power"][0]["state"]))
+
+
+def string_slew(data):
+    data["inputs_power"][0]["rise_power"][0] = "0.001"
+
+
+@pytest.mark.parametrize("spoil, says", [
+    (drop_state, "the leakage states"),
+    (short_table, "the timing of B"),
+    (nan_entry, "the power of X from C"),
+    (no_capacitance, "the capacitance of A"),
+    (extra_toggle, "the input power"),
+    (string_slew, "the input power"),
+])
+def test_liberty_again_from_a_model_that_lacks_figures(tmp_path, monkeypatch, corner, header, capsys, spoil, says):
+    arguments = fake_run(tmp_path, monkeypatch, corner, header)
+    assert command.main(arguments) == 0
+    capsys.readouterr()
+    path = tmp_path / "out" / CORNER / "sky130_fd_sc_hd__maj3_1" / "model.json"
+    data = json.loads(path.read_text())
+    spoil(data)
+    path.write_text(json.dumps(data))
+    arguments.from_models = True
+    assert command.main(arguments) == 1
+    output = capsys.readouterr().out
+    print(f"{spoil.__name__}: {output.strip().splitlines()[0]}")
+    assert "lacks figures the Liberty needs" in output and says in output
+    assert not (tmp_path / "lib" / f"kit_models__{CORNER}.lib").exists()
+
+
 # Areas from a LEF of many macros
 
 def test_area_of_a_kit_cell():

@@ -312,6 +312,18 @@ def test_signoff_agreement(case, tmp_path, capsys, offset, agrees):
         failed(status, output, str(report), "points apart (at most 0.1)")
 
 
+@pytest.mark.parametrize("text, says", [
+    ("the median of 287 entries", "over 288 entries here and 287"),
+    ("the median of 289 entries", "over 288 entries here and 289"),
+    ("no count", "names no entry count"),
+])
+def test_signoff_entry_count_must_agree(case, tmp_path, capsys, text, says):
+    report = signoff_report(tmp_path / "report.json", our_median(case))
+    report.write_text(report.read_text().replace("the median of 288 entries", text))
+    print(f"signoff's item says {text!r}")
+    failed(*run(case, tmp_path, capsys, "--signoff-report", str(report))[:2], str(report), says)
+
+
 def test_signoff_report_without_figure_fails(case, tmp_path, capsys):
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"figures": {}, "checks": {}}))

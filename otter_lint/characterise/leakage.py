@@ -60,7 +60,9 @@ def power_nw(gate, run, values, vdd, where):
         raise CharacteriseError(f"{where}: run {run.name}: xb is still forced at the end")
 
     # Check the state and that it stopped moving
-    for net, rail in (("x", run.state), ("xb", 1 - run.state))[:len(nets(gate))]:
+    rails = {"x": run.state, "xb": 1 - run.state}
+    for net in nets(gate):
+        rail = rails[net]
         late, end = run.value(values, f"{net}_late"), run.value(values, f"{net}_end")
         if abs(end - rail * vdd) > LEVEL * vdd:
             raise CharacteriseError(f"{where}: run {run.name}: {net} ends at {end:.3f} V, not within "

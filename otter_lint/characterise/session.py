@@ -1,6 +1,7 @@
 # One cell at one corner
 
 import json
+import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -55,8 +56,48 @@ def load(path, cell, corner):
         raise CharacteriseError(f"{path} is no model of a session ({error})") from None
     if (model.cell, model.corner) != (cell, corner.name):
         raise CharacteriseError(f"{path} holds {model.cell} at {model.corner}, not {cell} at {corner.name}")
-    model.slews_ns, model.loads_pf = tuple(model.slews_ns), tuple(model.loads_pf)
+    try:
+        model.slews_ns, model.loads_pf = tuple(model.slews_ns), tuple(model.loads_pf)
+        missing = missing_figures(model, gates.for_cell(cell))
+    except (TypeError, AttributeError) as error:
+        raise CharacteriseError(f"{path} is no model of a session ({error})") from None
+    if missing:
+        raise CharacteriseError(f"{path} lacks figures the Liberty needs, or holds them in another shape: {', '.join(missing)}")
     return model
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def missing_figures(model, gate):
+    """What the Liberty writer would read of a model and not find: every state, pin and table on the model's grid."""
+    slews, loads = len(model.slews_ns), len(model.loads_pf)
+
+    def on_grid(table):
+        return (isinstance(table, list) and len(table) == slews
+                and all(isinstance(row, list) and len(row) == loads and all(map(finite, row)) for row in table))
+
+    def by_slew(values):
+        return isinstance(values, list) and len(values) == slews and all(map(finite, values))
+
+    found = []
+    if not (slews and loads and all(map(finite, model.slews_ns + model.loads_pf))):
+        found.append("the grid")
+    if [(vector, state) for vector, state, _ in model.leakage] != gate.states() or not all(finite(power) for *_, power in model.leakage):
+        found.append("the leakage states")
+    for pin in gate.inputs:
+        if not all(on_grid(model.timing.get(pin, {}).get(key)) for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
+            found.append(f"the timing of {pin}")
+        if not all(on_grid(model.power.get(pin, {}).get(key)) for key in ("rise_power", "fall_power")):
+            found.append(f"the power of X from {pin}")
+        if not all(finite(model.capacitance.get(pin, {}).get(key)) for key in ("capacitance", "rise_capacitance", "fall_capacitance")):
+            found.append(f"the capacitance of {pin}")
+    toggles = {(pin, side, state) for pin in gate.inputs for side, state in gate.quiet_sides(pin)}
+    if set(model.inputs_power) != toggles or not all(
+            by_slew(tables.get(key)) for tables in model.inputs_power.values() for key in ("rise_power", "fall_power")):
+        found.append("the input power")
+    return found
 
 
 @dataclass

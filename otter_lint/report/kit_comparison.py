@@ -368,6 +368,15 @@ def signoff_figure(path):
     return float(value), entries
 
 
+def check_entries(ours, theirs, path):
+    """Both medians must be taken over the same number of entries, or they are not the same figure."""
+    if theirs is None:
+        raise ComparisonError(f"signoff report {path} names no entry count in its item reference:{SIGNOFF_ITEM}")
+    if ours != theirs:
+        raise ComparisonError(f"the median at {SIGNOFF_CORNER} is taken over {ours} entries here and {theirs} in {path}, "
+                              "so this report does not measure it as signoff does")
+
+
 def check_agreement(ours, theirs, path):
     apart = abs(ours - theirs)
     if apart > AGREEMENT_POINTS:
@@ -515,7 +524,7 @@ def reference_section(corners_found, signoff):
 
     lines += [f"The reference check of signoff takes the same median at {SIGNOFF_CORNER}, and {signoff.path} gives "
               f"its figure. The two must lie within {AGREEMENT_POINTS:g} percentage points, or this report fails.", ""]
-    entries = "not stated" if signoff.entries is None else str(signoff.entries)
+    entries = str(signoff.entries)
     here = next(len(pooled(corner.errors)) for corner in corners_found if corner.name == SIGNOFF_CORNER)
     lines += table(["Corner", "This report (%)", "signoff (%)", "Entries here", "Entries in signoff", "Apart (points)"],
                    [[SIGNOFF_CORNER, figure(signoff.ours), figure(signoff.value), str(here), entries, f"{signoff.apart:.4f}"]])
@@ -575,9 +584,11 @@ def compare(args):
     signoff = None
     if args.signoff_report:
         value, entries = signoff_figure(args.signoff_report)
-        ours = statistics.median(pooled(next(corner.errors for corner in found if corner.name == SIGNOFF_CORNER)))
-        stated = "no entry count" if entries is None else f"{entries} entries"
-        say(f"{SIGNOFF_CORNER}: median error {ours:.4f} % here, {value:.4f} % ({stated}) in {args.signoff_report}")
+        errors = pooled(next(corner.errors for corner in found if corner.name == SIGNOFF_CORNER))
+        ours = statistics.median(errors)
+        say(f"{SIGNOFF_CORNER}: median error {ours:.4f} % over {len(errors)} entries here, {value:.4f} % over "
+            f"{entries} entries in {args.signoff_report}")
+        check_entries(len(errors), entries, args.signoff_report)
         apart = check_agreement(ours, value, args.signoff_report)
         signoff = Signoff(Path(args.signoff_report), value, entries, ours, apart)
         files.append(Path(args.signoff_report))

@@ -115,7 +115,7 @@ your home folder is read.
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml -v`, which prints every item that passed too, and when that exits non-zero prints the open items and fails |
 | `signoff-kit` | runs `signoff run signoff/kit_models.toml -v`, which holds the kit cells' tt Liberty to the kit's own tables, and fails like `signoff` |
-| `kit-comparison` | writes `KIT_REPORT` (default `build/report/kit_comparison.md`), the gates beside their kit counterparts from both Liberty files of each corner; it fails when its median error against the kit's tt tables differs from signoff's `reference` figure by more than 0.1 points |
+| `kit-comparison` | writes `KIT_REPORT` (default `build/report/kit_comparison.md`), the gates beside their kit counterparts from both Liberty files of each corner; it fails when its median error against the kit's tt tables differs from signoff's `reference` figure by more than 0.1 points or is taken over another number of entries |
 | `pending` | prints `signoff/pending`, and fails when the file is missing |
 | `clean` | removes `build/` |
 

@@ -781,7 +781,7 @@ capacitances, three leakage states and each pin's rise plus fall energy, and `li
 | held-state leakage of TH22 at both values of IQ | `tests/test_characterise_second.py` | an operating point of both states with every node set, at tt and ss, within 2 % |
 | energy of TH22's input A, B and IQ low | `tests/test_characterise_second.py` | a hand calculation of the charge that A couples into the supply-tied nodes, within 35 %, with the sign of each edge |
 | limits, the slowest side state, failed runs | `tests/test_characterise.py` | a case just past each limit, unequal side states in both orders, and garbled or missing ngspice output, which must fail the cell |
-| cells without hysteresis | `tests/test_characterise_kit.py` | the kit's own function of X for and2_1, and3_1 and maj3_1, the slowest fall side and the largest fall energy in both orders, a deck with no inner node, and a Liberty written again by `--from-models` equal to the first |
+| cells without hysteresis | `tests/test_characterise_kit.py` | the kit's own function of X for and2_1, and3_1 and maj3_1, the slowest fall side and the largest fall energy in both orders, a deck with no inner node, a Liberty written again by `--from-models` equal to the first, and `--from-models` refused on a model that is missing, garbled, of another cell or corner, or short of a figure that the Liberty needs |
 | NULL leakage of every gate | `dc_CELL`, a signoff bench | its own DC operating point, within 10 % (see "Benches") |
 
 ### Kit counterparts
@@ -797,7 +797,7 @@ threshold and `"hysteresis": false`. X is then the threshold function itself, wr
 | `kit-extract` | `signoff extract signoff/kit_models.toml` writes `build/extracted/CELL.spice` of the three kit cells |
 | `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml` at tt and ss, with the kit's LEF for the areas, writes `build/kit/lib/kit_models__CORNER.lib` |
 | `signoff-kit` | `signoff run signoff/kit_models.toml`, the configuration of kind `models` that holds the tt Liberty to the kit's own tables |
-| `kit-comparison` | writes `build/report/kit_comparison.md`, the gates beside their kit cells from both Liberty files (`doc/kit_comparison.md`) |
+| `kit-comparison` | writes `build/report/kit_comparison.md`, the gates beside their kit cells from both Liberty files (`doc/kit_comparison.md`), and fails unless its tt median error against the kit's tables is signoff's `reference` figure within 0.1 points over the same number of entries |
 
 `signoff/kit_models.toml` includes the locked `signoff/kit_models.limits.toml`, which holds tt only. signoff
 runs `liberty`, `logic` and `arcs` on the kit cells there, and its `reference` check holds the median error
