@@ -139,6 +139,8 @@ signoff: $(VENV)
 	$(STAGE) signoff -- signoff run signoff/otter_ncl.toml -v || { $(MAKE) --no-print-directory pending; exit 1; }
 	@echo "Bench figures at each corner (build/signoff/otter_ncl/spec/values.csv):"
 	@cat build/signoff/otter_ncl/spec/values.csv
+	@echo "NULL-DATA-NULL runs (build/signoff/otter_ncl/spec/ndn_*/CORNER/command.log):"
+	@grep -h "^ndn .*: done, " build/signoff/otter_ncl/spec/ndn_*/*/command.log
 
 signoff-kit: $(VENV)
 	$(STAGE) signoff-kit -- signoff run $(KIT_CONFIG) -v || { $(MAKE) --no-print-directory pending; exit 1; }

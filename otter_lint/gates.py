@@ -118,6 +118,17 @@ class Gate:
                 terms.append("(" + "&".join(pin for pin, level in zip(self.inputs, vector) if level) + ")")
         return "|".join(sorted(terms, key=lambda term: (len(term), term)))
 
+    def sequences(self):
+        """Every NULL-DATA-NULL sequence: a non-empty set of inputs, raised in one order and lowered in one order,
+        each as a tuple of input positions."""
+        found = []
+        for size in range(1, len(self.inputs) + 1):
+            for chosen in itertools.combinations(range(len(self.inputs)), size):
+                for rising in itertools.permutations(chosen):
+                    for falling in itertools.permutations(chosen):
+                        found.append((rising, falling))
+        return found
+
     def quiet_sides(self, pin):
         """Vectors with pin low, and values of X, at which pin can rise and fall while X stays put."""
         index = self.position(pin)

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from otter_lint import gates, libfile
+from otter_lint.bench import print_failure, print_figures
 from otter_lint.characterise.liberty import INTERNAL
 from otter_lint.spice import corners, netlist, runner
 
@@ -300,12 +301,10 @@ def main(argv=None):
     try:
         figures = run(args.cell, args.kit_netlists)
     except FAILURES as error:
-        # Keep "=" out, since signoff reads every name = value
-        print(f"dc {args.cell}: FAILED: {str(error).replace('=', ' is ')}", flush=True)
+        print_failure("dc", args.cell, error)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+    print_figures(figures)
     return 0
 
 

@@ -879,15 +879,89 @@ the same patch, and the same run caught it at TH22's NULL state at tt (0.01018 p
 signoff's run). On a copy with the patch applied, `signoff run --only arcs` failed the NULL leakage item of all
 three gates at both corners, run on the change before it was committed.
 
+### NULL-DATA-NULL
+
+An NCL gate meets its inputs in NULL-DATA-NULL order: from NULL, inputs rise one at a time until the DATA
+wave has arrived, and then fall one at a time back to NULL. The benches `ndn_th22`, `ndn_th23` and
+`ndn_th34w2` run every such sequence of a gate. A sequence raises a non-empty set of the inputs one at a time in
+one order and lowers the same set one at a time in one order, and every set with every order of rising and
+every order of falling is run. The sequences and the value that X must take after each step come from the
+gate's weights and threshold in `otter_lint/gates.py`. Each step is counted by where it ends.
+
+| step | ends at | X must |
+|---|---|---|
+| set | the threshold or above | be asserted |
+| hold | between NULL and the threshold | keep its value |
+| reset | NULL | be deasserted |
+
+| gate | inputs | sequences | steps | set | hold | reset |
+|---|---|---|---|---|---|---|
+| TH22 | 2 | 6 | 20 | 4 | 10 | 6 |
+| TH23 | 3 | 51 | 270 | 120 | 99 | 51 |
+| TH34w2 | 4 | 748 | 5,576 | 2,604 | 2,224 | 748 |
+
+The bench is `otter_lint/bench/ndn.py`. At each corner it runs every sequence of the gate in one ngspice
+transient on one instance of the extracted cell, one step after another, with the inputs driven by straight
+ramps and X loaded. The same vectors then run in Icarus Verilog on the cell's Verilog model, the `verilog` of
+its `[[cell]]` in `signoff/otter_ncl.toml` (the timing model in `build/verilog/`). The model is compiled
+without `-gspecify`, so it switches at once. The input ramp and the load are those of the Verilog delays,
+a slew of 53 ps (a ramp of 88.6 ps from rail to rail) and 3.4 fF.
+
+Each step has a window, which the next step's edge ends. The window is the input ramp plus twice the sum of
+the gate's slowest cell delay and slowest output transition at that slew and load in the ss Liberty, rounded
+up to 0.1 ns, and it is the same at both corners. The largest time step of the transient is a fiftieth of the
+window. X is read at the end of each window. It must be within 10 % of VDD of a rail there, and that rail must
+be the model's value of X. The time after the edge at which X last came within 10 % of that rail is the step's
+settling time. Where the model keeps X and the cell's X was already on that rail, X must stay within 10 % of
+it through the whole window. A step that breaks any of these is a mismatch, and an unsettled step is never
+skipped. The bench also compares the model with the gate's facts at every step.
+
+| figure | meaning | limit |
+|---|---|---|
+| `mismatches` | steps at which ngspice's X is unsettled, on the other rail, or leaves its rail where the model keeps it, and steps at which the model gives x or z | at most 0 |
+| `model_mismatches` | steps at which the Verilog model disagrees with the gate's weights and threshold | at most 0 |
+| `sequences` | sequences run | exactly 6, 51 and 748 |
+| `set_steps`, `hold_steps`, `reset_steps` | steps of each kind run | exactly the counts above |
+| `slowest_settle_ns` | the longest settling time of any step | printed only |
+| `window_ns`, `max_step_ns` | the window and the largest time step | printed only |
+
+A transient can't show that a hold path is cut, because the floating `xb` keeps its charge over a window
+(finding R6), so the hold itself is the `dc_CELL` bench's. The NULL-DATA-NULL bench shows that the set and
+reset networks and the hold paths that do conduct give the model's value in every state that a sequence
+reaches. TH34w2 with its B C D set stack cut (finding R21) sets from A = 0, B = C = D = 1 through no path
+but that stack. The bench reaches that state from X = 0 in 180 steps, where the `logic` run of finding R21
+visited it once.
+
+A bench stops with `FAILED` and no figure when the slow corner's Liberty is missing, can't be read or lacks
+the cell or its tables, when the Verilog model is missing or does not compile, when Icarus prints a warning,
+an error, a line that can't be read or too few lines, when ngspice fails or prints no end time, or when its
+waveform of X is missing, garbled, out of order or short of the run's end. `make signoff` prints the last line
+of each run, with its counts and its time, after the bench figures.
+
+`tests/test_ndn_bench.py` holds the bench to these cases:
+
+| case | result |
+|---|---|
+| TH22's 20 steps, written out in the test | the bench's steps, 4 set, 10 hold and 6 reset |
+| a TH22 model without hysteresis (`tests/cases/ndn/otter_ncl__th22_1.no_hysteresis.v`), on TH22's schematic at tt | 4 mismatches, the first falling step of each sequence of both inputs |
+| a TH23 model with threshold 3 (`tests/cases/ndn/otter_ncl__th23_1.threshold3.v`), on TH23's schematic at tt | 60 mismatches, 2 in each of the 12 sequences of two inputs and 1 in each of the 36 of three |
+| TH34w2's schematic with `MNSC` removed (`tests/cases/ndn/otter_ncl__th34w2_1.mnsc_removed.spice`), at tt and ss | 252 mismatches at each corner, 3 in each of the 36 sequences of B, C and D and 1 in each of the 144 that raise A last |
+| X within 10 % of its rail at the end of the window, or one time step later | settled, or a mismatch |
+| a rising and a falling straight ramp | the settling time by hand, and the longest of two in both orders |
+| a dip of X out of its rail on a hold step | a mismatch, and no mismatch for a dip within 10 % |
+| a waveform or Icarus printout that is missing, garbled or short, ngspice failing or printing no value, a missing or broken model | `FAILED` |
+
+The planted models and the cut schematic run on the schematic netlists, with each device written as a
+subcircuit instance as the kit's combined models define it, and take their window from the committed ss
+Liberty in `views/lib/`.
+
 ## Benches to come
 
-The NULL-DATA-NULL bench of each gate runs every sequence of its inputs from NULL to DATA and back in one
-ngspice session, and the same vectors on the Verilog model in Icarus Verilog. For the gates with a reset
-(TH22n and TH22d) RESET is not an ordinary input, because in a NULL-DATA-NULL sequence every input rises
-before any falls, and RESET would then never rise in a held state. Their bench therefore also asserts and
-releases RESET in every reachable state of the inputs and of X (for TH22n, A=1, B=0, X=1 with RESET rising, and
-X staying low after RESET is released), and these steps count toward the bench's required number of
-sequences. The case is S1 of the design review.
+For the gates with a reset (TH22n and TH22d) RESET is not an ordinary input, because in a NULL-DATA-NULL
+sequence every input rises before any falls, and RESET would then never rise in a held state. Their bench
+therefore also asserts and releases RESET in every reachable state of the inputs and of X (for TH22n, A=1, B=0,
+X=1 with RESET rising, and X staying low after RESET is released), and these steps count toward the bench's
+required number of sequences. The case is S1 of the design review.
 
 ## Open items
 
