@@ -181,10 +181,10 @@ def test_settling_one_step_after_the_window_fails(late_steps, value):
     times = numpy.arange(0, 301) * step
     end = 200 * step
     crossing = end + late_steps * step
-    x = ramp(times, crossing - 100 * step, crossing, 0.5 * VDD, 0.9 * VDD)
+    x = ramp(times, crossing - 180 * step, crossing, 0, 0.9 * VDD)
     reading = ndn.read_step(times, x, 0.0, end, VDD)
     print(f"crossing {late_steps} steps after the window: {reading}")
-    assert reading.value == value
+    assert reading.value == value and reading.crossings == 1
 
     # Judge it against a model that sets X
     step_case = ndn.Step(1, "A", 1, (1, 1), 0, 1, "set")
@@ -202,13 +202,53 @@ def test_glitch_on_a_held_step_is_a_mismatch():
     held = ndn.read_step(times, x, 0.0, 3e-9, VDD)
     print(f"dip: {held}")
     assert held.value == 1 and held.settle_ns > 0.9
-    step_case = ndn.Step(1, "A", 0, (0, 1), 1, 1, "hold")
-    mismatches, _ = ndn.judge([step_case], ["1", "1"], [ndn.Reading(1, 0.0), held])
-    assert len(mismatches) == 1 and "left its rail" in mismatches[0][1]
+    mismatches, _ = ndn.judge(SET_THEN_HOLD, ["0", "1", "1"], [ndn.Reading(0, 0.0), ndn.Reading(1, 0.3, 1), held])
+    assert mismatches == [(2, "X left its rail for 1.095 ns where the model holds it at 1")]
 
     # A dip within 10 % of VDD is no glitch
     x[100:110] = 1.63
     assert ndn.read_step(times, x, 0.0, 3e-9, VDD) == ndn.Reading(1, 0.0)
+
+
+# TH22 from NULL: A and B high, then A low
+SET_THEN_HOLD = [ndn.Step(1, "B", 1, (1, 1), 0, 1, "set"), ndn.Step(1, "A", 0, (0, 1), 1, 1, "hold")]
+
+
+@pytest.mark.parametrize("name, level", [("overshoot", 2.4), ("undershoot", -0.6), ("far above", 3.0)])
+def test_x_past_its_rail_is_off_it(name, level):
+    times = numpy.linspace(0, 3e-9, 301)
+    x = numpy.full_like(times, VDD if level > 0 else 0.0)
+    x[100:110] = level
+    reading = ndn.read_step(times, x, 0.0, 3e-9, VDD)
+    print(f"{name} to {level} V: {reading}")
+    assert reading.settle_ns > 0.9
+
+    # Held at that level to the end, X is on no rail
+    x[100:] = level
+    assert ndn.read_step(times, x, 0.0, 3e-9, VDD).value is None
+
+
+@pytest.mark.parametrize("edges, crossings, mismatch", [(1, 1, False), (3, 3, True)])
+def test_x_must_change_once_where_the_model_changes_it(edges, crossings, mismatch):
+    # X rises, or rises, falls and rises again, within a set step's window
+    times = numpy.linspace(0, 3e-9, 301)
+    levels = [0.0] + [VDD * ((k + 1) % 2) for k in range(edges)]
+    x = numpy.interp(times, numpy.linspace(0.2e-9, 1.2e-9, edges + 1), levels)
+    reading = ndn.read_step(times, x, 0.0, 3e-9, VDD)
+    print(f"{edges} edges: {reading}")
+    assert reading.value == 1 and reading.crossings == crossings
+    mismatches, _ = ndn.judge(SET_THEN_HOLD[:1], ["0", "1"], [ndn.Reading(0, 0.0), reading])
+    assert mismatches == ([(1, "X crossed half VDD 3 times where the model changes it once")] if mismatch else [])
+
+
+def test_spike_in_the_starting_null_is_a_mismatch():
+    times = numpy.linspace(0, 3e-9, 301)
+    x = numpy.zeros_like(times)
+    x[100:105] = VDD
+    reading = ndn.read_step(times, x, 0.0, 3e-9, VDD)
+    mismatches, _ = ndn.judge([], ["0"], [reading])
+    print(f"spike at NULL: {mismatches}")
+    assert len(mismatches) == 1 and "left its rail" in mismatches[0][1]
 
 
 def test_missing_time_point_at_the_window_end_fails():
@@ -285,8 +325,8 @@ def test_library_models_follow_the_gate_facts(tmp_path, cell):
 
 
 def facts_readings(cases):
-    return [ndn.Reading(0, 0.0)] + [ndn.Reading(step.expected, 0.3 if step.expected != step.before else 0.0)
-                                    for step in cases]
+    return [ndn.Reading(0, 0.0)] + [ndn.Reading(step.expected, 0.3, 1) if step.expected != step.before
+                                    else ndn.Reading(step.expected, 0.0) for step in cases]
 
 
 # Planted models against a circuit that follows the gate's facts, and the mismatches counted by hand
@@ -311,6 +351,25 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
     gate = gates.for_cell(TH22)
     with pytest.raises(ndn.NdnBenchError, match="iverilog not found"):
         ndn.icarus(TH22, gate, family_model(TH22), ndn.steps(gate), tmp_path)
+
+
+def test_model_with_a_wider_port_fails(tmp_path):
+    wider = tmp_path / "wider.v"
+    wider.write_text("module otter_ncl__th22_1 (X, A, B);\n    output X;\n    input [1:0] A;\n    input B;\n"
+                     "    assign X = A[0] & B;\nendmodule\n")
+    gate = gates.for_cell(TH22)
+    with pytest.raises(ndn.NdnBenchError) as caught:
+        ndn.icarus(TH22, gate, wider, ndn.steps(gate), tmp_path)
+    print(caught.value)
+    assert "iverilog exited 0" in str(caught.value) and "warning" in str(caught.value)
+
+
+def test_relative_model_path_is_read(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    gate = gates.for_cell(TH22)
+    model = PLANTED.relative_to(ROOT) / "otter_ncl__th22_1.no_hysteresis.v"
+    values = ndn.icarus(TH22, gate, model, ndn.steps(gate), tmp_path)
+    assert len(values) == 21
 
 
 def test_model_that_does_not_compile_fails(tmp_path):
@@ -359,8 +418,9 @@ def wave_of(cell, settle_ns=0.3):
     return "".join(f" {time * 1e-9:.8e} {x:.8e}\n" for time, x in rows), ndn.stop_ns(cases, span)
 
 
-def stand_in(monkeypatch, wave, stop_ns, points=100):
-    """A runner.run that writes the waveform where ngspice would and prints its end."""
+def stand_in(monkeypatch, wave, stop_ns, points=None):
+    """A runner.run that writes the waveform where ngspice would and prints its end and its number of points."""
+    points = len(wave.splitlines()) if points is None and wave is not None else points or 0
     def run(text, folder, name, expected):
         assert sorted(expected) == ["points", "time[last]"]
         (Path(folder) / f"{name}.cir").write_text(text)
@@ -388,6 +448,30 @@ def test_whole_run_against_the_model(tmp_path, monkeypatch, capsys):
     assert deck.count("\ntran ") == 1 and f"wrdata {ndn.WAVE} v(x)" in deck
     assert "vin_a in_a 0 pwl(" in deck and "vin_b in_b 0 pwl(" in deck
     assert "xdut in_a in_b vgnd vnb vpb vpwr x otter_ncl__th22_1" in deck
+
+    # Check the load, and a largest step of a fiftieth of the 3 ns window over 21 windows
+    assert "\ncload x 0 0.00340849p\n" in deck
+    assert "\ntran 0.060000n 63.000000n 0 0.060000n\n" in deck
+
+
+@pytest.mark.parametrize("name, printed", [
+    ("end", {"time[last]": 62.9e-9}),
+    ("points", {"points": 7}),
+])
+def test_printed_end_against_the_waveform(tmp_path, monkeypatch, capsys, name, printed):
+    start(tmp_path, monkeypatch)
+    wave, stop = wave_of(TH22)
+    stand_in(monkeypatch, wave, stop)
+    run = runner.run
+
+    def changed(*args):
+        session = run(*args)
+        session.values.update(printed)
+        return session
+    monkeypatch.setattr(runner, "run", changed)
+    status, output = bench(capsys, TH22, "--model", str(family_model(TH22)))
+    assert status == 1 and not figures(output)
+    assert "but its waveform ends at 6.3e-08 s with" in output
 
 
 def test_whole_run_with_the_planted_model(tmp_path, monkeypatch, capsys):

@@ -243,6 +243,7 @@ def read_wave(path, stop_s):
 class Reading:
     value: int | None
     settle_ns: float | None
+    crossings: int = 0
 
 
 def point(times, moment_s, what):
@@ -254,25 +255,31 @@ def point(times, moment_s, what):
 
 
 def read_step(times, x, start_s, end_s, vdd):
-    """The rail that X has settled within 10 % of at the end of a window, and when it last came within it."""
+    """The rail that X has settled within 10 % of at the end of a window, when it last came within it, and how
+    often X crossed half VDD in the window."""
     first, last = point(times, start_s, "edge of a step"), point(times, end_s, "end of a step's window")
     segment, moments = x[first:last + 1], times[first:last + 1]
-    final = segment[-1]
-    if final >= (1 - MARGIN) * vdd:
-        value, inside = 1, segment >= (1 - MARGIN) * vdd
-    elif final <= MARGIN * vdd:
-        value, inside = 0, segment <= MARGIN * vdd
-    else:
-        return Reading(None, None)
+
+    # Count crossings of half VDD
+    sides = numpy.sign(segment - vdd / 2)
+    sides = sides[sides != 0]
+    crossings = int(numpy.count_nonzero(sides[1:] != sides[:-1]))
+
+    # Take the rail that X ends within 10 % of, on either side
+    rails = [level for level in (0, 1) if abs(segment[-1] - level * vdd) <= MARGIN * vdd]
+    if not rails:
+        return Reading(None, None, crossings)
+    value = rails[0]
+    inside = numpy.abs(segment - value * vdd) <= MARGIN * vdd
 
     # Find where X last entered the band, between the last point outside it and the next one
     outside = numpy.nonzero(~inside)[0]
     if outside.size == 0:
-        return Reading(value, 0.0)
+        return Reading(value, 0.0, crossings)
     k = int(outside[-1])
-    edge = (1 - MARGIN) * vdd if value else MARGIN * vdd
+    edge = value * vdd + (MARGIN * vdd if segment[k] > value * vdd else -MARGIN * vdd)
     share = (edge - segment[k]) / (segment[k + 1] - segment[k])
-    return Reading(value, (moments[k] + share * (moments[k + 1] - moments[k]) - start_s) * 1e9)
+    return Reading(value, (moments[k] + share * (moments[k + 1] - moments[k]) - start_s) * 1e9, crossings)
 
 
 # Icarus Verilog
@@ -338,7 +345,8 @@ def parse_icarus(text, count):
 
 def icarus(cell, gate, model, cases, folder):
     """X of the Verilog model after the starting NULL and after each step."""
-    if not Path(model).is_file():
+    model = Path(model).resolve()
+    if not model.is_file():
         raise NdnBenchError(f"Verilog model {model} not found")
     vectors = [(0,) * len(gate.inputs)] + [step.vector for step in cases]
     (folder / VECTORS).write_text("".join("".join(str(level) for level in vector) + "\n" for vector in vectors))
@@ -350,9 +358,11 @@ def icarus(cell, gate, model, cases, folder):
     compiled.unlink(missing_ok=True)
     result = subprocess.run([tool("iverilog"), "-g2012", "-s", TOP, "-o", str(compiled), str(bench), str(model)],
                             cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if result.returncode != 0 or not compiled.is_file():
-        shown = (result.stdout + result.stderr).strip().splitlines()[:5]
-        raise NdnBenchError(f"iverilog exited {result.returncode} on {model}: {' | '.join(shown)}")
+    # Refuse a warning too, such as a port of another width than the testbench's
+    printed = (result.stdout + result.stderr).strip()
+    if result.returncode != 0 or not compiled.is_file() or printed:
+        shown = " | ".join(printed.splitlines()[:5]) or "no output"
+        raise NdnBenchError(f"iverilog exited {result.returncode} on {model}: {shown}")
     result = subprocess.run([tool("vvp"), "-n", str(compiled)], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     (folder / f"{TOP}.log").write_text(result.stdout + result.stderr)
@@ -378,10 +388,20 @@ def judge(cases, model, readings):
             model_mismatches.append((k, f"the model gives X {value}, the gate's facts {expected[k]}"))
         if reading.value is None:
             mismatches.append((k, "X did not settle within 10 % of a rail in its window"))
-        elif reading.value != int(value):
+            continue
+        if reading.value != int(value):
             mismatches.append((k, f"X settled at {reading.value}, the model gives {value}"))
-        elif k > 0 and model[k - 1] == value and readings[k - 1].value == reading.value and reading.settle_ns > 0:
+            continue
+
+        # Judge the way there, where the step began on the model's rail; the run starts at NULL with X low
+        before = model[k - 1] if k else "0"
+        began = readings[k - 1].value if k else 0
+        if began != int(before):
+            continue
+        if before == value and reading.settle_ns > 0:
             mismatches.append((k, f"X left its rail for {reading.settle_ns:.3f} ns where the model holds it at {value}"))
+        elif before != value and reading.crossings != 1:
+            mismatches.append((k, f"X crossed half VDD {reading.crossings} times where the model changes it once"))
     return mismatches, model_mismatches
 
 
@@ -402,7 +422,7 @@ def verilog_model(cell, config=CONFIG):
 def run(cell, signoff, model, slow):
     began = time.monotonic()
     gate = gates.for_cell(cell)
-    corner, vdd, folder = signoff.corner.name, signoff.corner.vdd, signoff.folder
+    corner, vdd, folder = signoff.corner.name, signoff.corner.vdd, signoff.folder.resolve()
     cases = steps(gate)
     figures = counts(gate, cases)
     print(f"ndn {cell} {corner}: VDD {vdd:g} V, {signoff.corner.temperature:g} C, {figures['sequences']} sequences, "
@@ -432,6 +452,10 @@ def run(cell, signoff, model, slow):
     print(f"ndn {cell} {corner}: ngspice took {session.seconds:.1f} s, {session.cpu_seconds:.1f} s of CPU, "
           f"{session.values['points']:.0f} time points", flush=True)
     times, x = read_wave(folder / WAVE, stop * 1e-9)
+    if abs(session.values["time[last]"] - stop * 1e-9) > TIME_TOLERANCE_S or session.values["points"] != len(times):
+        raise NdnBenchError(f"ngspice printed an end of {session.values['time[last]']:g} s and "
+                            f"{session.values['points']:g} time points, but its waveform ends at {stop * 1e-9:g} s "
+                            f"with {len(times)}")
 
     # Read X at the end of every window
     starts = [0.0] + edge_times(cases, span)

@@ -910,15 +910,17 @@ a slew of 53 ps (a ramp of 88.6 ps from rail to rail) and 3.4 fF.
 Each step has a window, which the next step's edge ends. The window is the input ramp plus twice the sum of
 the gate's slowest cell delay and slowest output transition at that slew and load in the ss Liberty, rounded
 up to 0.1 ns, and it is the same at both corners. The largest time step of the transient is a fiftieth of the
-window. X is read at the end of each window. It must be within 10 % of VDD of a rail there, and that rail must
-be the model's value of X. The time after the edge at which X last came within 10 % of that rail is the step's
-settling time. Where the model keeps X and the cell's X was already on that rail, X must stay within 10 % of
-it through the whole window. A step that breaks any of these is a mismatch, and an unsettled step is never
-skipped. The bench also compares the model with the gate's facts at every step.
+window. X is read at the end of each window. It must be within 10 % of VDD of a rail there, on either side of
+it, and that rail must be the model's value of X. The time after the edge at which X last came within 10 % of
+that rail is the step's settling time. Where the cell's X began the step on the model's rail, X must also get
+there in the model's way. Where the model keeps X, X must stay within 10 % of its rail through the whole
+window, and the starting NULL counts as such a step. Where the model changes X, X must cross half VDD exactly
+once. A step that breaks any of these is a mismatch, and an unsettled step is never skipped. The bench also
+compares the model with the gate's facts at every step.
 
 | figure | meaning | limit |
 |---|---|---|
-| `mismatches` | steps at which ngspice's X is unsettled, on the other rail, or leaves its rail where the model keeps it, and steps at which the model gives x or z | at most 0 |
+| `mismatches` | steps at which ngspice's X is unsettled, on the other rail, leaves its rail where the model keeps it or crosses half VDD more than once where the model changes it, and steps at which the model gives x or z | at most 0 |
 | `model_mismatches` | steps at which the Verilog model disagrees with the gate's weights and threshold | at most 0 |
 | `sequences` | sequences run | exactly 6, 51 and 748 |
 | `set_steps`, `hold_steps`, `reset_steps` | steps of each kind run | exactly the counts above |
@@ -933,9 +935,10 @@ but that stack. The bench reaches that state from X = 0 in 180 steps, where the 
 visited it once.
 
 A bench stops with `FAILED` and no figure when the slow corner's Liberty is missing, can't be read or lacks
-the cell or its tables, when the Verilog model is missing or does not compile, when Icarus prints a warning,
-an error, a line that can't be read or too few lines, when ngspice fails or prints no end time, or when its
-waveform of X is missing, garbled, out of order or short of the run's end. `make signoff` prints the last line
+the cell or its tables, when the Verilog model is missing or does not compile, when `iverilog` prints anything
+(a port of another width than the cell's is only a warning there), when `vvp` prints a warning, an error, a
+line that can't be read or too few lines, when ngspice fails, or when its waveform of X is missing, garbled,
+out of order, or ends at another time or with another number of points than ngspice printed. `make signoff` prints the last line
 of each run, with its counts and its time, after the bench figures.
 
 `tests/test_ndn_bench.py` holds the bench to these cases:
@@ -948,7 +951,8 @@ of each run, with its counts and its time, after the bench figures.
 | TH34w2's schematic with `MNSC` removed (`tests/cases/ndn/otter_ncl__th34w2_1.mnsc_removed.spice`), at tt and ss | 252 mismatches at each corner, 3 in each of the 36 sequences of B, C and D and 1 in each of the 144 that raise A last |
 | X within 10 % of its rail at the end of the window, or one time step later | settled, or a mismatch |
 | a rising and a falling straight ramp | the settling time by hand, and the longest of two in both orders |
-| a dip of X out of its rail on a hold step | a mismatch, and no mismatch for a dip within 10 % |
+| a dip of X out of its rail on a hold step, a spike in the starting NULL, an overshoot past 10 % above VDD | a mismatch, and no mismatch for a dip within 10 % |
+| X rising, falling and rising again in a set step's window | a mismatch, and none for one rise |
 | a waveform or Icarus printout that is missing, garbled or short, ngspice failing or printing no value, a missing or broken model | `FAILED` |
 
 The planted models and the cut schematic run on the schematic netlists, with each device written as a
