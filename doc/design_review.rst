@@ -6,7 +6,7 @@ R11), and a second reading of the plan and the specification added case S1. When
 row, the plan changed to two-row cells, two gate forms and a sizing study, and the changed plan had a review of
 its own (R12 to R15). The plan change for the QA checks and the characteriser had a third review (R16 to R21).
 This table keeps each failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. R20 and R21 join it with the work that closes them. A case stays open in ``signoff/pending``
+covers it. R20 joins it with the work that closes it. A case stays open in ``signoff/pending``
 until what covers it has run and passed.
 
 The second review also found that a two-row cell must fit between the taps of both of its rows. With taps
@@ -122,8 +122,12 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - high
      - The settling window and largest time step come from the measured delay at ss, and the measured time is
        recorded, and given to signoff as ``minutes``, before the cell lands.
-     - The measured time of ``ndn_th34w2`` at ss in the README's budget table. Not built yet ("The project's
-       own benches", ``spec:bench:ndn_th34w2``).
+     - Closed. ``otter_lint/bench/ndn.py`` runs every sequence of a gate in one transient, with a window of the
+       input ramp and twice the slowest delay and output transition in the ss Liberty (4.8 ns for TH34w2) and a
+       largest step of a fiftieth of it. In ``.ci/run`` on a clean clone of main at commit e777546,
+       ``ndn_th34w2`` at ss took 80.1 s (79.4 s of ngspice CPU for 5,576 steps, about 14 ms a step), and its
+       slowest settling was 2.337 ns. The README's budget table gives that time, and
+       ``signoff/otter_ncl.toml`` gives the bench ``minutes = 3``.
    * - R11
      - ngspice is started for every arc (about 126 model loads of 10 s and 54 bench starts), and the budget
        leaves out signoff's own stages, about two hours on 2 cores.
@@ -133,9 +137,8 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - Closed for the characteriser. ``otter-lint characterise`` runs one ngspice session for each gate and
        corner, which loads the models once and runs every arc, leakage state and input toggle in turn (611 runs
        for TH34w2), and every stage of ``.ci/run`` prints its wall and core time. The README's budget table gives
-       each stage, signoff's included, from the run at commit 129c837. The hold and leakage benches are one
-       session each already; the NULL-DATA-NULL benches are not built yet (``spec:bench:ndn_th22`` and the
-       rows after it).
+       each stage, signoff's included, from the run at commit e777546. The hold and leakage benches and
+       the NULL-DATA-NULL benches are one ngspice session for each gate and corner.
    * - R12
      - A reading of OpenROAD's rail code suggested that an ``otter7t2`` row at y = 0 would take VPWR at
        y = 4.76. An OpenROAD probe with six two-row cells among 46 one-row cells found the rails correct with
@@ -237,6 +240,19 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        furthest at 11.06 %), and its own tt median agreed with signoff's to four decimals. The first run of the configuration also found the characteriser's
        20 ps time step, which read fast output slews up to 28 % high, and the step is now 5 ps (the guide's
        "Grid and thresholds").
+   * - R21
+     - TH34w2 with ``MNSC`` removed (the B C D set stack open) fails to set from A = 0, B = C = D = 1 with X = 0.
+       ``dc_th34w2`` caught it, while signoff ``logic`` reported "192 steps agree" and its run files showed X
+       against the model at steps 52 to 56 of 256, the only visit to that state.
+     - high
+     - The NULL-DATA-NULL bench passes through every set state from X = 0 in every order, and the cut schematic
+       is kept as a planted case that the bench must fail at tt and ss.
+     - Closed. ``ndn_th34w2`` reaches A = 0, B = C = D = 1 from X = 0 in 180 of its 5,576 steps.
+       ``tests/cases/ndn/otter_ncl__th34w2_1.mnsc_removed.spice`` is the cut schematic, and
+       ``test_th34w2_with_the_set_stack_open_mismatches_at_tt_and_ss`` in ``tests/test_ndn_bench.py`` runs the
+       bench on it at tt and ss. It requires 252 mismatches at each corner, the count by hand, with the first
+       at sequence 137, where D rises to A0 B1 C1 D1 and X stays low. The test passed in the ``unit`` stage of
+       ``.ci/run`` on a clean clone of main at commit e777546.
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

@@ -314,6 +314,10 @@ def test_unknown_model_value_is_a_mismatch():
     mismatches, _ = ndn.judge([step_case], ["0", "x"], [ndn.Reading(0, 0.0), ndn.Reading(0, 0.0)])
     assert mismatches == [(1, "the model gives X x")]
 
+    # A known value after an unknown one is judged by its rail alone
+    mismatches, _ = ndn.judge([step_case, step_case], ["0", "z", "0"], [ndn.Reading(0, 0.0)] * 3)
+    assert mismatches == [(1, "the model gives X z")]
+
 
 @pytest.mark.parametrize("cell", [TH22, TH23, TH34W2])
 def test_library_models_follow_the_gate_facts(tmp_path, cell):

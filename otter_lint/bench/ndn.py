@@ -396,7 +396,7 @@ def judge(cases, model, readings):
         # Judge the way there, where the step began on the model's rail; the run starts at NULL with X low
         before = model[k - 1] if k else "0"
         began = readings[k - 1].value if k else 0
-        if began != int(before):
+        if before not in ("0", "1") or began != int(before):
             continue
         if before == value and reading.settle_ns > 0:
             mismatches.append((k, f"X left its rail for {reading.settle_ns:.3f} ns where the model holds it at {value}"))

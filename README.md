@@ -128,7 +128,7 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the Liberty reader (`libfile.py`), the hold and NULL leakage bench (`bench/dc.py`), the leakage study (`study/`) and the kit comparison report (`report/`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the Liberty reader (`libfile.py`), the hold and NULL leakage bench (`bench/dc.py`), the NULL-DATA-NULL bench (`bench/ndn.py`), the leakage study (`study/`) and the kit comparison report (`report/`) |
 | `library/` | `template.toml` with the row's rules, `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json`, and `kit/FAMILY/definition.json` for the kit counterparts that the characteriser runs |
 | `signoff/` | the sign-off configuration `otter_ncl.toml`, the kit counterparts' configuration `kit_models.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
@@ -145,42 +145,59 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 30.0 s | 29.2 s |
-| `unit` | the unit tests, among them short ngspice runs of the bench, the study and the characteriser, and one OpenROAD pin access run | 152.5 s | 160.4 s |
-| `layout` | the layout generator on every cell, and the site LEF | 5.4 s | 7.2 s |
-| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 0.9 s | 1.8 s |
-| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 7.5 s | 8.4 s |
-| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.3 s | 0.3 s |
-| `block-tapcell` | tap cells | 0.2 s | 0.3 s |
-| `block-pdn` | power grid | 0.2 s | 0.2 s |
-| `block-place` | placement and `check_power_grid` | 0.2 s | 0.2 s |
+| `venv` | creating `.venv` and installing the pinned packages | 37.3 s | 36.4 s |
+| `unit` | the unit tests, among them short ngspice runs of the benches, the study and the characteriser, the NULL-DATA-NULL bench on the cut TH34w2 schematic at tt and ss, and one OpenROAD pin access run | 311.8 s | 398.0 s |
+| `layout` | the layout generator on every cell, and the site LEF | 6.9 s | 8.7 s |
+| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 1.0 s | 2.0 s |
+| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 8.6 s | 9.5 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.2 s | 0.2 s |
+| `block-tapcell` | tap cells | 0.3 s | 0.3 s |
+| `block-pdn` | power grid | 0.3 s | 0.3 s |
+| `block-place` | placement and `check_power_grid` | 0.3 s | 0.3 s |
 | `block-fill` | fillers | 0.2 s | 0.2 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 7.5 s | 11.9 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 8.0 s | 12.7 s |
 | `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
 | `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.2 s | 0.2 s |
-| `block-stream` | GDS of the block with KLayout | 0.2 s | 0.2 s |
+| `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
 | `block-sim` | the testbench on the routed netlist | 0.1 s | 0.1 s |
 | `kit-extract` | `signoff extract signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 | 2.2 s | 4.4 s |
-| `extract` | `signoff extract` of every otter_ncl cell | 2.4 s | 5.8 s |
-| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 207.9 s | 652.7 s |
-| `verilog` | the Verilog timing models from the tt Liberty | 0.9 s | 1.8 s |
-| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 88.2 s | 280.8 s |
-| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 18.1 s | 36.4 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with six faults | 42.7 s | 179.2 s |
-| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 6.2 s | 15.6 s |
-| `kit-comparison` | the comparison report from both Liberty files of each corner | 1.7 s | 2.6 s |
+| `extract` | `signoff extract` of every otter_ncl cell | 2.4 s | 6.3 s |
+| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 279.2 s | 869.5 s |
+| `verilog` | the Verilog timing models from the tt Liberty | 1.2 s | 2.1 s |
+| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 116.0 s | 380.6 s |
+| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 20.0 s | 40.4 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with the hold, leakage and NULL-DATA-NULL benches and six faults | 126.5 s | 373.3 s |
+| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 7.5 s | 17.8 s |
+| `kit-comparison` | the comparison report from both Liberty files of each corner | 2.1 s | 3.0 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit aa11c04 on 2026-12-20, on an 8-core
-machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block, the hold and leakage benches,
-the QA checks, the OpenROAD pin access comparison, the kit study, the characteriser and the kit counterparts.
-The stages add up to 576 s of wall time and 1,400 s (23.3 minutes) of CPU time, and the run ended with
-SIGNOFF PASS for both configurations. The run has not been timed on 2 cores, but its CPU time is within a
-quarter of the 100 core-minutes. The two characterisation stages take 933 s of it, because every transient of
-an arc or a toggle now runs at a time step of 5 ps (the guide's "Grid and thresholds"), which cost about 3.4
-times the CPU time of the 20 ps step at commit 129c837 (190 s). On 2 cores they would take about 470 s.
-`make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time with
-`STUDY_JOBS=7` at commit 1ce5e13.
+These figures come from `.ci/run` on a clean clone of main at commit e777546 on 2026-12-20, on an 8-core
+machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block, the hold, leakage and
+NULL-DATA-NULL benches, the QA checks, the OpenROAD pin access comparison, the kit study, the characteriser and
+the kit counterparts. The stages add up to 933 s of wall time and 2,167 s (36.1 minutes) of CPU time, and the
+run ended with SIGNOFF PASS for both configurations. The run has not been timed on 2 cores, but its CPU time
+is within 40 % of the 100 core-minutes. The two characterisation stages take 1,250 s of it, because every
+transient of an arc or a toggle runs at a time step of 5 ps (the guide's "Grid and thresholds"). The same
+characteriser took 933 s of CPU in the run at commit aa11c04, so the CPU time of one stage can differ by a
+third between runs on this machine, and the reason was not looked into. On 2 cores the characterisation would
+take about 630 s. `make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time
+with `STUDY_JOBS=7` at commit 1ce5e13.
+
+The NULL-DATA-NULL benches run inside the `signoff` stage, one ngspice session for each gate and corner. The
+table gives each run's time as the bench printed it in the same CI run, and the slowest settling of X after an
+edge against the window. `ndn_th34w2` at ss took 80.1 s, so `signoff/otter_ncl.toml` gives it `minutes = 3`,
+which leaves room for a machine twice as slow. The other two are given 1 minute each. The unit stage runs the
+same bench on the cut TH34w2 schematic at tt and ss side by side and on the TH22 and TH23 schematics at tt,
+and it grew from 152.5 s of wall time in the run at commit aa11c04 to 311.8 s.
+
+| bench | corner | time | ngspice CPU | time points | window | slowest settling |
+|---|---|---|---|---|---|---|
+| `ndn_th22` | tt_025C_1v80 | 0.7 s | 0.6 s | 1,178 | 2.2 ns | 0.424 ns |
+| `ndn_th22` | ss_100C_1v60 | 0.7 s | 0.5 s | 1,178 | 2.2 ns | 0.857 ns |
+| `ndn_th23` | tt_025C_1v80 | 3.1 s | 2.9 s | 15,178 | 3.7 ns | 0.785 ns |
+| `ndn_th23` | ss_100C_1v60 | 4.2 s | 3.9 s | 15,178 | 3.7 ns | 1.662 ns |
+| `ndn_th34w2` | tt_025C_1v80 | 76.9 s | 75.8 s | 313,575 | 4.8 ns | 1.066 ns |
+| `ndn_th34w2` | ss_100C_1v60 | 80.1 s | 79.4 s | 312,943 | 4.8 ns | 2.337 ns |
 
 The characteriser's time grows with its grid. Each session loads the models once (about 4.5 s) and then
 spends about 0.3 s of CPU on each run, which is one transient of an arc at one grid point, of an input

@@ -957,7 +957,9 @@ of each run, with its counts and its time, after the bench figures.
 
 The planted models and the cut schematic run on the schematic netlists, with each device written as a
 subcircuit instance as the kit's combined models define it, and take their window from the committed ss
-Liberty in `views/lib/`.
+Liberty in `views/lib/`. Every case passed in the `unit` stage of `.ci/run` on a clean clone of main at commit
+e777546. In the `signoff` stage of the same run every bench gave 0 mismatches at both corners. The README's
+budget gives each run's time, window and slowest settling.
 
 ## Benches to come
 
