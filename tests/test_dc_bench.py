@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from otter_lint import gates
+import otter_lint.bench as bench_package
 from otter_lint.bench import dc
 from otter_lint.kit import pdk_root
 from otter_lint.layout import build
@@ -141,7 +142,7 @@ def test_values_read():
 def test_deck_prints_every_name_once():
     gate = gates.for_cell("otter_ncl__th34w2_1")
     cases = dc.states(gate)
-    ports = list(gate.inputs) + list(dc.SUPPLIES) + [dc.OUTPUT]
+    ports = list(gate.inputs) + list(bench_package.SUPPLIES) + [bench_package.OUTPUT]
     text = dc.deck("otter_ncl__th34w2_1", gate, cases, VDD, ("h", "n", "p", None), ports, [], "case")
     wanted = dc.names(gate, cases)
     print(f"{len(wanted)} names for {len(cases)} states")
@@ -244,7 +245,7 @@ def test_netlist_without_xb_fails(tmp_path):
 
 def test_wrong_ports_fail(tmp_path):
     ports, _ = flat(tmp_path, SUBCKT.replace("+ VPB", "+ C VPB"))
-    with pytest.raises(dc.DcBenchError, match="the bench expects"):
+    with pytest.raises(dc.PortError, match="the bench expects"):
         dc.check_ports(TH22, ports, gates.for_cell(TH22).inputs)
 
 

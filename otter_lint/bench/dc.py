@@ -6,12 +6,10 @@ import sys
 from pathlib import Path
 
 from otter_lint import gates, libfile
-from otter_lint.bench import print_failure, print_figures
+from otter_lint.bench import OUTPUT, PortError, check_ports, print_failure, print_figures
 from otter_lint.characterise.liberty import INTERNAL
 from otter_lint.spice import corners, netlist, runner
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-OUTPUT = "X"
 INNER = "xb"
 TEST_CURRENT = "1n"
 MARGIN = 0.1
@@ -37,7 +35,7 @@ class DcBenchError(RuntimeError):
     pass
 
 
-FAILURES = (DcBenchError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError,
+FAILURES = (DcBenchError, PortError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError,
             libfile.LibertyError)
 
 
@@ -75,12 +73,6 @@ def holds(state, x, xb, vdd):
 
 
 # Netlists
-
-def check_ports(cell, ports, inputs):
-    wanted = sorted(list(inputs) + list(SUPPLIES) + [OUTPUT])
-    if sorted(port.upper() for port in ports) != wanted:
-        raise DcBenchError(f"{cell} has ports {' '.join(ports)}, the bench expects {' '.join(wanted)}")
-
 
 def instance(name, ports, nodes, model, extra=()):
     return " ".join([name] + [str(nodes[port.upper()]) for port in ports] + list(extra) + [model])

@@ -12,14 +12,12 @@ from pathlib import Path
 import numpy
 
 from otter_lint import gates, libfile
-from otter_lint.bench import print_failure, print_figures
+from otter_lint.bench import OUTPUT, PortError, check_ports, print_failure, print_figures
 from otter_lint.characterise import grid as grids
 from otter_lint.characterise import verilog as timing
 from otter_lint.characterise.errors import CharacteriseError
 from otter_lint.spice import corners, netlist, runner
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-OUTPUT = "X"
 MARGIN = 0.1
 DECK = "ndn"
 WAVE = "ndn_x.txt"
@@ -50,7 +48,7 @@ class NdnBenchError(RuntimeError):
     pass
 
 
-FAILURES = (NdnBenchError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError,
+FAILURES = (NdnBenchError, PortError, OSError, runner.NgspiceError, netlist.NetlistError, corners.CornerError, gates.GateError,
             libfile.LibertyError, CharacteriseError)
 
 
@@ -187,12 +185,6 @@ def pwl(pin, cases, starts, ramp_ns, vdd):
             points += [(start, (1 - step.level) * vdd), (start + ramp_ns, step.level * vdd)]
     pairs = [f"{nanoseconds(moment)} {level:g}" for moment, level in points]
     return ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-
-
-def check_ports(cell, ports, inputs):
-    wanted = sorted(list(inputs) + list(SUPPLIES) + [OUTPUT])
-    if sorted(port.upper() for port in ports) != wanted:
-        raise NdnBenchError(f"{cell} has ports {' '.join(ports)}, the bench expects {' '.join(wanted)}")
 
 
 def deck(cell, gate, cases, span, vdd, paths, ports, title):
