@@ -5,7 +5,7 @@ SHELL := bash
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-# Prefer python3.11, which pyproject.toml requires, over whatever python3 is
+# Prefer python3.11, the oldest Python that pyproject.toml allows, over whatever python3 is
 PYTHON ?= $(shell command -v python3.11 2>/dev/null || echo python3)
 PY = .venv/bin/python
 STAGE = $(PY) -m otter_lint.stage
@@ -123,6 +123,11 @@ HD_REPORT ?= build/study/hd/hd_findings.md
 .PHONY: study-hd
 study-hd: $(VENV)
 	$(STAGE) study-hd -- $(PY) -m otter_lint study --report $(HD_REPORT)
+
+# One-core time of otter-lint's checks on every kit cell, outside `make test`
+.PHONY: bench-qa
+bench-qa: $(VENV)
+	taskset -c 0 $(PY) -m otter_lint.qa.bench
 
 # NULL leakage study of the gates beside their kit counterparts, outside `make test`
 STUDY_CELLS = otter_ncl__th22_1 otter_ncl__th23_1 otter_ncl__th34w2_1

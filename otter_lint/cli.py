@@ -44,9 +44,9 @@ def parser():
     check.add_argument("checks", nargs="*", default=[], metavar="CHECK", help="grid, wells, pin_access (default: all)")
     qa_options(check)
 
-    access = commands.add_parser("openroad-access", help="compare the pin access check with OpenROAD's pin access on otter_ncl")
-    access.add_argument("--build", default="build", help="folder of the built otter_ncl files (default: %(default)s)")
-    access.add_argument("--library", default="library", help="library folder (default: %(default)s)")
+    access = commands.add_parser("openroad-access", help="compare the pin access check with OpenROAD's pin access, pin by pin")
+    qa_options(access)
+    access.add_argument("--cells", nargs="+", help="cells to compare (default: every cell of the library)")
 
     kit_study = commands.add_parser("study", help="run every QA check on a kit library, and signoff's drawn checks on some of its cells")
     qa_options(kit_study, "sky130_fd_sc_hd")

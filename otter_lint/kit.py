@@ -43,18 +43,26 @@ def check_kit(name):
 
 
 def tech_lef(template):
-    pattern = template.kit.tech_lef
+    return _kit_file(template, "tech_lef", "tech LEF")
+
+
+def drc_deck(template):
+    return _kit_file(template, "drc_deck", "DRC deck")
+
+
+def _kit_file(template, key, what):
+    pattern = getattr(template.kit, key)
     root = pdk_root()
     check_kit(template.kit.pdk)
 
     # Expand both spellings of the variable
     expanded = pattern.replace("${PDK_ROOT}", str(root)).replace("$PDK_ROOT", str(root))
     if "$" in expanded:
-        raise KitError(f"kit.tech_lef {pattern} names a variable other than $PDK_ROOT")
+        raise KitError(f"kit.{key} {pattern} names a variable other than $PDK_ROOT")
 
     path = Path(expanded)
     if not path.is_file():
-        raise KitError(f"tech LEF {path} (kit.tech_lef {pattern}) does not exist")
+        raise KitError(f"{what} {path} (kit.{key} {pattern}) does not exist")
     return path
 
 

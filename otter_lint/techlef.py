@@ -168,3 +168,63 @@ def layer(layers, name, path=None):
         return layers[name]
     except KeyError:
         raise TechLefError(f"tech LEF {path or 'given'} has no LAYER {name}") from None
+
+
+@dataclasses.dataclass(frozen=True)
+class Via:
+    """A fixed VIA of a technology LEF: its rectangles by layer, in um around the via's origin."""
+    name: str
+    path: Path
+    line: int
+    default: bool
+    rects: dict
+
+    def layers(self):
+        return set(self.rects)
+
+
+def vias(path):
+    """[Via] for every fixed VIA of a technology LEF, in the file's order; a garbled one raises TechLefError."""
+    path = Path(path)
+    entries = tokens(path)
+    found = []
+    k = 0
+    while k < len(entries):
+        if entries[k][0] != "VIA" or k + 1 >= len(entries):
+            k += 1
+            continue
+        name, line = entries[k + 1]
+        end = next((j for j in range(k + 2, len(entries) - 1) if entries[j][0] == "END" and entries[j + 1][0] == name), None)
+        if end is None:
+            raise TechLefError(f"{path}:{line}: VIA {name} has no END {name}")
+
+        # Read the header and each LAYER with its RECTs
+        body = [(word.rstrip(";"), number) for word, number in entries[k + 2:end]]
+        words = [word for word, _ in body]
+        default = bool(words) and words[0] == "DEFAULT"
+        rects, layer, j = {}, None, 1 if default else 0
+        while j < len(body):
+            word, number = body[j]
+            if word == "":
+                j += 1
+            elif word == "LAYER" and j + 1 < len(body):
+                layer = body[j + 1][0]
+                rects.setdefault(layer, [])
+                j += 2
+            elif word == "RECT" and layer is not None:
+                values = [value for value, _ in body[j + 1:j + 5]]
+                try:
+                    box = tuple(Decimal(value) for value in values)
+                    if len(box) != 4 or not all(value.is_finite() for value in box) or box[0] >= box[2] or box[1] >= box[3]:
+                        raise InvalidOperation
+                except InvalidOperation:
+                    raise TechLefError(f"{path}:{number}: cannot parse VIA {name} RECT {' '.join(values)}") from None
+                rects[layer].append(box)
+                j += 5
+            else:
+                raise TechLefError(f"{path}:{number}: VIA {name} has {word}, which the reader does not take")
+        if not rects or any(not boxes for boxes in rects.values()):
+            raise TechLefError(f"{path}:{line}: VIA {name} has a LAYER with no RECT")
+        found.append(Via(name, path, line, default, {layer: tuple(boxes) for layer, boxes in rects.items()}))
+        k = end + 2
+    return found

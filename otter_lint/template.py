@@ -29,7 +29,7 @@ LAYER_NAMES = (
 )
 
 SCHEMA = {
-    "kit": {"pdk": TEXT, "tech_lef": TEXT, "grid": BOUNDED},
+    "kit": {"pdk": TEXT, "tech_lef": TEXT, "drc_deck": TEXT, "grid": BOUNDED},
     "layers": {name: LAYER for name in LAYER_NAMES},
     "site": {"name": TEXT, "width": BOUNDED, "height": BOUNDED},
     "double": {"name": TEXT, "height": BOUNDED, "max_sites": BOUNDED},

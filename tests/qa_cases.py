@@ -13,8 +13,9 @@ TEMPLATE = templates.load(ROOT / "library" / "template.toml")
 BAND = (1.19, 2.57)
 
 
-def library(lefs, gds_files=(), tap="case_tap", band=BAND, row=2.38, tech_lef=CASES / "case.tlef"):
-    """A library of the cells of some LEF files and, for the wells check, their GDS files."""
+def library(lefs, gds_files=(), tap="case_tap", band=BAND, row=2.38, tech_lef=CASES / "case.tlef",
+            drc_deck=CASES / "grid_deck.drc"):
+    """A library of the cells of some LEF files and, for the grid and wells checks, their GDS files."""
     lefs = [lefs] if isinstance(lefs, (str, Path)) else list(lefs)
     macros, sites, gds = {}, [], {}
     for lef in lefs:
@@ -23,7 +24,7 @@ def library(lefs, gds_files=(), tap="case_tap", band=BAND, row=2.38, tech_lef=CA
     for path in [gds_files] if isinstance(gds_files, (str, Path)) else gds_files:
         layout = read_gds(path, [Path(path).stem])
         gds[Path(path).stem] = layout
-    return Library("case", "sky130A", Path(tech_lef), 0.005, sites, macros, gds, tap, TEMPLATE, row, band)
+    return Library("case", "sky130A", Path(tech_lef), 0.005, sites, macros, gds, tap, TEMPLATE, row, band, Path(drc_deck))
 
 
 def edit(tmp_path, old, new, source=CASES / "grid_cell.lef", name="case.lef"):

@@ -124,6 +124,16 @@ def test_missing_tech_lef_fails(copy):
         own(copy)
 
 
+def test_missing_drc_deck_fails(copy):
+    template = copy / "library" / "template.toml"
+    old = 'drc_deck = "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"'
+    assert template.read_text().count(old) == 1
+    template.write_text(template.read_text().replace(old, f'drc_deck = "{copy / "none.drc"}"'))
+    with pytest.raises(QAError, match=r"DRC deck .*none.drc \(kit.drc_deck .*\) does not exist") as caught:
+        own(copy)
+    print(f"refused as expected: {caught.value}")
+
+
 def test_garbled_tech_lef_fails(copy):
     source = KIT_LIBRARY / "techlef" / "sky130_fd_sc_hd__nom.tlef"
     garbled = copy / "garbled.tlef"
@@ -197,7 +207,7 @@ def test_command_passes_and_prints_each_cell(built):
     for cell in ("otter_ncl__th22_1", "otter_ncl__tap_1"):
         assert any(line.startswith(f"grid {cell}: ") for line in lines)
         assert any(line.startswith(f"wells {cell}: nwell 1.380 um at the left edge") for line in lines)
-    assert "pin_access otter_ncl__th22_1: A 1, B 2, X 4 access points, least 1 on A" in lines
+    assert "pin_access otter_ncl__th22_1: points on/half/off the li1 tracks A 1/0/30, B 2/0/0, X 3/1/108, least 2 on B; on the template's tracks A 1, B 2, X 3" in lines
     assert "pin_access otter_ncl__tap_1: no signal pin" in lines
     assert lines[-1] == "check: PASS, grid wells pin_access on 2 cells of otter_ncl"
 

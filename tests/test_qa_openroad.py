@@ -10,6 +10,7 @@ import pytest
 from otter_lint.layout.build import cell_folders
 from otter_lint.qa import openroad
 from otter_lint.qa.openroad import OpenroadError, Point
+from otter_lint.qa.pin_access import Access
 
 from qa_cases import CASES, ROOT
 
@@ -20,13 +21,6 @@ def point(x, y, layer="li1", x_track="on", y_track="on"):
     return Point(x, y, layer, x_track, y_track)
 
 
-def compare(check, found):
-    lines, failures = openroad.compare("case_cell", check, found)
-    for line in lines:
-        print(line)
-    return lines, failures
-
-
 # The parser
 def test_parser_reads_the_case():
     cells = openroad.parse(CASE)
@@ -34,8 +28,13 @@ def test_parser_reads_the_case():
     assert {pin: len(points) for pin, points in cells["case_cell"].items()} == {"A": 5, "X": 1, "Y": 0}
     assert cells["case_cell"]["A"][2] == Point(1150, 1020, "li1", "on", "half")
 
-    # Count li1 points on a met1 track and on an li1 track or half-track only
-    assert openroad.counted(cells["case_cell"]["A"]) == [(1150, 1190), (1380, 850)]
+
+def test_case_against_unequal_counts():
+    # A: 1 point by the check and 5 by OpenROAD; X: 3 and 1; Y: 2 and none
+    found, rows = verdicts({"A": access((1150, 1190)), "X": access((3450, 1530), (3450, 1870), (2990, 850)),
+                            "Y": access((690, 1190), (690, 850))}, openroad.parse(CASE)["case_cell"])
+    assert found == {"A": "both", "X": "both", "Y": "check"}
+    assert [(len(row.tracked()), len(row.shared())) for row in rows] == [(2, 1), (1, 1), (0, 0)]
 
 
 def garble(old, new):
@@ -87,62 +86,70 @@ def test_clean_run_passes(tmp_path):
 
 
 # The comparison
+def access(*points):
+    """The check's Access of one pin with points (x, y) in nm, each a one-point interval."""
+    tracks = {}
+    for x, y in points:
+        tracks.setdefault(y * 1000, []).append((x * 1000, x * 1000))
+    return Access(tracks, {"on": len(points), "half": 0, "off": 0}, [], len(points), {"li1": 0, "met1": 0, "cut": 0})
+
+
+def verdicts(check, found):
+    rows = openroad.compare("case_cell", check, found)
+    for row in rows:
+        print(openroad.line(row))
+    return {row.pin: row.verdict for row in rows}, rows
+
+
 FOUR = [(690, 1190), (1150, 1190), (1380, 850), (1610, 850)]
 
 
-def test_same_points_pass():
-    found = {"A": [point(*xy) for xy in FOUR]}
-    lines, failures = compare({"A": FOUR}, found)
-    assert failures == [] and lines == ["openroad case_cell A: check 4, OpenROAD 4, same points"]
+# Unequal counts in both orders, and none on either side
+@pytest.mark.parametrize("ours, theirs, verdict", [
+    (FOUR, FOUR[:1], "both"), (FOUR[:1], FOUR, "both"),
+    (FOUR, [], "check"), ([], FOUR, "openroad"), ([], [], "neither"),
+])
+def test_verdict_of_one_pin(ours, theirs, verdict):
+    found, rows = verdicts({"A": access(*ours)}, {"A": [point(*xy) for xy in theirs]})
+    assert found == {"A": verdict}
+    assert openroad.tally(rows)[verdict] == 1 and openroad.tally(rows)["pins"] == 1
 
 
-def test_points_the_check_does_not_count_are_left_out():
-    found = {"A": [point(1150, 1190), point(1150, 1190, layer="met1"), point(1150, 1020, y_track="half"),
-                   point(1150, 940, y_track="off"), point(1610, 850, x_track="off")]}
-    lines, failures = compare({"A": [(1150, 1190)]}, found)
-    assert failures == []
-    assert lines == ["openroad case_cell A: check 1, OpenROAD 1 (not counted: 1 on other layers, 3 off the tracks), "
-                     "same points"]
+def test_points_on_other_layers_reach_too():
+    # A point on the pin's met1 is OpenROAD's reach all the same, though the check's definition leaves it out
+    found, rows = verdicts({"A": access()}, {"A": [point(1150, 1190, layer="met1")]})
+    assert found == {"A": "openroad"} and rows[0].tracked() == []
 
 
-# Half the points missing, in each method in turn
-@pytest.mark.parametrize("ours, theirs", [(FOUR, FOUR[:2]), (FOUR[:2], FOUR)], ids=["check more", "OpenROAD more"])
-def test_unequal_counts_fail(ours, theirs):
-    lines, failures = compare({"A": ours}, {"A": [point(*xy) for xy in theirs]})
-    assert failures == [f"case_cell A has {len(ours)} points by the check and {len(theirs)} by OpenROAD"]
-    assert "FAILED" in lines[0]
-
-
-def test_same_count_at_other_points_fails():
-    lines, failures = compare({"A": FOUR[:2]}, {"A": [point(*xy) for xy in FOUR[2:]]})
-    assert len(failures) == 1
-    assert lines[0].endswith("FAILED: check only (690, 1190) (1150, 1190), OpenROAD only (1380, 850) (1610, 850)")
-
-
-@pytest.mark.parametrize("check, found, method", [
-    ({"A": [(1150, 1190)]}, {"A": [point(1150, 1190, layer="met1")]}, "the check"),
-    ({"A": []}, {"A": [point(1150, 1190)]}, "OpenROAD"),
-    ({}, {"A": [point(1150, 1190)]}, "OpenROAD"),
-], ids=["check only", "OpenROAD only", "pin absent from the check"])
-def test_pin_reachable_in_one_method_only_fails(check, found, method):
-    lines, failures = compare(check, found)
-    assert failures == [f"case_cell A reachable by {method} only"]
-    assert lines[0].endswith(f"FAILED: reachable by {method} only")
-
-
-def test_pin_unreachable_in_both_passes():
-    lines, failures = compare({"A": []}, {"A": [point(1150, 940, y_track="off")]})
-    assert failures == [] and lines[0].endswith("check 0, OpenROAD 0 (not counted: 0 on other layers, 1 off the tracks), "
-                                                "same points")
+def test_shared_points_by_hand():
+    # Of OpenROAD's four points, one is off the met1 tracks, one on met1, and of the two on li1 at a track,
+    # (1150, 1190) is a point of the check and (1610, 850) is not
+    check = {"A": access((690, 1190), (1150, 1190))}
+    theirs = [point(1150, 1190), point(1610, 850), point(1150, 1020, y_track="half"), point(690, 1190, layer="met1")]
+    _, rows = verdicts(check, {"A": theirs})
+    counts = openroad.tally(rows)
+    assert (counts["points"], counts["tracked"], counts["shared"]) == (4, 2, 1)
+    assert openroad.line(rows[0]) == ("openroad case_cell A: both reach; check 2 points (2 on, 0 half, 0 off the li1 "
+                                      "tracks), OpenROAD 4 (2 on li1 at a met1 track, 1 of them points of the check)")
 
 
 def test_cell_missing_from_openroad_fails():
-    lines, failures = compare({"A": FOUR}, None)
-    assert failures == ["case_cell missing from OpenROAD"]
+    with pytest.raises(OpenroadError, match="case_cell is missing"):
+        openroad.compare("case_cell", {"A": access(*FOUR)}, None)
+
+
+def test_pin_missing_from_openroad_fails():
+    with pytest.raises(OpenroadError, match="case_cell pins B are missing"):
+        openroad.compare("case_cell", {"A": access(*FOUR), "B": access()}, {"A": []})
+
+
+def test_pins_not_on_li1_are_left_out():
+    found, _ = verdicts({"A": access(*FOUR)}, {"A": [point(*FOUR[0])], "C": [point(1150, 1190, layer="met1")]})
+    assert found == {"A": "both"}
 
 
 # The real run, which needs OpenROAD and fails without it
-def test_openroad_agrees_with_the_check_on_the_built_cells(capsys):
+def test_openroad_against_the_check_on_the_built_cells(capsys):
     build = ROOT / "build"
     cells = list(cell_folders(ROOT / "library"))
     needed = [build / "lef" / "otter_ncl_sites.lef"]
@@ -152,9 +159,15 @@ def test_openroad_agrees_with_the_check_on_the_built_cells(capsys):
             print(f"building: otter_lint {command}")
             subprocess.run([sys.executable, "-m", "otter_lint", command], cwd=ROOT, check=True, timeout=1200)
 
-    status = openroad.main(argparse.Namespace(build=str(build), library=str(ROOT / "library")))
+    status = openroad.main(argparse.Namespace(library="otter_ncl", kit=None, build=str(build), tap=None, cells=None))
     output = capsys.readouterr().out
     print(output)
     assert status == 0
-    assert "openroad otter_ncl__th22_1 X: check 4, OpenROAD 4" in output
-    assert output.splitlines()[-1].startswith("openroad: PASS")
+    assert "openroad otter_ncl__th22_1 X: both reach" in output
+    assert output.splitlines()[-1].startswith("openroad: otter_ncl, 5 cells, 12 signal pins on li1: both reach ")
+
+
+def test_unknown_cell_fails(capsys):
+    status = openroad.main(argparse.Namespace(library="otter_ncl", kit=None, build=str(ROOT / "build"), tap=None,
+                                              cells=["otter_ncl__nocell_1"]))
+    assert status == 1 and "has no MACRO otter_ncl__nocell_1" in capsys.readouterr().out

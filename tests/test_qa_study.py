@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from otter_lint.qa import Result, study
+from otter_lint.qa import Result, openroad, pin_access, study
+from otter_lint.qa.openroad import OpenroadError, Point
 
 from qa_cases import ROOT
 
@@ -40,6 +41,7 @@ def project(tmp_path, monkeypatch):
     shutil.copy(ROOT / "signoff" / "hd.toml", tmp_path / "signoff")
     kit = tmp_path / "pdk" / "sky130A"
     (kit / "libs.tech").mkdir(parents=True)
+    (kit / "libs.tech" / "klayout").symlink_to(KIT / "libs.tech" / "klayout")
     (kit / "libs.ref" / LIBRARY).mkdir(parents=True)
     for folder in ("lef", "gds", "techlef"):
         (kit / "libs.ref" / LIBRARY / folder).symlink_to(KIT / "libs.ref" / LIBRARY / folder)
@@ -52,7 +54,19 @@ def project(tmp_path, monkeypatch):
     monkeypatch.setenv("STUB_REPORT", str(REPORT))
     monkeypatch.setenv("STUB_EXIT", "1")
     monkeypatch.chdir(tmp_path)
+
+    # Stand in for OpenROAD with a run that reaches every pin of the check at one point
+    monkeypatch.setattr(study, "openroad_comparison", agreeing)
     return tmp_path
+
+
+def agreeing(library, cells, folder):
+    rows = []
+    for cell in cells:
+        check = pin_access.access(library, cell)
+        found = {pin: [Point(0, 0, "li1", "on", "on")] if access.total else [] for pin, access in check.items()}
+        rows += openroad.compare(cell, check, found)
+    return rows, 0.5
 
 
 def run():
@@ -80,18 +94,46 @@ def test_findings_do_not_fail_the_study(project, capsys):
     assert run() == 0
     printed = capsys.readouterr().out
     assert f"study {LIBRARY}__inv_1: grid 2, wells 0, pin_access 0 findings" in printed
-    assert "study: pin access on 1707 signal pins on li1: 1547 reached on an li1 track" in printed
+    assert "study: pin access on 1707 signal pins on li1: 1619 reached on an li1 track" in printed
+    assert "study: OpenROAD pin access on the 34 cells of signoff/hd.toml, 152 signal pins on li1: both reach 152" \
+        in printed
     report = (project / "build/study/hd/hd_findings.md").read_text()
     print(report)
-    assert "| grid | otter-lint | 439 | 1 | 2 |" in report
-    assert "| pin_access | otter-lint | 437 |" in report and "| on li1, checked |" in report
-    assert "| abutment | signoff | 2 | 1 | 1 |" in report and "| lef | signoff | 30 | 1 | 1 |" in report
-    assert f"`{LIBRARY}__inv_1`: SIZE and ORIGIN point (1.3801, 0) um is off the 0.005 um grid" in report
-    assert "rows_2.72um/npc.2" in report
+    assert "| grid | otter-lint | 439 | 10 | 18 |" in report
+    assert "| pin_access | otter-lint | 437 |" in report and "| on li1, checked | 1707 |" in report
+    assert "| with access points off the li1 tracks only | 21 |" in report
+    assert "| both reach | 152 |" in report and "agree on whether every pin is reached" in report
+    assert "| abutment | signoff | 2 | 0 | 0 |" in report and "| lef | signoff | 102 | 1 | 1 |" in report
+    assert "- grid, the first 5 of 18:" in report
+    assert "lpflow_lsbuf_lh_isowell_tap_1/size" in report
     assert (project / "stub_arguments").read_text() == "run signoff/hd.toml --only drc,lef,abutment"
     for cell in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__fill_1"):
         assert (project / "build/study/hd/gds" / f"{cell}.gds").stat().st_size > 0
     assert (project / "build/study/hd/lef/sky130_fd_sc_hd.lef").exists()
+
+
+def test_disagreements_are_listed(project, monkeypatch):
+    # OpenROAD reaching no pin of and2_1 leaves its three pins to the check alone
+    def none_on_and2(library, cells, folder):
+        rows, seconds = agreeing(library, cells, folder)
+        for row in rows:
+            if row.cell == f"{LIBRARY}__and2_1":
+                row.points, row.verdict = [], "check"
+                row.shape = [("0.1", "0.2", "0.3", "0.4")]
+        return rows, seconds
+    monkeypatch.setattr(study, "openroad_comparison", none_on_and2)
+    assert run() == 0
+    report = (project / "build/study/hd/hd_findings.md").read_text()
+    assert "| only the check reaches | 3 |" in report
+    assert f"- `{LIBRARY}__and2_1` A, only the check reaches" in report
+    assert "  - li1: (0.1, 0.2, 0.3, 0.4)" in report and "  - OpenROAD: none" in report
+
+
+def test_failed_openroad_run_fails_the_study(project, monkeypatch):
+    def failing(library, cells, folder):
+        raise OpenroadError("OpenROAD left no access_points.json")
+    monkeypatch.setattr(study, "openroad_comparison", failing)
+    assert run() == 1
 
 
 def test_missing_kit_file_fails_the_study(project):
@@ -177,9 +219,13 @@ def test_study_refuses_the_own_library(project):
 
 
 def test_access_counts_by_hand():
+    def figures(**pins):
+        return {"points": {pin: sum(kinds) for pin, kinds in pins.items()},
+                **{f"{kind}_track": {pin: kinds[k] for pin, kinds in pins.items()}
+                   for k, kind in enumerate(pin_access.KINDS)}}
     results = [
-        Result("pin_access", "one", "", [], {"points": {"A": 3, "B": 0}, "on_track": {"A": 1, "B": 0}, "other": []}),
-        Result("pin_access", "two", "", [], {"points": {"A": 2, "Y": 5}, "on_track": {"A": 0, "Y": 5}, "other": ["C"]}),
+        Result("pin_access", "one", "", [], {**figures(A=(1, 2, 30), B=(0, 0, 0)), "other": []}),
+        Result("pin_access", "two", "", [], {**figures(A=(0, 1, 5), Y=(0, 0, 7), Z=(2, 0, 0)), "other": ["C"]}),
     ]
-    assert study.access_counts(results) == {"checked": 4, "on_track": 2, "half_only": 1, "none": 1, "other": 1,
-                                            "cells_none": 1}
+    assert study.access_counts(results) == {"checked": 5, "on_track": 2, "half_only": 1, "off_only": 1, "none": 1,
+                                            "other": 1, "cells_none": 1}

@@ -68,3 +68,26 @@ def test_unended_property_definitions_fail(tmp_path):
     path.write_text("PROPERTYDEFINITIONS\n  LAYER LEF58_TYPE STRING ;\nLAYER m\n  TYPE CUT ;\nEND m\n")
     with pytest.raises(techlef.TechLefError, match="PROPERTYDEFINITIONS has no END"):
         techlef.read(path)
+
+
+def test_kit_vias():
+    vias = [via for via in techlef.vias(KIT_TECH_LEF) if via.layers() == {"li1", "mcon", "met1"}]
+    assert [via.name for via in vias] == ["L1M1_PR", "L1M1_PR_R", "L1M1_PR_M", "L1M1_PR_MR", "L1M1_PR_C"]
+    assert all(via.default for via in vias)
+    half = Decimal("0.085")
+    assert vias[0].rects == {"mcon": ((-half, -half, half, half),), "li1": ((-half, -half, half, half),),
+                             "met1": ((Decimal("-0.145"), Decimal("-0.115"), Decimal("0.145"), Decimal("0.115")),)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("VIA v DEFAULT\n  LAYER mcon ;\n  RECT 0 0 0.1 ;\nEND v\n", "cannot parse VIA v RECT"),
+    ("VIA v DEFAULT\n  LAYER mcon ;\n  RECT 0.1 0 0 0.1 ;\nEND v\n", "cannot parse VIA v RECT"),
+    ("VIA v DEFAULT\n  LAYER mcon ;\nEND v\n", "VIA v has a LAYER with no RECT"),
+    ("VIA v DEFAULT\n  LAYER mcon ;\n  POLYGON 0 0 1 0 1 1 ;\nEND v\n", "VIA v has POLYGON"),
+    ("VIA v DEFAULT\n  LAYER mcon ;\n  RECT 0 0 0.1 0.1 ;\n", "VIA v has no END v"),
+])
+def test_garbled_via_fails(tmp_path, text, message):
+    path = tmp_path / "case.tlef"
+    path.write_text(text)
+    with pytest.raises(techlef.TechLefError, match=message):
+        techlef.vias(path)

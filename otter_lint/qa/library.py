@@ -88,6 +88,7 @@ class Library:
     template: object
     row: float
     band: tuple = None
+    drc_deck: Path = None
 
     @property
     def cells(self):
@@ -255,6 +256,13 @@ def _grid(path):
         raise QAError(str(error)) from None
 
 
+def _drc_deck(template):
+    try:
+        return kit.drc_deck(template)
+    except kit.KitError as error:
+        raise QAError(str(error)) from None
+
+
 def _own(template, kit_name, build, library, tap):
     from ..layout.build import cell_folders
 
@@ -279,7 +287,8 @@ def _own(template, kit_name, build, library, tap):
     # Take one row's band from the template, up to the nwell overhang past the top edge
     row = template.site.height
     band = (template.wells.nwell_bottom, row + template.wells.nwell_overhang)
-    return Library(OWN, kit_name, tech_lef, grid, sites, macros, gds, tap or template.taps.cell, template, row, band)
+    return Library(OWN, kit_name, tech_lef, grid, sites, macros, gds, tap or template.taps.cell, template, row, band,
+                   _drc_deck(template))
 
 
 def _kit_library(template, kit_name, kit_root, name, tap):
@@ -303,4 +312,5 @@ def _kit_library(template, kit_name, kit_root, name, tap):
     if tap not in macros:
         raise QAError(f"tap cell {tap} is not a MACRO of {name}")
     row = macros[tap].outline().height()
-    return Library(name, kit_name, tech_lef, grid, sites, macros, {cell: layout for cell in macros}, tap, template, row)
+    return Library(name, kit_name, tech_lef, grid, sites, macros, {cell: layout for cell in macros}, tap, template, row,
+                   drc_deck=_drc_deck(template))

@@ -1,6 +1,5 @@
 # Pin access against OpenROAD
 
-import argparse
 import dataclasses
 import json
 import os
@@ -8,7 +7,6 @@ import re
 import shutil
 import signal
 import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -20,15 +18,15 @@ OUTPUT = "access_points.json"
 LOG = "openroad.log"
 THREADS = 1
 
-# The run takes about 7 s; a run this long has hung, and fails
-TIMEOUT_S = 600
+# 34 kit cells take about 40 s; a run this long has hung, and fails
+TIMEOUT_S = 900
 
 POSITIONS = ("on", "half", "off")
 ERROR_LINE = re.compile(r"^(\[ERROR |Error:|Traceback )")
 
-# Points of the kind the check counts: x on a pin layer track or half-track, y on a met1 track
-COUNTED_X = ("on", "half")
-COUNTED_Y = ("on",)
+# What each pin comes to, in the order reported
+VERDICTS = {"both": "both reach", "neither": "neither reaches", "check": "only the check reaches",
+            "openroad": "only OpenROAD reaches"}
 
 
 class OpenroadError(Exception):
@@ -44,18 +42,29 @@ class Point:
     y_track: str
 
 
-def counted(points):
-    """The points that the check's definition covers, as sorted (x, y).
+@dataclasses.dataclass
+class Row:
+    """One pin's verdict, with the check's points and OpenROAD's."""
+    cell: str
+    pin: str
+    verdict: str
+    access: object
+    points: list
+    shape: list = dataclasses.field(default_factory=list)
 
-    OpenROAD also offers points on a pin's own met1, reached along met1 or from
-    met2, and li1 points off the met1 tracks (half a track off, at a shape's
-    centre or at an enclosed edge). The check places an mcon on li1 on a met1
-    track and on an li1 track or half-track only, so those are left out here.
-    li1 is below the routing layers, so every li1 point is reached through an mcon.
-    """
-    return sorted((point.x, point.y) for point in points
-                  if point.layer == pin_access.PIN_LAYER
-                  and point.x_track in COUNTED_X and point.y_track in COUNTED_Y)
+    def tracked(self):
+        """OpenROAD's points on the pin layer at a met1 track, which the check's definition covers."""
+        return [point for point in self.points if point.layer == pin_access.PIN_LAYER and point.y_track == "on"]
+
+    def shared(self):
+        """Those of them that are points of the check too."""
+        return [point for point in self.tracked() if holds(self.access, point)]
+
+
+def holds(access, point):
+    """Whether a point in nm lies in the check's intervals."""
+    x, y = point.x * 1000, point.y * 1000
+    return any(low <= x <= high for low, high in access.tracks.get(y, []))
 
 
 def parse(path):
@@ -107,11 +116,12 @@ def judge(returncode, log, output):
         raise OpenroadError(f"OpenROAD left no {output}")
 
 
-def run(library, folder):
+def run(library, folder, cells=None):
     """Run OpenROAD's pin access on one instance of each cell; the points and the wall time."""
     openroad = shutil.which("openroad")
     if openroad is None:
         raise OpenroadError("openroad not found on PATH")
+    cells = list(cells or library.cells)
 
     # Start from an empty folder, so that no earlier output can be read
     folder = Path(folder)
@@ -119,11 +129,14 @@ def run(library, folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     output = (folder / OUTPUT).resolve()
-    lefs = [str(library.macros[cell].lef.resolve()) for cell in library.cells]
+    lefs = list(dict.fromkeys(str(library.macros[cell].lef.resolve()) for cell in cells))
     command = [openroad, "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", "-python", str(SCRIPT),
-               "--out", str(output), "--tech-lef", str(Path(library.tech_lef).resolve()),
-               "--site-lef", str(library.sites[0].path.resolve()), *lefs]
-    print(f"openroad: running pin access on {len(lefs)} cells in {folder}", flush=True)
+               "--out", str(output), "--tech-lef", str(Path(library.tech_lef).resolve())]
+    site_lef = library.sites[0].path.resolve()
+    if site_lef != Path(library.tech_lef).resolve():
+        command += ["--site-lef", str(site_lef)]
+    command += ["--cells", *cells, "--", *lefs]
+    print(f"openroad: running pin access on {len(cells)} cells of {library.name} in {folder}", flush=True)
 
     # Stop the whole process group on a time-out
     start = time.monotonic()
@@ -149,79 +162,87 @@ def run(library, folder):
     return parse(output), seconds
 
 
-def compare(cell, check, found):
-    """Lines and failures for one cell: check is {pin: [(x, y)]}, found is {pin: [Point]} or None."""
+def compare(cell, check, found, shapes=None):
+    """[Row] of one cell: check is {pin: Access} for its pins on li1, found is {pin: [Point]} or None."""
     if found is None:
-        return [f"openroad {cell}: FAILED, no cell in the OpenROAD output"], [f"{cell} missing from OpenROAD"]
-    lines, failures = [], []
-    pins = sorted(set(check) | set(found))
-    if not pins:
-        return [f"openroad {cell}: no signal pin in either method"], []
-    for pin in pins:
-        ours = sorted(tuple(point) for point in check.get(pin, []))
-        points = found.get(pin, [])
-        theirs = counted(points)
-        layers = sum(point.layer != pin_access.PIN_LAYER for point in points)
-        off = len(points) - len(theirs) - layers
-        line = f"openroad {cell} {pin}: check {len(ours)}, OpenROAD {len(theirs)}"
-        if layers or off:
-            line += f" (not counted: {layers} on other layers, {off} off the tracks)"
-        if bool(ours) != bool(theirs):
-            method = "the check" if ours else "OpenROAD"
-            failures.append(f"{cell} {pin} reachable by {method} only")
-            line += f", FAILED: reachable by {method} only"
-        elif ours != theirs:
-            failures.append(f"{cell} {pin} has {len(ours)} points by the check and {len(theirs)} by OpenROAD")
-            line += f", FAILED: check only {_shown(sorted(set(ours) - set(theirs)))}, " \
-                    f"OpenROAD only {_shown(sorted(set(theirs) - set(ours)))}"
-        else:
-            line += ", same points"
-        lines.append(line)
-    return lines, failures
+        raise OpenroadError(f"{cell} is missing from the OpenROAD output")
+    missing = sorted(set(check) - set(found))
+    if missing:
+        raise OpenroadError(f"{cell} pins {', '.join(missing)} are missing from the OpenROAD output")
+    rows = []
+    for pin, access in sorted(check.items()):
+        ours, theirs = access.total > 0, bool(found[pin])
+        verdict = ("both" if theirs else "check") if ours else ("openroad" if theirs else "neither")
+        rows.append(Row(cell, pin, verdict, access, found[pin], (shapes or {}).get(pin, [])))
+    return rows
 
 
-def _shown(points):
-    return " ".join(f"({x}, {y})" for x, y in points) or "none"
+def line(row):
+    """A pin's verdict, with its points by both tools, as a log line."""
+    counts = row.access.counts
+    tracked, shared = row.tracked(), row.shared()
+    text = (f"openroad {row.cell} {row.pin}: {VERDICTS[row.verdict]}; check {row.access.total} points "
+            f"({counts['on']} on, {counts['half']} half, {counts['off']} off the li1 tracks), OpenROAD "
+            f"{len(row.points)}")
+    if row.points:
+        text += f" ({len(tracked)} on li1 at a met1 track, {len(shared)} of them points of the check)"
+    return text
+
+
+def tally(rows):
+    """Pins by verdict, and OpenROAD's points on li1 at a met1 track, with those the check shares."""
+    counts = {verdict: sum(1 for row in rows if row.verdict == verdict) for verdict in VERDICTS}
+    counts["pins"] = len(rows)
+    counts["points"] = sum(len(row.points) for row in rows)
+    counts["tracked"] = sum(len(row.tracked()) for row in rows)
+    counts["shared"] = sum(len(row.shared()) for row in rows)
+    return counts
+
+
+def summary(counts):
+    return (f"{counts['pins']} signal pins on li1: " + ", ".join(f"{VERDICTS[verdict]} {counts[verdict]}"
+                                                                   for verdict in VERDICTS)
+            + f"; of OpenROAD's {counts['points']} points, {counts['tracked']} are on li1 at a met1 track and "
+              f"{counts['shared']} of those are points of the check")
+
+
+def shapes_of(library, cell):
+    """{pin: [(x0, y0, x1, y1)]} in um, each pin's boxes on the pin layer."""
+    drawn = pin_access.shapes(library.macros[cell])
+    found = {}
+    for box, owner in drawn.layers.get(pin_access.PIN_LAYER, []):
+        if owner is not None:
+            found.setdefault(owner, []).append(tuple(pin_access.um(value) for value in
+                                                     (box.left, box.bottom, box.right, box.top)))
+    return found
+
+
+def comparison(library, cells, folder):
+    """Run OpenROAD on the cells and compare pin by pin; [Row] and OpenROAD's wall time."""
+    found, seconds = run(library, folder, cells)
+    extra = sorted(set(found) - set(cells))
+    if extra:
+        raise OpenroadError(f"OpenROAD reports cells that were not asked for: {', '.join(extra)}")
+    rows = []
+    for cell in cells:
+        rows += compare(cell, pin_access.access(library, cell), found.get(cell), shapes_of(library, cell))
+    return rows, seconds
 
 
 def main(args):
     try:
-        library = open_library(OWN, build=args.build, library=args.library)
-        found, seconds = run(library, Path(args.build) / "qa" / "openroad")
+        library = open_library(args.library, args.kit, args.build, tap=args.tap)
+        cells = args.cells or library.cells
+        unknown = [cell for cell in cells if cell not in library.macros]
+        if unknown:
+            raise QAError(f"{library.name} has no MACRO {', '.join(unknown)}")
+        rows, seconds = comparison(library, cells, Path(args.build) / "qa" / "openroad" / library.name)
     except (QAError, OpenroadError) as error:
         print(f"openroad: FAILED: {error}", flush=True)
         return 1
-
-    # Compare cell by cell, and keep the pin with the most points to name
-    failures, largest = [], None
-    for cell in library.cells:
-        check = pin_access.points(library, cell)
-        lines, problems = compare(cell, check, found.get(cell))
-        for line in lines:
-            print(line, flush=True)
-        failures += problems
-        for pin, points in check.items():
-            if largest is None or len(points) > largest[2]:
-                largest = (cell, pin, len(points))
-    extra = sorted(set(found) - set(library.cells))
-    if extra:
-        failures.append(f"OpenROAD reports cells outside {library.name}: {', '.join(extra)}")
-
-    # Refuse a comparison in which no pin has several points
-    if largest is None or largest[2] < 2:
-        failures.append("no pin has two or more access points, so no count is compared")
-    if failures:
-        print(f"openroad: FAILED, {len(failures)} disagreements: {'; '.join(failures)}", flush=True)
-        return 1
-    cell, pin, count = largest
-    print(f"openroad: PASS, the check and OpenROAD agree on every signal pin of {len(library.cells)} cells, "
-          f"{cell} {pin} with {count} points; OpenROAD ran in {seconds:.1f} s", flush=True)
+    for row in rows:
+        print(line(row), flush=True)
+    counts = tally(rows)
+    print(f"openroad: {library.name}, {len(cells)} cells, {summary(counts)}; OpenROAD ran in {seconds:.1f} s",
+          flush=True)
     return 0
-
-
-if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="python -m otter_lint.qa.openroad",
-                                     description="Compare the pin access check with OpenROAD's pin access.")
-    parser.add_argument("--build", default="build", help="folder of the built otter_ncl files (default: %(default)s)")
-    parser.add_argument("--library", default="library", help="library folder (default: %(default)s)")
-    sys.exit(main(parser.parse_args()))

@@ -14,9 +14,8 @@ TOP = "otter_access"
 # Leave this many sites between cells, so that no cell's analysis sees its neighbour
 GAP_SITES = 8
 
-# Ask for more points than any pin can have. drt stops at 3 for a standard cell
-# pin by default, and keeps only the points of the cheapest kinds it reached.
-MIN_ACCESS_POINTS = 1000
+# Pin uses that are no signal
+SUPPLIES = ("POWER", "GROUND")
 
 # Routing layers, as in the routed block
 SIGNAL_LAYERS = "met1-met5"
@@ -33,8 +32,9 @@ def arguments():
     parser = argparse.ArgumentParser(prog="openroad_access.py")
     parser.add_argument("--out", required=True, help="JSON file of the access points")
     parser.add_argument("--tech-lef", required=True)
-    parser.add_argument("--site-lef", required=True)
-    parser.add_argument("lefs", nargs="+", help="cell LEF files, one instance of each macro")
+    parser.add_argument("--site-lef", help="LEF of the sites, where the tech LEF does not hold them")
+    parser.add_argument("--cells", nargs="+", help="macros to place (default: every macro of the cell LEF files)")
+    parser.add_argument("lefs", nargs="+", help="cell LEF files; one instance of each macro placed")
     return parser.parse_args()
 
 
@@ -60,7 +60,7 @@ def netlist(masters, path):
     lines = [f"module {TOP} ();"]
     for master in masters:
         instance = instance_name(master)
-        ports = [term.getName() for term in master.getMTerms() if term.getSigType() == "SIGNAL"]
+        ports = [term.getName() for term in master.getMTerms() if term.getSigType() not in SUPPLIES]
         if ports:
             lines.append("  wire " + ", ".join(f"{instance}_{port}" for port in ports) + ";")
         connections = ", ".join(f".{port}({instance}_{port})" for port in ports)
@@ -137,12 +137,18 @@ def main():
 
     # Read the technology, the sites and the cells
     tcl(design, f"read_lef {args.tech_lef}")
-    tcl(design, f"read_lef {args.site_lef}")
+    if args.site_lef:
+        tcl(design, f"read_lef {args.site_lef}")
     for lef in args.lefs:
         tcl(design, f"read_lef {lef}")
     db = openroad.get_db()
     masters = sorted((master for library in db.getLibs() for master in library.getMasters()),
                      key=lambda master: master.getName())
+    if args.cells:
+        missing = sorted(set(args.cells) - {master.getName() for master in masters})
+        if missing:
+            raise RunError(f"the LEF files hold no MACRO {' '.join(missing)}")
+        masters = [master for master in masters if master.getName() in args.cells]
     if not masters:
         raise RunError("the LEF files hold no MACRO")
     report(f"read {len(masters)} cells: {' '.join(master.getName() for master in masters)}")
@@ -164,7 +170,7 @@ def main():
 
     # Find every access point of every signal pin
     tcl(design, f"set_routing_layers -signal {SIGNAL_LAYERS}")
-    tcl(design, f"pin_access -min_access_points {MIN_ACCESS_POINTS} -verbose 1")
+    tcl(design, "pin_access -verbose 1")
 
     # Read the points back; odb keeps them in the master's coordinates
     columns, _ = tracks(block, PIN_LAYER)
@@ -172,7 +178,7 @@ def main():
     cells = {}
     for master in masters:
         instance = block.findInst(instance_name(master))
-        pins = {term.getName(): [] for term in master.getMTerms() if term.getSigType() == "SIGNAL"}
+        pins = {term.getName(): [] for term in master.getMTerms() if term.getSigType() not in SUPPLIES}
         cells[master.getName()] = {"instance": instance.getName(), "origin": list(instance.getLocation()),
                                    "orient": instance.getOrient(), "pins": pins}
     count = 0
@@ -193,7 +199,7 @@ def main():
 
     # Write the file whole or not at all
     result = {"tool": f"OpenROAD {openroad.openroad_version()}", "threads": openroad.thread_count(),
-              "min_access_points": MIN_ACCESS_POINTS, "units": "nm", "cells": cells}
+              "units": "nm", "cells": cells}
     partial = out.with_name(out.name + ".partial")
     partial.write_text(json.dumps(result, indent=1) + "\n")
     os.replace(partial, out)
