@@ -5,8 +5,10 @@ Before any design work, the design review of the first plan worked concrete fail
 R11), and a second reading of the plan and the specification added case S1. When TH34w2 did not route in one
 row, the plan changed to two-row cells, two gate forms and a sizing study, and the changed plan had a review of
 its own (R12 to R15). The plan change for the QA checks and the characteriser had a third review (R16 to R21).
-This table keeps each failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. R20 joins it with the work that closes it. A case stays open in ``signoff/pending``
+A fourth review followed the change of the QA checks, after OpenROAD's own pin access reached every kit pin that
+the pin access check called unreachable, and of the reset gates (R22 to R26). This table keeps each failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. R20, R25 and R26 join
+it with the work that closes them. A case stays open in ``signoff/pending``
 until what covers it has run and passed.
 
 The second review also found that a two-row cell must fit between the taps of both of its rows. With taps
@@ -54,8 +56,9 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        a missing or garbled report.json, a missing report section, an item that signoff could not judge, or a
        listed cell that it did not read. The stage ``study-hd`` runs it on all 437 kit cells in every CI run.
        The pin access check runs in the study too. At commit 489b262 it found 92 of the kit's 1,707 signal pins
-       on li1 with no access point on the tracks, and 68 reached only at half-tracks (inv_1's A among them),
-       reported in ``doc/reports/hd_findings.md``, and the study exited 0.
+       on li1 with no access point on the tracks, and the study exited 0. Those findings were false (R22), and
+       the study at commit 983ac75 found 16 GDS points off the grid in 9 kit cells instead, reported in
+       ``doc/reports/hd_findings.md``, and exited 0.
    * - R4
      - TH23w2 (A branch) and TH22d (reset nfet) hold a single off nfet on a NULL leakage path, which at 100 C
        leaks as much as the output pfet that the plan counted alone.
@@ -108,14 +111,15 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        recharacterises every cell and reroutes the block, 8 to 30 minutes for each fault.
      - high
      - Each fault's ``build`` remakes only what its catching check reads.
-     - Closed for the faults built so far. ``th22_hold_cut``, ``nwell_notch``, ``pin_off_grid`` and
-       ``pin_under_obstruction`` rebuild TH22 alone, and ``liberty_leakage_halved`` (with its second entry
+     - Closed for the faults built so far. ``th22_hold_cut``, ``nwell_notch``, ``pin_off_grid``,
+       ``pin_under_obstruction``, ``pin_moved_along_x`` and ``label_off_grid`` rebuild TH22 alone, and ``liberty_leakage_halved`` (with its second entry
        ``liberty_leakage_halved_arcs``) writes the Liberty again with ``otter-lint characterise
        --from-models`` from the measurements in ``build/characterise``, with no simulation.
        ``tests/test_characterise_kit.py`` holds the Liberty so written equal to the first
        (``test_liberty_again_from_the_models``, with ngspice off the PATH). signoff's ``faults`` check passed
        all six entries in ``.ci/run`` on a clean clone of main at commit aa11c04, and the ``signoff`` stage,
-       faults included, took 42.7 s of wall time and 179.2 s of CPU there. ``th23w2_weight_swap`` waits for TH23w2.
+       faults included, took 42.7 s of wall time and 179.2 s of CPU there. With the faults of R23 and R24 it
+       passed all eight in the CI run at 983ac75. ``th23w2_weight_swap`` waits for TH23w2.
    * - R10
      - The four-input NULL-DATA-NULL run has 748 sequences and 5,576 edges at a 1 ps step, about 33 to 60
        minutes for TH34w2 at ss.
@@ -253,6 +257,44 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        bench on it at tt and ss. It requires 252 mismatches at each corner, the count by hand, with the first
        at sequence 137, where D rises to A0 B1 C1 D1 and X stays low. The test passed in the ``unit`` stage of
        ``.ci/run`` on a clean clone of main at commit e777546.
+   * - R22
+     - The pin access check demanded the mcon cut inside the pin and the via on an li1 track or half-track,
+       which no router demands. It reported 92 kit pins in 66 cells unreachable, sky130_fd_sc_hd__a221o_1 A2
+       (li1 box 2.470 to 2.835 by 1.075 to 1.275 um) among them, while OpenROAD's own pin access finds points
+       on every one.
+     - high
+     - An access point is a DEFAULT mcon via of the technology LEF, centred on a met1 track and on the
+       manufacturing grid, whose li1 overlaps the pin clear of other li1, whose met1 keeps met1 spacing and
+       whose cut keeps mcon spacing. Points are counted on, at half or off the li1 tracks.
+       ``otter-lint openroad-access`` compares the check with OpenROAD's default pin access pin by pin, on
+       otter_ncl and on the 34 kit cells of ``signoff/hd.toml``, and the study lists every disagreement.
+     - Closed. ``tests/test_qa_pin_access.py`` holds the rules to 1 nm (li1 spacing on either side, met1
+       spacing where only a via 1 nm off the track would clear, a narrow pin reached and not reached, a pin
+       reached only off the tracks) and works the case's points by hand. In ``.ci/run`` on a clean clone of main at commit 983ac75, the study reached all
+       1,707 kit pins on li1 (a221o_1 A2 at 52 points), and OpenROAD and the check both reached all 152 pins
+       of the 34 cells and all 12 of otter_ncl, with every one of OpenROAD's li1 points at a met1 track
+       (721 and 20) a point of the check too. ``doc/reports/hd_findings.md`` is from that run.
+   * - R23
+     - Pin, label and boundary shapes were on no grid check. The kit's deck holds the drawn layers only, so a
+       met1 drawing vertex at 0.501 um fails signoff ``drc`` (x.1b) while a met1 pin shape (68/16) ending at
+       3.501 um and a met1 label (68/5) at 3.4013 um pass, and the grid check read the LEF alone.
+     - medium
+     - The grid check also holds every GDS vertex on the layers that the kit's deck does not hold to the
+       grid, read from the deck's OFFGRID section, and every text origin on every layer.
+     - Closed. ``tests/test_qa_grid.py`` catches a pin vertex and a text 1 nm off the grid, passes both on the
+       grid, leaves a drawn vertex to signoff, and fails on an unreadable deck or one that names no layer. The
+       ``label_off_grid`` fault plants pin A's label 1 nm off, and signoff's ``faults`` passed it in the CI run
+       at 983ac75. The same run's study found 16 such points in 9 kit cells, none on a drawn layer.
+   * - R24
+     - Under the router model, the template's pin track rule would pass a moved pin. TH22's pin A moved
+       0.115 um right keeps 31 points, one of them on the li1 track, because the via li1 at (1.15, 1.19) still
+       overlaps it. Moves of 0.05 um right and 0.115 um left pass the same way.
+     - medium
+     - On otter_ncl every pin must also have an access point on an li1 pin track at which the whole mcon cut
+       with its li1 enclosure lies inside the pin's own shape.
+     - Closed. ``test_template_rule_catches_a_pin_moved_along_x`` catches the three moves in
+       ``tests/cases/qa/``, and the ``pin_moved_along_x`` fault plants the 0.115 um move in the LEF writer,
+       caught by signoff's ``faults`` in the CI run at 983ac75.
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

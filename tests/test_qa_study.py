@@ -100,6 +100,8 @@ def test_findings_do_not_fail_the_study(project, capsys):
     report = (project / "build/study/hd/hd_findings.md").read_text()
     print(report)
     assert "| grid | otter-lint | 439 | 10 | 18 |" in report
+    assert "texts outside the deck's layers: 16 GDS points off the grid in 9 cells" in printed
+    assert "| LEF | 186288 | 2 |" in report and "| GDS vertices and texts | 53320 and 6164 | 16, in 9 cells |" in report
     assert "| pin_access | otter-lint | 437 |" in report and "| on li1, checked | 1707 |" in report
     assert "| with access points off the li1 tracks only | 21 |" in report
     assert "| both reach | 152 |" in report and "agree on whether every pin is reached" in report
@@ -229,3 +231,11 @@ def test_access_counts_by_hand():
     ]
     assert study.access_counts(results) == {"checked": 5, "on_track": 2, "half_only": 1, "off_only": 1, "none": 1,
                                             "other": 1, "cells_none": 1}
+
+
+def test_grid_counts_by_hand():
+    def cell(name, lef, gds, texts, off):
+        return Result("grid", name, "", ["finding"] * off, {"values": lef, "gds_values": gds, "gds_texts": texts,
+                                                            "gds_findings": off})
+    results = [Result("grid", "site unit", "", [], {"values": 2}), cell("one", 10, 8, 1, 0), cell("two", 20, 16, 3, 2)]
+    assert study.grid_counts(results) == {"lef": 30, "gds": 24, "texts": 4, "gds_findings": 2, "gds_cells": 1}

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import CHECKS, openroad
+from . import CHECKS, openroad, pin_access
 from .library import OWN, QAError, open_library
 
 SIGNOFF_CHECKS = ("drc", "lef", "abutment")
@@ -170,6 +170,7 @@ def write_report(path, library, own, own_seconds, signoff, signoff_seconds, cell
     for check in SIGNOFF_CHECKS:
         lines.append(f"| {check} | signoff | {signoff[check]['items']} | {len(signoff[check]['failed'])} | "
                      f"{len(signoff[check]['failed'])} |")
+    lines += _grid_counts(own["grid"])
     lines += _access_counts(own["pin_access"])
     lines += _openroad_section(*compared, cells, config_path)
     lines += ["", "## First findings", ""]
@@ -214,7 +215,8 @@ def _access_counts(results):
         "",
         "## Pin access",
         "",
-        "An access point is a DEFAULT mcon via of the technology LEF centred on a met1 track and on the 5 nm grid, "
+        "An access point is a DEFAULT mcon via of the technology LEF centred on a met1 track and on the "
+        "manufacturing grid, "
         "whose li1 overlaps the pin clear of other li1 and whose met1 keeps met1 spacing to obstructions and other "
         "pins. Each pin is counted by the best kind of point it has: x on an li1 track, on a half-track, or off "
         "both. Pins only on met1 or above are not checked.",
@@ -227,6 +229,35 @@ def _access_counts(results):
         f"| with access points off the li1 tracks only | {counts['off_only']} |",
         f"| with no access point | {counts['none']}, in {counts['cells_none']} cells |",
         f"| not on li1, not checked | {counts['other']} |",
+    ]
+
+
+def grid_counts(results):
+    """LEF coordinates, GDS coordinates and texts checked, and the GDS points off the grid with their cells."""
+    cells = [result for result in results if not result.item.startswith("site ")]
+    return {
+        "lef": sum(result.figures["values"] for result in cells),
+        "gds": sum(result.figures["gds_values"] for result in cells),
+        "texts": sum(result.figures["gds_texts"] for result in cells),
+        "gds_findings": sum(result.figures["gds_findings"] for result in cells),
+        "gds_cells": sum(1 for result in cells if result.figures["gds_findings"]),
+    }
+
+
+def _grid_counts(results):
+    counts = grid_counts(results)
+    return [
+        "",
+        "## Grid",
+        "",
+        "The GDS part of the grid check holds the layers that the kit's KLayout deck does not hold to the grid "
+        "(pin, label and boundary purposes) and every text origin; the deck's own layers are signoff's `drc`.",
+        "",
+        "| coordinates | checked | off the grid |",
+        "|---|---|---|",
+        f"| LEF | {counts['lef']} | {sum(len(result.findings) for result in results) - counts['gds_findings']} |",
+        f"| GDS vertices and texts | {counts['gds']} and {counts['texts']} | {counts['gds_findings']}, "
+        f"in {counts['gds_cells']} cells |",
     ]
 
 
@@ -265,18 +296,13 @@ def _openroad_section(rows, seconds, cells, config_path):
                           for point in row.points) or "none"
         lines += [f"- `{row.cell}` {row.pin}, {openroad.VERDICTS[row.verdict]}",
                   f"  - li1: {', '.join('(' + ', '.join(box) + ')' for box in row.shape) or 'none'}",
-                  f"  - check: {pin_describe(row.access)}",
+                  f"  - check: {pin_access.describe(row.access)}",
                   f"  - OpenROAD: {theirs}"]
     return lines
 
 
 def pin_um(value):
     return f"{value / 1000:g}"
-
-
-def pin_describe(access):
-    from .pin_access import describe
-    return describe(access)
 
 
 def main(args):
@@ -290,6 +316,10 @@ def main(args):
         own_seconds = time.monotonic() - start
         counts = ", ".join(f"{check} {sum(len(result.findings) for result in own[check])}" for check in CHECKS)
         print(f"study: otter-lint checks on {len(library.cells)} cells in {own_seconds:.1f} s, findings: {counts}", flush=True)
+        grid = grid_counts(own["grid"])
+        print(f"study: grid on {grid['lef']} LEF coordinates, and on {grid['gds']} GDS coordinates and {grid['texts']} "
+              f"texts outside the deck's layers: {grid['gds_findings']} GDS points off the grid in "
+              f"{grid['gds_cells']} cells", flush=True)
         access = access_counts(own["pin_access"])
         print(f"study: pin access on {access['checked']} signal pins on li1: {access['on_track']} reached on an li1 "
               f"track, {access['half_only']} at half-tracks and none on a track, {access['off_only']} off the "

@@ -36,7 +36,7 @@ These tools must be on your PATH:
 
 | tool | command |
 |---|---|
-| Python 3.11 | `python3.11`, or `python3` where there is no `python3.11` |
+| Python 3.11 or newer | `python3.11`, or `python3` where there is no `python3.11` |
 | GNU make, rsync | `make`, `rsync` |
 | sign-off | `signoff` |
 | Magic, Netgen | `magic`, `netgen` |
@@ -49,17 +49,18 @@ These tools must be on your PATH:
 `PDK_ROOT` must name the folder that holds `sky130A`. The Python packages (gdstk, klayout, numpy,
 liberty-parser and pytest) are pinned in `requirements.txt` and installed into `.venv` by `make`.
 
-`make` creates `.venv` with `python3.11` when that is on your PATH, and with `python3` when it is not.
-otter-lint requires Python 3.11, so when `python3` is another version, pip refuses to install otter-lint into
-`.venv` and make stops at the venv stage. With Python 3.13, pip first installs `requirements.txt` and then
-prints this line:
+`make` creates `.venv` with `python3.11` when that is on your PATH, and with `python3` when it is not. To
+use another interpreter, name it, for example `make PYTHON=python3.13`. The venv stage clears any `.venv` that it
+finds, so the new interpreter replaces the old one. otter-lint asks for Python 3.11 or newer. The pinned
+gdstk, klayout and numpy had wheels for Python 3.11 to 3.14, and none for 3.15, when pip was asked for
+them on 2026-12-20.
 
-```
-ERROR: Package 'otter-lint' requires a different Python: 3.13.5 not in '<3.12,>=3.11'
-```
+| Python | run | result |
+|---|---|---|
+| 3.11.7 | `.ci/run`, every stage, on a clean clone of main at commit 983ac75 | passed |
+| 3.13.5 | `make venv unit PYTHON=python3.13` on a clean clone of main at commit @PY313@ | @PY313RESULT@ |
 
-Install Python 3.11, or name it with `make PYTHON=/path/to/python3.11`, and run make again. The venv stage
-clears any `.venv` that it finds, so the new interpreter replaces the one of the failed run.
+Python 3.12 and 3.14 have not been run.
 
 The project needs `signoff` for its sign-off, because every check that the library is held to is run by
 `signoff run signoff/otter_ncl.toml`. The last line of that run is the verdict, and only a run whose last line
@@ -100,7 +101,7 @@ your home folder is read.
 | `test` | `venv`, `unit` and then the same as `all`, in that order, stopping at the first failure |
 | `venv` | creates `.venv` and installs `requirements.txt` and otter-lint into it |
 | `layout` | writes `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell, and the LEF of both sites, `build/lef/otter_ncl_sites.lef` |
-| `qa` | runs `otter-lint check`, the grid, wells and pin access checks, on every otter_ncl cell in `build/`, and fails on any finding; then `otter-lint openroad-access`, which compares the pin access check with OpenROAD's pin access on one instance of each cell (files in `build/qa/openroad/`) |
+| `qa` | runs `otter-lint check`, the grid, wells and pin access checks, on every otter_ncl cell in `build/`, and fails on any finding; then `otter-lint openroad-access`, which compares the pin access check with OpenROAD's pin access on one instance of each cell, pin by pin, and prints the counts (files in `build/qa/openroad/`) |
 | `extract` | writes `build/extracted/CELL.spice` of every cell with `signoff extract` |
 | `characterise` | runs `extract`, then `otter-lint characterise`, one ngspice session for each gate and corner with `JOBS` at once (default: every core), which writes `build/lib/otter_ncl__CORNER.lib` (sessions in `build/characterise/`), and the Verilog timing models `build/verilog/CELL.v` from the tt Liberty |
 | `kit-characterise` | runs `kit-extract`, then `otter-lint characterise --config signoff/kit_models.toml` on and2_1, and3_1 and maj3_1 at tt and ss, which writes `build/kit/lib/kit_models__CORNER.lib` |
@@ -110,7 +111,8 @@ your home folder is read.
 | `block-planted`, `block-stream` | the planted two-row cell on a VPWR edge, which must stop the flow, and the block's GDS |
 | `block-sim` | runs the block's Icarus Verilog testbench on the routed netlist `build/block/fa/7_final.v` |
 | `kit-extract` | writes `build/extracted/` netlists of sky130_fd_sc_hd__and2_1, and3_1 and maj3_1 with `signoff extract signoff/kit_models.toml`, for the benches and the kit's Liberty |
-| `study-hd` | runs `otter-lint study`: the grid, wells and pin access checks on all 437 cells of sky130_fd_sc_hd, and signoff's `drc`, `lef` and `abutment` on the kit cells of `signoff/hd.toml`; it writes `HD_REPORT` (default `build/study/hd/hd_findings.md`) and fails only when it could not run |
+| `study-hd` | runs `otter-lint study`: the grid, wells and pin access checks on all 437 cells of sky130_fd_sc_hd, then signoff's `drc`, `lef` and `abutment` and the OpenROAD pin access comparison on the kit cells of `signoff/hd.toml`; it writes `HD_REPORT` (default `build/study/hd/hd_findings.md`) and fails only when it could not run |
+| `bench-qa` | times the grid, wells and pin access checks on all 437 kit cells on one core (`taskset -c 0`); not part of `test` |
 | `study-leakage` | the NULL leakage study of TH22, TH23 and TH34w2 beside and2_1 and maj3_1, with `STUDY_JOBS` ngspice sessions at once (default 4); writes `build/study/leakage/` and is not part of `test` |
 | `unit` | runs the unit tests in `tests/` (a run that collects no test fails) |
 | `signoff` | runs `signoff run signoff/otter_ncl.toml -v`, which prints every item that passed too, and when that exits non-zero prints the open items and fails |
@@ -145,59 +147,68 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 37.3 s | 36.4 s |
-| `unit` | the unit tests, among them short ngspice runs of the benches, the study and the characteriser, the NULL-DATA-NULL bench on the cut TH34w2 schematic at tt and ss, and one OpenROAD pin access run | 311.8 s | 398.0 s |
-| `layout` | the layout generator on every cell, and the site LEF | 6.9 s | 8.7 s |
-| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 1.0 s | 2.0 s |
-| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 8.6 s | 9.5 s |
-| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.2 s | 0.2 s |
+| `venv` | creating `.venv` and installing the pinned packages | 51.1 s | 49.4 s |
+| `unit` | the unit tests, among them short ngspice runs of the benches, the study and the characteriser, the NULL-DATA-NULL bench on the cut TH34w2 schematic at tt and ss, one OpenROAD pin access run, and the QA checks on the kit in the study's tests | 360.0 s | 456.8 s |
+| `layout` | the layout generator on every cell, and the site LEF | 10.1 s | 11.8 s |
+| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 1.4 s | 2.2 s |
+| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 10.3 s | 11.1 s |
+| `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.3 s | 0.3 s |
 | `block-tapcell` | tap cells | 0.3 s | 0.3 s |
 | `block-pdn` | power grid | 0.3 s | 0.3 s |
 | `block-place` | placement and `check_power_grid` | 0.3 s | 0.3 s |
-| `block-fill` | fillers | 0.2 s | 0.2 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 8.0 s | 12.7 s |
-| `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
+| `block-fill` | fillers | 0.3 s | 0.3 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 9.9 s | 16.5 s |
+| `block-final` | ODB, DEF and routed netlist | 0.3 s | 0.3 s |
 | `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.2 s | 0.2 s |
 | `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
-| `block-sim` | the testbench on the routed netlist | 0.1 s | 0.1 s |
-| `kit-extract` | `signoff extract signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 | 2.2 s | 4.4 s |
-| `extract` | `signoff extract` of every otter_ncl cell | 2.4 s | 6.3 s |
-| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 279.2 s | 869.5 s |
-| `verilog` | the Verilog timing models from the tt Liberty | 1.2 s | 2.1 s |
-| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 116.0 s | 380.6 s |
-| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, and signoff's `drc`, `lef` and `abutment` on the 10 cells of `signoff/hd.toml` | 20.0 s | 40.4 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with the hold, leakage and NULL-DATA-NULL benches and six faults | 126.5 s | 373.3 s |
-| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 7.5 s | 17.8 s |
-| `kit-comparison` | the comparison report from both Liberty files of each corner | 2.1 s | 3.0 s |
+| `block-sim` | the testbench on the routed netlist | 0.2 s | 0.2 s |
+| `kit-extract` | `signoff extract signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 | 2.5 s | 5.0 s |
+| `extract` | `signoff extract` of every otter_ncl cell | 1.9 s | 6.1 s |
+| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 286.3 s | 848.5 s |
+| `verilog` | the Verilog timing models from the tt Liberty | 1.7 s | 2.3 s |
+| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 131.5 s | 410.1 s |
+| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, then signoff's `drc`, `lef` and `abutment` (56.9 s) and OpenROAD's pin access (about 40 s on one thread) on the 34 cells of `signoff/hd.toml` | 93.0 s | 146.3 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with the hold, leakage and NULL-DATA-NULL benches and eight faults | 150.2 s | 430.5 s |
+| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 8.2 s | 18.9 s |
+| `kit-comparison` | the comparison report from both Liberty files of each corner | 2.3 s | 3.1 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit e777546 on 2026-12-20, on an 8-core
+These figures come from `.ci/run` on a clean clone of main at commit 983ac75 on 2026-12-20, on an 8-core
 machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block, the hold, leakage and
 NULL-DATA-NULL benches, the QA checks, the OpenROAD pin access comparison, the kit study, the characteriser and
-the kit counterparts. The stages add up to 933 s of wall time and 2,167 s (36.1 minutes) of CPU time, and the
+the kit counterparts. The stages add up to 1,123 s of wall time and 2,421 s (40.4 minutes) of CPU time, and the
 run ended with SIGNOFF PASS for both configurations. The run has not been timed on 2 cores, but its CPU time
-is within 40 % of the 100 core-minutes. The two characterisation stages take 1,250 s of it, because every
+is 40 % of the 100 core-minutes. The two characterisation stages take 1,259 s of it, because every
 transient of an arc or a toggle runs at a time step of 5 ps (the guide's "Grid and thresholds"). The same
 characteriser took 933 s of CPU in the run at commit aa11c04, so the CPU time of one stage can differ by a
 third between runs on this machine, and the reason was not looked into. On 2 cores the characterisation would
-take about 630 s. `make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time
-with `STUDY_JOBS=7` at commit 1ce5e13.
+take about 630 s. The `study-hd` stage grew from 20.0 s in the run at e777546
+to 93.0 s, because signoff now runs on 34 kit cells instead of 10 and OpenROAD's pin access runs on them too.
+`make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time with
+`STUDY_JOBS=7` at commit 1ce5e13.
+
+The otter-lint checks on all 437 kit cells must stay under 10 s on one core. `make bench-qa` pins them to one
+core with `taskset -c 0` and times them with the kit read included. Three runs on the CI clone at commit
+983ac75 took 4.56 s, 3.89 s and 4.06 s (the slowest: kit read 0.85 s, grid 1.23 s, wells 0.17 s, pin access
+2.28 s). The same benchmark on the checks of commit e49061e, before the router model and the GDS grid, took
+2.19 s to 2.74 s.
 
 The NULL-DATA-NULL benches run inside the `signoff` stage, one ngspice session for each gate and corner. The
 table gives each run's time as the bench printed it in the same CI run, and the slowest settling of X after an
-edge against the window. `ndn_th34w2` at ss took 80.1 s, so `signoff/otter_ncl.toml` gives it `minutes = 3`,
-which leaves room for a machine twice as slow. The other two are given 1 minute each. The unit stage runs the
-same bench on the cut TH34w2 schematic at tt and ss side by side and on the TH22 and TH23 schematics at tt,
-and it grew from 152.5 s of wall time in the run at commit aa11c04 to 311.8 s.
+edge against the window. `ndn_th34w2` at ss took 98.5 s, against 80.1 s for the same 312,943 time points in
+the run at e777546, so `signoff/otter_ncl.toml` gives it `minutes = 3`, which still leaves room for a machine
+1.8 times as slow. The other two are given 1 minute each. The unit stage runs the same bench on the cut
+TH34w2 schematic at tt and ss side by side and on the TH22 and TH23 schematics at tt, and it grew from 152.5 s
+of wall time in the run at commit aa11c04 to 360.0 s.
 
 | bench | corner | time | ngspice CPU | time points | window | slowest settling |
 |---|---|---|---|---|---|---|
-| `ndn_th22` | tt_025C_1v80 | 0.7 s | 0.6 s | 1,178 | 2.2 ns | 0.424 ns |
-| `ndn_th22` | ss_100C_1v60 | 0.7 s | 0.5 s | 1,178 | 2.2 ns | 0.857 ns |
-| `ndn_th23` | tt_025C_1v80 | 3.1 s | 2.9 s | 15,178 | 3.7 ns | 0.785 ns |
-| `ndn_th23` | ss_100C_1v60 | 4.2 s | 3.9 s | 15,178 | 3.7 ns | 1.662 ns |
-| `ndn_th34w2` | tt_025C_1v80 | 76.9 s | 75.8 s | 313,575 | 4.8 ns | 1.066 ns |
-| `ndn_th34w2` | ss_100C_1v60 | 80.1 s | 79.4 s | 312,943 | 4.8 ns | 2.337 ns |
+| `ndn_th22` | tt_025C_1v80 | 0.9 s | 0.7 s | 1,178 | 2.2 ns | 0.424 ns |
+| `ndn_th22` | ss_100C_1v60 | 0.6 s | 0.4 s | 1,178 | 2.2 ns | 0.857 ns |
+| `ndn_th23` | tt_025C_1v80 | 4.3 s | 4.1 s | 15,178 | 3.7 ns | 0.785 ns |
+| `ndn_th23` | ss_100C_1v60 | 4.7 s | 4.5 s | 15,178 | 3.7 ns | 1.662 ns |
+| `ndn_th34w2` | tt_025C_1v80 | 89.0 s | 87.7 s | 313,575 | 4.8 ns | 1.066 ns |
+| `ndn_th34w2` | ss_100C_1v60 | 98.5 s | 97.5 s | 312,943 | 4.8 ns | 2.337 ns |
 
 The characteriser's time grows with its grid. Each session loads the models once (about 4.5 s) and then
 spends about 0.3 s of CPU on each run, which is one transient of an arc at one grid point, of an input

@@ -405,11 +405,11 @@ most of them, and otter-lint adds what signoff does not.
 |---|---|---|
 | abutment | signoff `abutment` | every pair of row cells, normal and mirrored, clean in the kit's DRC |
 | LEF against GDS | signoff `lef` | pins on their labelled shapes, size a whole number of sites, all metal under a pin or OBS |
-| GDS grid | signoff `drc` | the kit's KLayout deck, with its off-grid rules |
+| GDS grid on drawn layers | signoff `drc` | the kit's KLayout deck, whose off-grid rules cover the drawn layers only |
 | tap reach | signoff `drc` and `routed` | each row cell between taps, and LU.2 and LU.3 (15 um) in Magic's rules on the block |
-| grid | otter-lint | every LEF coordinate on the manufacturing grid of the technology LEF |
+| grid | otter-lint | every LEF coordinate, and every GDS vertex and text origin on the layers that the deck does not hold to the grid, on the manufacturing grid of the technology LEF |
 | wells | otter-lint | nwell over the whole nwell band at both side edges, and a tap cell that ties both wells |
-| pin access | otter-lint | every signal pin on li1 has an access point on the met1 and li1 tracks, clear of other metal |
+| pin access | otter-lint | every signal pin on li1 has an access point where a router can drop an mcon via; on otter_ncl, one of them holds a whole mcon cut on an li1 pin track |
 
 ### Running the checks
 
@@ -434,11 +434,17 @@ runs them on one library. It prints a line for each cell and site as it goes, an
 For otter_ncl the checks read `build/lef/CELL.lef`, `build/gds/CELL.gds` and `build/lef/otter_ncl_sites.lef`
 of every cell that has a recipe, so run `make layout` first. For a kit library NAME they read
 `lef/NAME.lef`, `gds/NAME.gds` and `techlef/NAME__nom.tlef` under its folder. The manufacturing grid always
-comes from the technology LEF. To check a library of your own, lay it out in the same way under a folder that
-you name as `PDK_ROOT` (that folder must also hold `KIT/libs.tech/`), and give its tap cell with `--tap`. A
-kit that is not installed (for example `--kit nokit`), a library that is not there, and a missing or garbled
-LEF, GDS or technology LEF stop the command with a message that names the file, before any check runs. Every
-macro of the LEF is taken as a row cell, because the checks do not read CLASS.
+comes from the technology LEF, and the list of layers that the kit's deck holds to the grid from the deck that
+`kit.drc_deck` in `library/template.toml` names (`sky130A_mr.drc`). To check a library of your own, lay it out
+in the same way under a folder that you name as `PDK_ROOT` (that folder must also hold `KIT/libs.tech/`, deck
+included), and give its tap cell with `--tap`. A kit that is not installed (for example `--kit nokit`), a
+library that is not there, and a missing or garbled LEF, GDS, technology LEF or deck stop the command with a
+message that names the file, before any check runs or in the check that reads it. Every macro of the LEF is
+taken as a row cell, because the checks do not read CLASS.
+
+`make bench-qa` times the three checks on all 437 cells of sky130_fd_sc_hd on one core (`taskset -c 0`). It
+reads the kit, runs each check on every item, and prints the time of each with the findings, which on the kit
+are a result and not a failure.
 
 ### Grid
 
@@ -446,14 +452,39 @@ The grid check reads each LEF with KLayout's LEF reader at a database unit of 0.
 vertex of every pin and OBS shape, and the cell outline that SIZE and ORIGIN give, to the manufacturing grid
 (0.005 um in `sky130_fd_sc_hd__nom.tlef`). KLayout's own unit of 1 nm would round an off-grid value onto the
 grid (a SIZE of 0.4601 reads back as 460 nm). KLayout's reader keeps no SITE statement, so the check reads
-each SITE's SIZE from the text as an exact decimal. A finding names the cell or site, the layer and purpose,
-and the point, for example:
+each SITE's SIZE from the text as an exact decimal. A value that is off the grid by less than 0.0005 nm reads
+as on the grid.
+
+The kit's KLayout deck, which signoff's `drc` runs with `offgrid=1`, holds only the drawn layers to the grid.
+Its OFFGRID section has one `NAME.ongrid(0.005)` line for each of 38 layers, such as `m1` (68/20), `li`
+(67/20) and `diff` (65/20), and none for a pin purpose (68/16), a label purpose (68/5), `prBoundary` (235/4),
+`areaid.sc` (81/4) or any text. LVS, abstract generators and the mask shop read those shapes and texts too, so
+the grid check holds them. It reads the deck itself, follows each name of the OFFGRID section to the layer and
+datatype of its `polygons(...)` or `input(...)` binding, and skips exactly those layers. On every other layer of
+the cell's GDS it holds every vertex of every shape, unmerged, through every instance, and on every layer it
+holds every text origin, all in whole database units. A drawn-layer vertex off the grid is left to signoff's
+`drc` and is not reported twice. A deck that can't be read, has no OFFGRID section or names no layer, a name
+bound to no layer, a cell missing from the GDS and a GDS whose unit does not divide the grid stop the check.
+
+A finding names the cell, the layer and purpose, and the point, for example:
 
 ```
 grid otter_ncl__th22_1: FINDING SIZE and ORIGIN point (3.6801, 0) um is off the 0.005 um grid
+grid otter_ncl__th22_1: FINDING GDS li1_label 67/5 text "A" origin (1.151, 1.19) um is off the 0.005 um grid
 ```
 
-A value that is off the grid by less than 0.0005 nm reads as on the grid.
+The split was compared with the deck itself. Copies of TH22's GDS were run through
+`klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc` with `offgrid=1`, as signoff calls it,
+before the check was committed.
+
+| copy of TH22 | deck's off-grid markers | grid check's findings |
+|---|---|---|
+| as built | 0 | 0 |
+| a VGND met1 pin (68/16) vertex at x = 3.681 um and the VGND label (68/5) at x = 1.841 um | 0 | 2 |
+| the drawn met1 (68/20) VGND rail ending at x = 3.681 um | 2 (`m1_OFFGRID`, x.1b) | 0 |
+
+Note that the deck checks merged shapes, so an off-grid drawn vertex that lies inside another shape of the
+same layer is seen by neither the deck nor this check.
 
 ### Wells
 
@@ -484,87 +515,126 @@ The figure of TH22 is compared with its drawn coordinates in `test_th22_height_b
 TH22 is the nwell, `RECT -0.190 1.190 3.870 2.570`, so both edges must read 2.570 - 1.190 = 1.380 um. The kit's
 inv_1 is compared in the same way (2.91 - 1.305 = 1.605 um).
 
-The `qa` stage of `.ci/run` on a clean clone of main at commit 2e37683 printed these figures, with no
+The `qa` stage of `.ci/run` on a clean clone of main at commit 983ac75 printed these figures, with no
 finding.
 
-| cell | LEF coordinates on the grid | nwell at the left edge (um) | nwell at the right edge (um) | band (um) |
-|---|---|---|---|---|
-| `otter_ncl__th22_1` | 560 | 1.380 | 1.380 | 1.19 to 2.57 |
-| `otter_ncl__th23_1` | 704 | 1.380 | 1.380 | 1.19 to 2.57 |
-| `otter_ncl__th34w2_1` | 776 | 2.380 | 2.380 | 1.19 to 3.57 |
-| `otter_ncl__tap_1` | 72 | 1.380 | 1.380 | 1.19 to 2.57 |
-| `otter_ncl__fill_1` | 40 | 1.380 | 1.380 | 1.19 to 2.57 |
+| cell | LEF coordinates on the grid | GDS coordinates and texts on the grid | nwell at the left edge (um) | nwell at the right edge (um) | band (um) |
+|---|---|---|---|---|---|
+| `otter_ncl__th22_1` | 560 | 72 and 7 | 1.380 | 1.380 | 1.19 to 2.57 |
+| `otter_ncl__th23_1` | 704 | 80 and 8 | 1.380 | 1.380 | 1.19 to 2.57 |
+| `otter_ncl__th34w2_1` | 776 | 96 and 10 | 2.380 | 2.380 | 1.19 to 3.57 |
+| `otter_ncl__tap_1` | 72 | 48 and 4 | 1.380 | 1.380 | 1.19 to 2.57 |
+| `otter_ncl__fill_1` | 40 | 48 and 4 | 1.380 | 1.380 | 1.19 to 2.57 |
 
 Both sites, `otter7t` and `otter7t2`, are on the grid, and the tap cell's ntap and ptap tie VPWR and VGND.
 
 ### Pin access
 
-A block router reaches an li1 pin from met1 through an mcon. The pin access check counts, for each signal pin
-that has li1 shapes in the LEF, the access points where that can be done on the router's tracks. An access
-point is an mcon centred on a met1 track and on an li1 track or half-track, such that:
+A block router reaches an li1 pin from met1 by dropping an mcon via on it. It draws the via with the via's
+own li1 and met1 shapes, centred on a met1 track and anywhere along the track on the manufacturing grid, so
+the cut may reach past a narrow pin as long as the via's li1 joins the pin. The pin access check counts, for
+each signal pin that has li1 shapes in the LEF, the places where such a via can be dropped. An access point is
+a via centre (x, y), with y on a met1 track and x on the manufacturing grid, at which one of the technology
+LEF's DEFAULT vias from li1 to met1 fits:
 
-- the mcon, grown by its li1 enclosure, lies inside the pin's li1 (the pin's shapes merged);
-- the met1 landing, the mcon grown by its met1 enclosure with the larger overhang along the horizontal met1
-  tracks, keeps the met1 spacing from every OBS shape and every other pin's met1, the rails included;
-- the mcon keeps the mcon spacing from every other mcon, except one of the pin's own at exactly that place.
+- the via's li1 overlaps the pin's li1 (its shapes merged) over a non-zero area;
+- the via's li1 keeps the li1 spacing from every li1 shape of another pin or OBS, the rails included;
+- the via's met1 keeps the met1 spacing from every OBS shape and every other pin's met1, the rails included;
+- the cut keeps the mcon spacing from every other mcon, except one of the pin's own at exactly that place.
 
-Every rule comes from the technology LEF, read by `otter_lint/techlef.py`.
+Spacing is measured as the router's DRC measures it: along x or y where two shapes face each other, and as the
+distance between corners where they don't. Every rule comes from the technology LEF, read by
+`otter_lint/techlef.py`.
 
 | rule | from the LEF | sky130_fd_sc_hd__nom.tlef |
 |---|---|---|
-| columns | li1 PITCH and OFFSET (li1 is VERTICAL), and the half-tracks between | x = 0.23 k um |
-| tracks | met1 PITCH and OFFSET (met1 is HORIZONTAL) | y = 0.17 + 0.34 k um |
-| mcon | mcon WIDTH | 0.17 um |
-| li1 enclosure | mcon ENCLOSURE BELOW | 0 |
-| met1 landing | mcon ENCLOSURE ABOVE | 0.06 along the track, 0.03 across (0.29 by 0.23 um) |
+| met1 tracks | met1 PITCH and OFFSET (met1 is HORIZONTAL) | y = 0.17 + 0.34 k um |
+| grid | MANUFACTURINGGRID | 0.005 um |
+| vias | every VIA ... DEFAULT of li1, mcon and met1, each shape once | L1M1_PR to L1M1_PR_C: li1 and cut 0.17 by 0.17 um, met1 0.29 by 0.23, 0.23 by 0.29 or 0.29 by 0.29 um |
+| li1 spacing | li1 SPACINGTABLE, by the wider of the two shapes | 0.17 um |
 | met1 spacing | met1 SPACINGTABLE, by the wider of the two shapes | 0.14 um, 0.28 um to met1 3 um wide |
 | mcon spacing | mcon SPACING | 0.19 um |
+| li1 pin tracks | li1 PITCH and OFFSET (li1 is VERTICAL) | x = 0.23 + 0.46 k um, half-tracks at x = 0.46 k um |
+| cut enclosure | mcon ENCLOSURE BELOW | 0 |
 
-Supply pins (USE POWER or GROUND) are not checked, and a signal pin with no li1 shape is named on the cell's
-line as not checked. A cell whose LEF text lists a pin that owns no shape in KLayout's reading, or the
-reverse, stops the check, so that no pin goes unchecked. The check prints each pin's count and the least, and a finding for a pin with none,
-with the number of track crossings that failed for each reason:
+Each point is counted by where its x sits: on an li1 pin track, on a half-track, or off both. A pin with no
+point is a finding, with the number of via positions on the met1 tracks whose li1 overlaps the pin and how
+many of them each rule took away. Supply pins (USE POWER or GROUND) are not checked, and a signal pin with no
+li1 shape is named on the cell's line as not checked. A cell whose LEF text lists a pin that owns no shape in
+KLayout's reading, or the reverse, stops the check, so that no pin goes unchecked.
+
+Each pin is judged alone. Two pins whose only points are too close to each other for both vias (in
+`test_pins_whose_best_points_conflict_each_count`, cuts 0.17 um and met1 0.05 um apart) both count as reached,
+although a router can use only one of them. OpenROAD chooses access points that agree across the pins of a cell,
+which the check does not model. It does not model the minimum area or notches of the pin and via li1 merged
+either, nor the neighbours that a cell meets in a row.
+
+On otter_ncl the check also holds the row template's own rule, on the pin's own shape: every pin must have an
+access point on one of its li1 pin tracks (x = 0.23 + 0.46 k um) at which the whole mcon cut, grown by its li1
+enclosure, lies inside the pin. The generator draws every pin that way, and the router model alone would let a
+moved pin through (finding R24 of the design review): TH22's pin A moved 0.115 um right still has 31 points,
+one of them on the track, whose via li1 overlaps the moved pin. On a kit library the counts by track are
+reported and the template's rule is not held.
+
+The check prints each pin's counts on, at half and off the li1 tracks, the least total, and on otter_ncl the
+points that meet the template's rule:
 
 ```
-pin_access otter_ncl__th22_1: A 1, B 2, X 4 access points, least 1 on A
-pin_access otter_ncl__th22_1: FINDING pin A has no access point: of 4 track crossings over it, 4 leave the cut outside its li1, 0 put the met1 landing too near other metal and 0 put the cut too near another mcon
+pin_access otter_ncl__th22_1: points on/half/off the li1 tracks A 1/0/30, B 2/0/0, X 3/1/108, least 2 on B; on the template's tracks A 1, B 2, X 3
+pin_access otter_ncl__th22_1: FINDING pin A has no access point: of 134 via positions on the 0.005 um grid along the met1 tracks whose li1 overlaps the pin, 0 come too near other li1, 134 put the met1 too near other met1 and 0 put the cut too near another mcon
+pin_access otter_ncl__th22_1: FINDING pin A has no access point on an li1 pin track that holds a whole mcon cut with its li1 enclosure (x = 0.23 + 0.46 k um at a met1 track); its 31 points are 1 on the tracks, 0 at half-tracks and 30 off them, at y 1.19: x 1.12 to 1.27
 ```
 
-The generator and the check read the same tracks, because the generator refuses a template whose tracks differ
-from the technology LEF's. The router keeps one landing clear for each pin, so every otter_ncl pin has at
-least one point. Its count by hand on the test case `tests/cases/qa/access_cell.lef` is in
-`test_points_by_hand`.
+The points of the test case `tests/cases/qa/access_cell.lef` are worked by hand in `test_points_by_hand`: pin
+A's via li1 overlaps its li1 from x = 0.525 to 0.855 um on the met1 tracks 0.85, 1.19 and 1.53 um (67 places
+each, 201 in all, 3 of them on the li1 track x = 0.69), and pin B's met1 keeps 0.14 um from an obstruction at
+x = 1.665 um up to x = 1.38 um, 34 places on the track 1.19 um. The R24 cases, TH22's pin A moved 0.05 um
+right, 0.115 um right and 0.115 um left, are in `tests/cases/qa/otter_ncl__th22_1.a_*.lef`, and
+`test_template_rule_catches_a_pin_moved_along_x` holds the template's rule to catch each of them.
 
-A run of `make qa` at commit 489b262 printed these counts, with no finding.
+The `qa` stage of the CI run at 983ac75 printed these counts, with no finding.
 
-| cell | access points by pin |
-|---|---|
-| `otter_ncl__th22_1` | A 1, B 2, X 4 |
-| `otter_ncl__th23_1` | A 3, B 1, C 1, X 2 |
-| `otter_ncl__th34w2_1` | A 1, B 1, C 1, D 1, X 5 |
-| `otter_ncl__tap_1`, `otter_ncl__fill_1` | no signal pin |
+| cell | pin: points on / at half / off the li1 tracks | points that meet the template's rule |
+|---|---|---|
+| `otter_ncl__th22_1` | A 1/0/30, B 2/0/0, X 3/1/108 | A 1, B 2, X 3 |
+| `otter_ncl__th23_1` | A 3/1/169, B 1/0/48, C 1/0/48, X 1/1/102 | A 2, B 1, C 1, X 1 |
+| `otter_ncl__th34w2_1` | A 1/0/52, B 2/0/105, C 1/0/61, D 1/0/50, X 4/2/267 | A 1, B 1, C 1, D 1, X 3 |
+| `otter_ncl__tap_1`, `otter_ncl__fill_1` | no signal pin | |
+
+B of TH22 has two points only, each at its own mcon, because every other via position would overlap one of
+the pin's own cuts.
 
 ### Pin access in OpenROAD
 
-`otter-lint openroad-access`, run by `make qa`, compares the check with OpenROAD's own pin access analysis. It
-places one instance of each otter_ncl cell, fixed and apart, on the rows of a small floorplan with
-`make_tracks`, runs `pin_access -min_access_points 1000` in `openroad -python` with one thread, and reads every
-access point back from the database (`otter_lint/qa/openroad_access.py`). It then compares, pin by pin, the
-check's points with OpenROAD's li1 points that lie on a met1 track and on an li1 track or half-track. Both
-methods must reach the same pins, and every pin must have exactly the same set of points, so a check that
-missed one point of any pin fails. The comparison fails too when OpenROAD exits non-zero, prints an error, runs
-past 600 s, or leaves no output it can read.
+`otter-lint openroad-access`, run by `make qa` on otter_ncl and by the study on the kit cells of
+`signoff/hd.toml`, compares the check with OpenROAD's own pin access, pin by pin. It places one instance of
+each cell, fixed and apart, on the rows of a small floorplan with `make_tracks`, runs `pin_access` with its
+default number of access points, which is what detailed route uses, in `openroad -python` with one thread,
+and reads every access point back from the database (`otter_lint/qa/openroad_access.py`). Each signal pin on
+li1 then comes to one of four verdicts:
 
-OpenROAD also offers points that the check does not count: points on a pin's own met1, and li1 points off the
-met1 tracks. li1 is below the routing layers
-(met1 to met5, as in the routed block), so every li1 point of OpenROAD is reached through an mcon. OpenROAD
-stops at 3 points a pin by default. In a run of the comparison at commit 5110e6c with
-`-min_access_points` left out, it kept 20 of the 23 counted points, and the comparison failed on TH22's X
-(the point at (1.84, 0.85) um) and TH34w2's X (two points), so the comparison catches a method that misses
-points.
+| verdict | the check | OpenROAD |
+|---|---|---|
+| both reach | at least one point | at least one point, on any layer |
+| neither reaches | none | none |
+| only the check reaches | at least one point | none |
+| only OpenROAD reaches | none | at least one point |
 
-In the same run of `make qa` at 489b262, both methods found the same points on all 12 signal pins, 23 in all.
-OpenROAD found 69 points, 26 of them on met1 and 20 on li1 off the met1 tracks, and ran in 6.2 s.
+No verdict fails the command, because the counts are the result. The command also counts OpenROAD's points on
+li1 at a met1 track, which the check's definition covers, and how many of them are points of the check too.
+It fails when OpenROAD is missing, exits non-zero, prints an error, runs past 900 s or leaves no output it can
+read, and when a cell or a pin of the check is missing from that output.
+
+| option | meaning | default |
+|---|---|---|
+| `--library NAME` | `otter_ncl`, or a library of the kit | `otter_ncl` |
+| `--cells CELL ...` | the cells to compare | every cell of the library |
+| `--kit`, `--build`, `--tap` | as for `otter-lint check` | |
+
+In the `qa` stage of the CI run at 983ac75, both tools reached all 12 signal pins of otter_ncl. OpenROAD gave
+41 points, 20 of them on li1 at a met1 track, and all 20 are points of the check. Of the other 21, 12 are on
+the met1 of TH22's B and X and TH34w2's X, which have met1 of their own, and 9 are on li1 of TH34w2's inputs
+at most half a met1 track off a track. OpenROAD ran in 9.2 s.
 
 ### Faults
 
@@ -574,8 +644,10 @@ and runs an otter-lint check, which must fail and print the text given.
 | fault | what it plants | command | prints |
 |---|---|---|---|
 | `nwell_notch` | the generator cuts TH22's nwell away from y = 1.40 to 1.60 um over the last 0.10 um of the cell and the overhang past its right edge | `otter-lint check wells` | `wells otter_ncl__th22_1: FINDING nwell missing at the right edge` |
-| `pin_off_grid` | the LEF writer moves every li1 shape of TH22's pin A 0.115 um right and 0.17 um up, between the half-tracks and between the met1 tracks; the drawn cell is unchanged | `otter-lint check pin_access` | `pin_access otter_ncl__th22_1: FINDING pin A has no access point` |
-| `pin_under_obstruction` | the generator draws a floating met1 rectangle, clean in width, spacing and area, over the landing of pin A's one access point at (1.15, 1.19) um; the LEF carries it as OBS | `otter-lint check pin_access` | `pin_access otter_ncl__th22_1: FINDING pin A has no access point` |
+| `pin_off_grid` | the LEF writer moves every li1 shape of TH22's pin A 0.115 um right and 0.17 um up; the only met1 track whose via li1 still overlaps it is y = 1.53 um, where pin B's met1 leaves no room; the drawn cell is unchanged | `otter-lint check pin_access` | `pin_access otter_ncl__th22_1: FINDING pin A has no access point` |
+| `pin_under_obstruction` | the generator draws a floating met1 rectangle, clean in width, spacing and area, under the met1 of every access point of pin A (the track y = 1.19 um from x = 1.12 to 1.27 um); the LEF carries it as OBS | `otter-lint check pin_access` | `pin_access otter_ncl__th22_1: FINDING pin A has no access point` |
+| `pin_moved_along_x` | the LEF writer moves every li1 shape of TH22's pin A 0.115 um right, so a router still reaches it but no whole cut sits on an li1 pin track (R24) | `otter-lint check pin_access` | `pin_access otter_ncl__th22_1: FINDING pin A has no access point on an li1 pin track that holds a whole mcon cut` |
+| `label_off_grid` | the generator writes pin A's li1 label (67/5) 1 nm right, at x = 1.151 um, still on the pin (R23) | `otter-lint check grid` | `grid otter_ncl__th22_1: FINDING GDS li1_label 67/5 text "A" origin (1.151, 1.19) um is off the 0.005 um grid` |
 
 signoff catches the notch too, in its `abutment` check (`rows_2.38um/nwell.1` and `rows_2.38um/nwell.2a` in
 KLayout and Magic), while its `drc` of the lone cell passed. That was seen in one run of `signoff run --only
@@ -587,34 +659,41 @@ net's li1 at (1.292, 1.36)") and `otter_ncl__th22_1/cover` (two pieces of A's li
 does not catch `pin_under_obstruction`: `drc`, `lvs`, `lef` and `abutment` all passed with the obstruction in
 place. Both were seen in runs of `signoff run --only drc,lef,lvs,abutment` on a copy of main at commit
 5110e6c, with each patch applied and TH22 rebuilt, on 2026-12-20. signoff's `routed` check was not run on
-either.
+either, and signoff was not run on `pin_moved_along_x` or `label_off_grid`.
 
 ### Study on sky130_fd_sc_hd
 
 `otter-lint study` (`make study-hd`) runs every otter-lint check on every cell of the kit's LEF and GDS, 437
-macros, and then signoff's `drc`, `lef` and `abutment` on the cells listed in `signoff/hd.toml`. It copies
-those cells' GDS and the kit's LEF into `build/study/hd/` first, runs `signoff run signoff/hd.toml --only
-drc,lef,abutment`, and reads `build/signoff/hd/report.json` and not the verdict. The kit's findings never fail
-the study. It exits non-zero only when it could not run: a missing tool or kit file, a file it can't parse, a
-crash, signoff exit 2, a missing report.json or report section, an item that signoff could not judge, or a
-kit cell that a check did not read (finding R3 of the design review). It writes its counts and first findings
-to `build/study/hd/hd_findings.md`, and `make study-hd HD_REPORT=doc/reports/hd_findings.md` renews the
-committed report, `doc/reports/hd_findings.md`.
+macros, then signoff's `drc`, `lef` and `abutment` on the 34 cells listed in `signoff/hd.toml`, and then the
+OpenROAD comparison on the same 34 cells. The list holds the kit counterparts of the otter_ncl cells, the
+kit's statetable cell, a two-row cell, and the cells whose pins the li1-track pin access check of commit
+489b262 called unreachable most often, with the a221o, a221oi, a22oi, a2bb2o and a2bb2oi families whole. The
+study copies those cells' GDS and the kit's LEF into `build/study/hd/` first, runs `signoff run
+signoff/hd.toml --only drc,lef,abutment`, and reads `build/signoff/hd/report.json` and not the verdict. The
+kit's findings never fail the study. It exits non-zero only when it could not run: a missing tool or kit
+file, a file it can't parse, a crash, signoff exit 2, a missing report.json or report section, an item that
+signoff could not judge, a kit cell that a check did not read (finding R3 of the design review), or an
+OpenROAD run that failed. It writes its counts, the OpenROAD verdicts with every disagreement, and its first
+findings to `build/study/hd/hd_findings.md`, and `make study-hd HD_REPORT=doc/reports/hd_findings.md`
+renews the committed report, `doc/reports/hd_findings.md`.
 
-In the same CI run at 2e37683, the otter-lint checks found nothing on the 437 kit cells and its 2 sites, in
-0.5 s. signoff's `drc` passed all 10 cells, its `lef` failed 1 of 30 items (the two-row
-`sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1` has a SIZE 5.44 um high over a drawn boundary 2.72 um high), and
-its `abutment` failed 1 of 2 (npc.2 where and3_1 meets conb_1).
+In the `study-hd` stage of the CI run at 983ac75, the check reached all 1,707 signal pins of the kit on li1:
+1,619 with a point on an li1 track, 67 at half-tracks with none on a track (inv_1's A, which spans x = 0.32 to
+0.65 um, among them), and 21 off the tracks only. Before the router model, the check of commit 489b262 called
+92 of these pins in 66 cells unreachable, 90 of them only because no whole cut fits inside the pin's li1 on a
+track or half-track (sky130_fd_sc_hd__a221o_1 A2, an li1 box 2.470 to 2.835 um by 1.075 to 1.275 um, now has 52
+points on the track y = 1.19 um from x = 2.555 to 2.81 um, one of them at the half-track 2.76 um). The 58 signal
+pins that lie only on met1 or above are not checked. On the 34 cells of `signoff/hd.toml`, OpenROAD and the
+check both reached all 152 signal pins on li1, with no disagreement. OpenROAD gave 841 points, 721 of them on
+li1 at a met1 track, and all 721 are points of the check too. The grid check found 16 GDS points off the grid
+in 9 cells, none of them on a drawn layer: the four corners of the pwell pin (122/16) of a2111oi_1 and its VNB
+label, four supply labels of a222oi_1, and the VPWR label of seven `lpflow_lsbuf_*isowell*` cells, at
+y = 2.598 um. signoff's `drc` passed all 34 cells, its `lef` failed 1 of 102 items (the two-row
+`sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1` has a SIZE 5.44 um high over a drawn boundary 2.72 um high),
+and its `abutment` passed both rows.
 
-The pin access check joined the study at commit 489b262, and `make study-hd` at that commit wrote the
-committed report. Of the kit's 1,707 signal pins on li1, 1,547 have an access point on an li1 track, 68 only
-at half-tracks (inv_1's A, which spans x = 0.32 to 0.65 um, among them), and 92 pins in 66 cells have none.
-In a run of `otter-lint check pin_access --library sky130_fd_sc_hd` at commit a8548a9, 90 of the 92 failed
-only because no mcon on the tracks fits inside the pin's li1. For the other two, CIN of fa_2 and of fa_4, the
-one crossing where the mcon fits has its landing too near other met1. OpenROAD also
-offers points off the tracks, which the check does not count, but the study does not run OpenROAD on the kit,
-so whether a router reaches these 92 pins is not measured here. The 58 signal pins that lie only on met1 or
-above are not checked.
+Three runs of `make bench-qa` on the CI clone at commit 983ac75 took 4.56 s, 3.89 s and 4.06 s on one core for
+the three checks on the 437 cells, the kit read included, against the 10 s allowed.
 
 ## Timing and power views
 
