@@ -270,10 +270,11 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
        otter_ncl and on the 34 kit cells of ``signoff/hd.toml``, and the study lists every disagreement.
      - Closed. ``tests/test_qa_pin_access.py`` holds the rules to 1 nm (li1 spacing on either side, met1
        spacing where only a via 1 nm off the track would clear, a narrow pin reached and not reached, a pin
-       reached only off the tracks) and works the case's points by hand. In ``.ci/run`` on a clean clone of main at commit 983ac75, the study reached all
+       reached only off the tracks) and holds the case's points to a hand calculation. In ``.ci/run`` on a clean clone of main at commit 983ac75, the study reached all
        1,707 kit pins on li1 (a221o_1 A2 at 52 points), and OpenROAD and the check both reached all 152 pins
        of the 34 cells and all 12 of otter_ncl, with every one of OpenROAD's li1 points at a met1 track
-       (721 and 20) a point of the check too. ``doc/reports/hd_findings.md`` is from that run.
+       (721 and 20) a point of the check too. ``doc/reports/hd_findings.md`` is from the CI run at 3764986,
+       which gave the same counts.
    * - R23
      - Pin, label and boundary shapes were on no grid check. The kit's deck holds the drawn layers only, so a
        met1 drawing vertex at 0.501 um fails signoff ``drc`` (x.1b) while a met1 pin shape (68/16) ending at

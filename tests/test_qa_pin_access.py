@@ -76,7 +76,7 @@ def moved(dx):
     return lines
 
 
-# The case by hand
+# The case, worked out from its geometry
 def test_case_passes_with_its_counts():
     found = result()
     assert found.findings == []

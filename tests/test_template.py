@@ -114,7 +114,7 @@ def test_real_template_loads():
     assert template.layers.met1 == (68, 20)
     assert template.taps.policy == "separate"
     assert template.kit.grid == 0.005
-    assert template.kit.drc_deck.endswith("/klayout/drc/sky130A_mr.drc")
+    assert template.kit.drc_deck == "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     assert template.rule("rows", "ndiff_top").startswith("li.3")
     assert template.bounds("rows", "poly_high_y") == {"max": 1.51}
     assert template.stack_cell == "otter_ncl__th23_1"

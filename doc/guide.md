@@ -585,10 +585,11 @@ pin_access otter_ncl__th22_1: FINDING pin A has no access point: of 134 via posi
 pin_access otter_ncl__th22_1: FINDING pin A has no access point on an li1 pin track that holds a whole mcon cut with its li1 enclosure (x = 0.23 + 0.46 k um at a met1 track); its 31 points are 1 on the tracks, 0 at half-tracks and 30 off them, at y 1.19: x 1.12 to 1.27
 ```
 
-The points of the test case `tests/cases/qa/access_cell.lef` are worked by hand in `test_points_by_hand`: pin
-A's via li1 overlaps its li1 from x = 0.525 to 0.855 um on the met1 tracks 0.85, 1.19 and 1.53 um (67 places
-each, 201 in all, 3 of them on the li1 track x = 0.69), and pin B's met1 keeps 0.14 um from an obstruction at
-x = 1.665 um up to x = 1.38 um, 34 places on the track 1.19 um. The R24 cases, TH22's pin A moved 0.05 um
+The points of the test case `tests/cases/qa/access_cell.lef` are worked out from its geometry in
+`test_points_by_hand`, which holds the check to them: pin A's via li1 overlaps its li1 from x = 0.525 to
+0.855 um on the met1 tracks 0.85, 1.19 and 1.53 um (67 places each, 201 in all, 3 of them on the li1 track
+x = 0.69), and pin B's met1 keeps 0.14 um from an obstruction at x = 1.665 um up to x = 1.38 um, 34 places on
+the track 1.19 um. The R24 cases, TH22's pin A moved 0.05 um
 right, 0.115 um right and 0.115 um left, are in `tests/cases/qa/otter_ncl__th22_1.a_*.lef`, and
 `test_template_rule_catches_a_pin_moved_along_x` holds the template's rule to catch each of them.
 
@@ -675,7 +676,8 @@ file, a file it can't parse, a crash, signoff exit 2, a missing report.json or r
 signoff could not judge, a kit cell that a check did not read (finding R3 of the design review), or an
 OpenROAD run that failed. It writes its counts, the OpenROAD verdicts with every disagreement, and its first
 findings to `build/study/hd/hd_findings.md`, and `make study-hd HD_REPORT=doc/reports/hd_findings.md`
-renews the committed report, `doc/reports/hd_findings.md`.
+renews the committed report, `doc/reports/hd_findings.md`. The committed report is the one that the
+`study-hd` stage of `.ci/run` on a clean clone of main at commit 3764986 wrote, and it names that commit.
 
 In the `study-hd` stage of the CI run at 983ac75, the check reached all 1,707 signal pins of the kit on li1:
 1,619 with a point on an li1 track, 67 at half-tracks with none on a track (inv_1's A, which spans x = 0.32 to

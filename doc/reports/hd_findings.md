@@ -3,47 +3,72 @@
 
 This report is the study of otter-lint's own checks and signoff's drawn checks on the kit library sky130_fd_sc_hd. Findings here are reported and never gate CI.
 
-It was made by `otter-lint study` at commit 489b262 on 2026-12-20, on a machine with 8 cores. The otter-lint checks read the kit's LEF and GDS of 437 cells and the 2 sites of its technology LEF in 2.4 s. signoff's drc, lef, abutment checks ran on the 10 cells of `signoff/hd.toml` in 13.1 s.
+It was made by `otter-lint study` at commit 3764986 on 2026-12-20, on a machine with 8 cores. The otter-lint checks read the kit's LEF and GDS of 437 cells and the 2 sites of its technology LEF in 3.9 s. signoff's drc, lef, abutment checks ran on the 34 cells of `signoff/hd.toml` in 70.7 s.
 
 ## Counts
 
 | check | by | items | with findings | findings |
 |---|---|---|---|---|
-| grid | otter-lint | 439 | 0 | 0 |
+| grid | otter-lint | 439 | 9 | 16 |
 | wells | otter-lint | 437 | 0 | 0 |
-| pin_access | otter-lint | 437 | 66 | 92 |
-| drc | signoff | 10 | 0 | 0 |
-| lef | signoff | 30 | 1 | 1 |
-| abutment | signoff | 2 | 1 | 1 |
+| pin_access | otter-lint | 437 | 0 | 0 |
+| drc | signoff | 34 | 0 | 0 |
+| lef | signoff | 102 | 1 | 1 |
+| abutment | signoff | 2 | 0 | 0 |
+
+## Grid
+
+The GDS part of the grid check holds the layers that the kit's KLayout deck does not hold to the grid (pin, label and boundary purposes) and every text origin; the deck's own layers are signoff's `drc`.
+
+| coordinates | checked | off the grid |
+|---|---|---|
+| LEF | 186288 | 0 |
+| GDS vertices and texts | 53320 and 6164 | 16, in 9 cells |
 
 ## Pin access
 
-A signal pin is reachable when an mcon on a met1 track and on an li1 track or half-track lands inside its li1 with its met1 landing clear of other metal. Pins only on met1 or above are not checked.
+An access point is a DEFAULT mcon via of the technology LEF centred on a met1 track and on the manufacturing grid, whose li1 overlaps the pin clear of other li1 and whose met1 keeps met1 spacing to obstructions and other pins. Each pin is counted by the best kind of point it has: x on an li1 track, on a half-track, or off both. Pins only on met1 or above are not checked.
 
 | signal pins | count |
 |---|---|
 | on li1, checked | 1707 |
-| with an access point on an li1 track | 1547 |
-| with access points at half-tracks only | 68 |
-| with no access point | 92, in 66 cells |
+| with an access point on an li1 track | 1619 |
+| with access points at half-tracks, none on a track | 67 |
+| with access points off the li1 tracks only | 21 |
+| with no access point | 0, in 0 cells |
 | not on li1, not checked | 58 |
+
+## Pin access against OpenROAD
+
+OpenROAD's own pin access (`pin_access` with its default number of points, as detailed route uses it) ran on one instance of each of the 34 cells of `signoff/hd.toml` in 50.6 s, and each signal pin on li1 is compared with the check.
+
+| pins | count |
+|---|---|
+| both reach | 152 |
+| neither reaches | 0 |
+| only the check reaches | 0 |
+| only OpenROAD reaches | 0 |
+| OpenROAD points, all pins | 841 |
+| of them on li1 at a met1 track | 721 |
+| of those, points of the check | 721 |
+
+The check and OpenROAD agree on whether every pin is reached.
 
 ## First findings
 
-- grid: none.
+- grid, the first 5 of 16:
+  - `sky130_fd_sc_hd__a2111oi_1`: GDS pwell_pin 122/16 shape vertex (1.975, -0.067) um is off the 0.005 um grid
+  - `sky130_fd_sc_hd__a2111oi_1`: GDS pwell_pin 122/16 shape vertex (1.975, 0.103) um is off the 0.005 um grid
+  - `sky130_fd_sc_hd__a2111oi_1`: GDS pwell_pin 122/16 shape vertex (2.145, -0.067) um is off the 0.005 um grid
+  - `sky130_fd_sc_hd__a2111oi_1`: GDS pwell_pin 122/16 shape vertex (2.145, 0.103) um is off the 0.005 um grid
+  - `sky130_fd_sc_hd__a2111oi_1`: GDS pwell_label 64/59 text "VNB" origin (2.06, 0.018) um is off the 0.005 um grid
 - wells: none.
-- pin_access, the first 5 of 92:
-  - `sky130_fd_sc_hd__a221o_1`: pin A2 has no access point: of 2 track crossings over it, 2 leave the cut outside its li1, 0 put the met1 landing too near other metal and 0 put the cut too near another mcon
-  - `sky130_fd_sc_hd__a221o_2`: pin A2 has no access point: of 2 track crossings over it, 2 leave the cut outside its li1, 0 put the met1 landing too near other metal and 0 put the cut too near another mcon
-  - `sky130_fd_sc_hd__a221oi_1`: pin A2 has no access point: of 1 track crossings over it, 1 leave the cut outside its li1, 0 put the met1 landing too near other metal and 0 put the cut too near another mcon
-  - `sky130_fd_sc_hd__a22oi_1`: pin A2 has no access point: of 2 track crossings over it, 2 leave the cut outside its li1, 0 put the met1 landing too near other metal and 0 put the cut too near another mcon
-  - `sky130_fd_sc_hd__a2bb2o_2`: pin A1_N has no access point: of 4 track crossings over it, 4 leave the cut outside its li1, 0 put the met1 landing too near other metal and 0 put the cut too near another mcon
+- pin_access: none.
 - drc: none.
 - lef, the first 1 of 1:
   - `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1/size`: SIZE 6.44 BY 5.44 at (0,0;6.44,5.44) is not the drawn boundary (0,0;6.44,2.72)
-- abutment, the first 1 of 1:
-  - `rows_2.72um/npc.2`: KLayout: 2 of 'npc.2 : min. npc spacing, should be manually merged if less than : 0.27um', first in sky130_fd_sc_hd__and3_1 (-0.128, 0.78) with sky130_fd_sc_hd__conb_1 (1.252, 0.78); sky130_fd_sc_hd__and3_1 (-0.128, 0.78) with sky130_fd_sc_hd__conb_1 (0.127, 0.78)
+- abutment: none.
 
 ## Cells signed off
 
-`sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__conb_1`, `sky130_fd_sc_hd__and2_1`, `sky130_fd_sc_hd__and3_1`, `sky130_fd_sc_hd__maj3_1`, `sky130_fd_sc_hd__dlclkp_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1`, `sky130_fd_sc_hd__fill_1`, `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1`.
+`sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__conb_1`, `sky130_fd_sc_hd__and2_1`, `sky130_fd_sc_hd__and3_1`, `sky130_fd_sc_hd__maj3_1`, `sky130_fd_sc_hd__dlclkp_1`, `sky130_fd_sc_hd__tapvpwrvgnd_1`, `sky130_fd_sc_hd__fill_1`, `sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1`, `sky130_fd_sc_hd__a221o_1`, `sky130_fd_sc_hd__a221o_2`, `sky130_fd_sc_hd__a221o_4`, `sky130_fd_sc_hd__a221oi_1`, `sky130_fd_sc_hd__a221oi_2`, `sky130_fd_sc_hd__a221oi_4`, `sky130_fd_sc_hd__a22oi_1`, `sky130_fd_sc_hd__a22oi_2`, `sky130_fd_sc_hd__a22oi_4`, `sky130_fd_sc_hd__a2bb2o_1`, `sky130_fd_sc_hd__a2bb2o_2`, `sky130_fd_sc_hd__a2bb2o_4`, `sky130_fd_sc_hd__a2bb2oi_1`, `sky130_fd_sc_hd__a2bb2oi_2`, `sky130_fd_sc_hd__a2bb2oi_4`, `sky130_fd_sc_hd__a32o_1`, `sky130_fd_sc_hd__and4b_1`, `sky130_fd_sc_hd__and4bb_2`, `sky130_fd_sc_hd__mux2i_2`, `sky130_fd_sc_hd__mux4_1`, `sky130_fd_sc_hd__o211a_2`, `sky130_fd_sc_hd__sdfxbp_2`, `sky130_fd_sc_hd__sdfxtp_1`, `sky130_fd_sc_hd__sedfxbp_1`.
