@@ -57,8 +57,8 @@ them on 2026-12-20.
 
 | Python | run | result |
 |---|---|---|
-| 3.11.7 | `.ci/run`, every stage, on a clean clone of main at commit 983ac75 | passed |
-| 3.13.5 | `make venv unit PYTHON=python3.13` on a clean clone of main at commit @PY313@ | @PY313RESULT@ |
+| 3.11.7 | `.ci/run`, every stage, on clean clones of main at commits 983ac75 and 3764986 | passed |
+| 3.13.5 | `make venv unit PYTHON=python3.13` on a clean clone of main at commit 2ef764d | passed, 978 unit tests in 309.7 s |
 
 Python 3.12 and 3.14 have not been run.
 
