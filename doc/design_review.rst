@@ -271,7 +271,7 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - Closed. ``tests/test_qa_pin_access.py`` holds the rules to 1 nm (li1 spacing on either side, met1
        spacing where only a via 1 nm off the track would clear, a narrow pin reached and not reached, a pin
        reached only off the tracks) and holds the case's points to a hand calculation. In ``.ci/run`` on a clean clone of main at commit 983ac75, the study reached all
-       1,707 kit pins on li1 (a221o_1 A2 at 52 points), and OpenROAD and the check both reached all 152 pins
+       1,707 kit pins on li1 (a221o_1 A2 at 52 points in a run of the check on the CI clone at 28b9063), and OpenROAD and the check both reached all 152 pins
        of the 34 cells and all 12 of otter_ncl, with every one of OpenROAD's li1 points at a met1 track
        (721 and 20) a point of the check too. ``doc/reports/hd_findings.md`` is from the CI run at 3764986,
        which gave the same counts.

@@ -171,3 +171,12 @@ def test_unknown_cell_fails(capsys):
     status = openroad.main(argparse.Namespace(library="otter_ncl", kit=None, build=str(ROOT / "build"), tap=None,
                                               cells=["otter_ncl__nocell_1"]))
     assert status == 1 and "has no MACRO otter_ncl__nocell_1" in capsys.readouterr().out
+
+
+def test_cells_with_no_pin_on_li1_fail(capsys):
+    # The tap and fill cells have no signal pin, so a run on them alone compares nothing
+    status = openroad.main(argparse.Namespace(library="otter_ncl", kit=None, build=str(ROOT / "build"), tap=None,
+                                              cells=["otter_ncl__fill_1", "otter_ncl__tap_1"]))
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1 and "no signal pin on li1 in 2 cells, so nothing was compared" in output

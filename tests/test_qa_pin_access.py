@@ -245,6 +245,7 @@ def test_garbled_lef_fails(tmp_path):
     ("VIA L1M1_PR DEFAULT", "VIA L1M1_PR", "has no DEFAULT VIA of li1, mcon and met1"),
     ("  RECT -0.145 -0.115 0.145 0.115 ;", "  RECT -0.145 -0.115 0.145 ;", "cannot parse VIA L1M1_PR RECT"),
     ("END L1M1_PR\n", "", "VIA L1M1_PR has no END L1M1_PR"),
+    ("  PITCH 0.34 ;\n", "  PITCH 0.341 ;\n", "the li1 and met1 tracks are not on the 0.005 um grid"),
 ])
 def test_garbled_tech_lef_fails(tmp_path, old, new, message):
     with pytest.raises(QAError, match=message):

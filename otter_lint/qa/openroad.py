@@ -18,7 +18,7 @@ OUTPUT = "access_points.json"
 LOG = "openroad.log"
 THREADS = 1
 
-# 34 kit cells take about 40 s; a run this long has hung, and fails
+# 34 kit cells took 32 to 51 s in CI; a run this long has hung, and fails
 TIMEOUT_S = 900
 
 POSITIONS = ("on", "half", "off")
@@ -226,6 +226,10 @@ def comparison(library, cells, folder):
     rows = []
     for cell in cells:
         rows += compare(cell, pin_access.access(library, cell), found.get(cell), shapes_of(library, cell))
+
+    # Refuse a comparison of no pin, which would agree on nothing
+    if not rows:
+        raise OpenroadError(f"no signal pin on {pin_access.PIN_LAYER} in {len(cells)} cells, so nothing was compared")
     return rows, seconds
 
 

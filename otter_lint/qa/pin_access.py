@@ -121,7 +121,7 @@ def rules(library):
     except techlef.TechLefError as error:
         raise QAError(str(error)) from None
     if found.grid <= 0 or found.column_pitch % (2 * found.grid) or found.column_track % found.grid \
-            or found.track_offset % found.grid:
+            or found.track_pitch % found.grid or found.track_offset % found.grid:
         raise QAError(f"{library.tech_lef}: the {PIN_LAYER} and {TRACK_LAYER} tracks are not on the "
                       f"{library.grid} um grid")
     READ[key] = found

@@ -167,7 +167,7 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 | `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss, six ngspice sessions on 8 cores | 286.3 s | 848.5 s |
 | `verilog` | the Verilog timing models from the tt Liberty | 1.7 s | 2.3 s |
 | `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 131.5 s | 410.1 s |
-| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, then signoff's `drc`, `lef` and `abutment` (56.9 s) and OpenROAD's pin access (about 40 s on one thread) on the 34 cells of `signoff/hd.toml` | 93.0 s | 146.3 s |
+| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, then signoff's `drc`, `lef` and `abutment` (56.9 s) and OpenROAD's pin access (32.3 s on one thread) on the 34 cells of `signoff/hd.toml` | 93.0 s | 146.3 s |
 | `signoff` | `signoff run signoff/otter_ncl.toml -v`, with the hold, leakage and NULL-DATA-NULL benches and eight faults | 150.2 s | 430.5 s |
 | `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 8.2 s | 18.9 s |
 | `kit-comparison` | the comparison report from both Liberty files of each corner | 2.3 s | 3.1 s |

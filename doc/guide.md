@@ -683,8 +683,10 @@ In the `study-hd` stage of the CI run at 983ac75, the check reached all 1,707 si
 1,619 with a point on an li1 track, 67 at half-tracks with none on a track (inv_1's A, which spans x = 0.32 to
 0.65 um, among them), and 21 off the tracks only. Before the router model, the check of commit 489b262 called
 92 of these pins in 66 cells unreachable, 90 of them only because no whole cut fits inside the pin's li1 on a
-track or half-track (sky130_fd_sc_hd__a221o_1 A2, an li1 box 2.470 to 2.835 um by 1.075 to 1.275 um, now has 52
-points on the track y = 1.19 um from x = 2.555 to 2.81 um, one of them at the half-track 2.76 um). The 58 signal
+track or half-track. One of them, sky130_fd_sc_hd__a221o_1 A2, an li1 box 2.470 to 2.835 um by 1.075 to
+1.275 um, now has 52 points on the track y = 1.19 um from x = 2.555 to 2.81 um, one of them at the half-track
+2.76 um (`otter-lint check pin_access --library sky130_fd_sc_hd` and `pin_access.describe` on the CI clone at
+28b9063). The 58 signal
 pins that lie only on met1 or above are not checked. On the 34 cells of `signoff/hd.toml`, OpenROAD and the
 check both reached all 152 signal pins on li1, with no disagreement. OpenROAD gave 841 points, 721 of them on
 li1 at a met1 track, and all 721 are points of the check too. The grid check found 16 GDS points off the grid
