@@ -295,6 +295,58 @@ def test_delay_takes_the_slowest_side():
             assert tables[pin]["fall_transition"][i][j] == pytest.approx(fall_slew, rel=1e-12)
 
 
+def test_settled_runs_start_held_and_release_xb():
+    grid = grids.trimmed(2, 2)
+    runs = delay.settled_runs(TH23, grid, VDD)
+    print(f"{len(runs)} settled runs, first {runs[0].name}: {runs[0].times}")
+    assert len(runs) == len(TH23.inputs) * len(grid.points())
+    for run in runs:
+        position = TH23.position(run.pin)
+        assert run.kind == "settled" and run.state == 1 and "rise" not in run.times
+        assert all(wave.points[0][1] == (1 if k == position else 0) for k, wave in enumerate(run.waves[p] for p in TH23.inputs))
+        target, release = run.release
+        assert target.level == 0 and release.points[0][1] == 1 and release.level == 0
+        assert release.points[-1][0] < run.times["fall"]
+        assert [name.split("_", 1)[1] for name, _ in run.measures] == ["x_held", "fall_delay", "fall_slew", "x_fallen"]
+
+
+def test_no_settled_runs_without_hysteresis():
+    gate = gates.for_cell("sky130_fd_sc_hd__maj3_1", gates.load(gates.KIT_CELLS))
+    assert delay.settled_runs(gate, grids.trimmed(1, 1), VDD) == []
+
+
+@pytest.mark.parametrize("settled_slower", [True, False])
+def test_fall_takes_the_slower_of_history_and_settled_state(settled_slower):
+    grid, arcs, values = th23_arcs()
+    settled = delay.settled_runs(TH23, grid, VDD)
+    for run in settled:
+        fall_delay, fall_slew = fall_ns(run.slew, run.load)
+        step = 0.05 if settled_slower else -0.05
+        values |= {f"{run.name}_x_held": VDD, f"{run.name}_x_fallen": 0.0,
+                   f"{run.name}_fall_delay": (fall_delay + step) * 1e-9, f"{run.name}_fall_slew": (fall_slew - step / 5) * 1e-9}
+    tables = delay.tables(TH23, grid, arcs, values, VDD, WHERE, settled)
+    for pin in TH23.inputs:
+        for i, j in grid.points():
+            fall_delay, fall_slew = fall_ns(i, j)
+            expected_delay = fall_delay + (0.05 if settled_slower else 0)
+            expected_slew = fall_slew + (0 if settled_slower else 0.01)
+            print(f"{pin} at {i},{j}, settled slower {settled_slower}: cell_fall {tables[pin]['cell_fall'][i][j]:.4f}, "
+                  f"fall_transition {tables[pin]['fall_transition'][i][j]:.4f}")
+            assert tables[pin]["cell_fall"][i][j] == pytest.approx(expected_delay, rel=1e-12)
+            assert tables[pin]["fall_transition"][i][j] == pytest.approx(expected_slew, rel=1e-12)
+
+
+def test_settled_run_that_loses_x_fails():
+    grid, arcs, values = th23_arcs()
+    settled = delay.settled_runs(TH23, grid, VDD)
+    for run in settled:
+        values |= {f"{run.name}_x_held": VDD, f"{run.name}_x_fallen": 0.0, f"{run.name}_fall_delay": 3e-10,
+                   f"{run.name}_fall_slew": 1e-10}
+    values[f"{settled[0].name}_x_held"] = 0.0
+    with pytest.raises(CharacteriseError, match="after the side inputs fall"):
+        delay.tables(TH23, grid, arcs, values, VDD, WHERE, settled)
+
+
 def test_rise_energy_takes_the_larger_side():
     grid, arcs, values = th23_arcs()
     for run in arcs:
@@ -382,7 +434,7 @@ def test_schematic_with_m_devices_fails(tmp_path, corner, header):
 def plausible(run, quantity):
     """A printout value that passes every check of the reduction."""
     rail = VDD * run.state
-    if run.kind == "arc":
+    if run.kind in ("arc", "settled"):
         table = {"x_before": 0.0, "x_risen": VDD, "x_held": VDD, "x_fallen": 0.0, "rise_delay": 1e-10,
                  "rise_slew": 5e-11, "fall_delay": 8e-11, "fall_slew": 4e-11}
     elif run.kind == "quiet":

@@ -259,6 +259,11 @@ def double_recipe(library):
     return library / "cells" / "th34w2" / f"{TH34W2}.toml"
 
 
+def bcd_next_to_xb(library):
+    """Put back the schematic whose pull-up part next to xb is A'X' + B'C'D', for cases drawn on its nets."""
+    shutil.copy(ROOT / "tests" / "cases" / f"{TH34W2}.bcd_next_to_xb.spice", library / "cells" / "th34w2" / f"{TH34W2}.spice")
+
+
 def place_double(library, rules):
     t = template.load(library / "template.toml")
     schematic = read(library / "cells" / "th34w2" / f"{TH34W2}.spice", TH34W2)
@@ -290,6 +295,7 @@ def test_gate_columns_run_through_both_halves(double, rules):
 def test_node_at_both_ends_of_a_row_is_contacted(double, rules):
     print("an upper nfet row that begins and ends on n3, which its two devices reach from opposite ends")
     shutil.copy(ROOT / "tests" / "cases" / f"{TH34W2}.cycle.toml", double_recipe(double))
+    bcd_next_to_xb(double)
     _, placement = place_double(double, rules)
     for row, net, inner in (("n", "n3", "n4"), ("p", "pb", "pc")):
         ends = [contact for contact in placement.contacts if contact.half == 1 and contact.row == row and contact.net == net]
@@ -339,7 +345,9 @@ def test_two_row_cell_builds_and_crosses_the_rail(double, tmp_path):
 
 
 def test_two_row_order_without_a_crossing_writes_nothing(double, tmp_path):
-    print("routing TH34w2 with no space column, where xb has no column to cross the rail")
+    print("routing TH34w2 with A'X' + B'C'D' next to xb and no space column, where xb has no column to cross the rail")
+    bcd_next_to_xb(double)
+    shutil.copy(ROOT / "tests" / "cases" / f"{TH34W2}.bcd_next_to_xb.toml", double_recipe(double))
     text = double_recipe(double).read_text()
     assert text.count('"-", ') == 4
     double_recipe(double).write_text(text.replace('"-", ', ""))

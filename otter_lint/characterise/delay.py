@@ -86,6 +86,46 @@ def runs(gate, grid, vdd):
     return found
 
 
+def settled_run(gate, pin, fall_side, number, slew, load, grid):
+    """X falls as pin falls from the held state at its operating point.
+
+    The other inputs sit at fall_side and pin is high, with xb held low through the operating point and let
+    go at the start, so every node of the pull-up starts where an endless wait in that state leaves it. A
+    node that hangs on xb through a pfet sinks for hundreds of nanoseconds after the other inputs fall, and
+    xb must charge it back as pin falls, so this is the slowest fall that a wait can give.
+    """
+    ramp = grids.ramp_ns(grid.slews_ns[slew])
+    window = window_ns(grid.loads_pf[load])
+
+    # Hold the state, then lower the pin
+    waves = {name: Wave(level) for name, level in zip(gate.inputs, fall_side)}
+    waves[pin] = Wave(1)
+    fall = START_NS + SIDE_RAMP_NS + SETTLE_NS
+    waves[pin].move(fall, 0, ramp)
+    stop = fall + ramp + window
+    release = (Wave(0), Wave(1).move(START_NS, 0, SIDE_RAMP_NS))
+
+    name = f"f{pin.lower()}{number}s{slew}l{load}"
+    run = Run(name, "settled", stop, STEP_NS, MAX_STEP_NS, waves, grid.loads_pf[load], pin, fall_side, 1, slew, load,
+              {"fall": fall, "end": stop}, release=release)
+    run.fall_vector = fall_side
+    return run
+
+
+def settled_runs(gate, grid, vdd):
+    """One settled fall run for each pin, side state that lets it clear X, and grid point; none without hysteresis."""
+    found = []
+    if not gate.hysteresis:
+        return found
+    for pin in gate.inputs:
+        for number, fall_side in enumerate(gate.fall_sides(pin)):
+            for slew, load in grid.points():
+                run = settled_run(gate, pin, fall_side, number, slew, load, grid)
+                add_fall_measures(run, vdd)
+                found.append(run)
+    return found
+
+
 def add_measures(run, vdd):
     half, low, high = grids.DELAY_THRESHOLD * vdd, grids.SLEW_LOWER * vdd, grids.SLEW_UPPER * vdd
     times = {key: seconds(value) for key, value in run.times.items()}
@@ -95,15 +135,25 @@ def add_measures(run, vdd):
     run.measure("rise_slew", f"trig v(x) val={low:.6g} td={times['rise']} rise=1 targ v(x) val={high:.6g} td={times['rise']} rise=1")
     run.measure("x_risen", f"find v(x) at={times['drop']}")
     if "fall" in times:
-        run.measure("x_held", f"find v(x) at={times['fall']}")
-        run.measure("fall_delay", f"trig {pin} val={half:.6g} td={times['fall']} fall=1 targ v(x) val={half:.6g} td={times['fall']} fall=1")
-        run.measure("fall_slew", f"trig v(x) val={high:.6g} td={times['fall']} fall=1 targ v(x) val={low:.6g} td={times['fall']} fall=1")
-        run.measure("x_fallen", f"find v(x) at={times['end']}")
+        add_fall_measures(run, vdd)
+
+
+def add_fall_measures(run, vdd):
+    half, low, high = grids.DELAY_THRESHOLD * vdd, grids.SLEW_LOWER * vdd, grids.SLEW_UPPER * vdd
+    times = {key: seconds(value) for key, value in run.times.items()}
+    pin = f"v({node(run.pin)})"
+    run.measure("x_held", f"find v(x) at={times['fall']}")
+    run.measure("fall_delay", f"trig {pin} val={half:.6g} td={times['fall']} fall=1 targ v(x) val={half:.6g} td={times['fall']} fall=1")
+    run.measure("fall_slew", f"trig v(x) val={high:.6g} td={times['fall']} fall=1 targ v(x) val={low:.6g} td={times['fall']} fall=1")
+    run.measure("x_fallen", f"find v(x) at={times['end']}")
 
 
 def check_levels(run, values, vdd, where):
-    """X low before the edge, settled high after it, held when the side inputs fall, settled low at the end."""
-    checks = [("x_before", 0, LEVEL, "before the pin rises"), ("x_risen", 1, SETTLED, "at the end of the rise window")]
+    """X low before the edge, settled high after it, held when the side inputs fall, settled low at the end.
+    A settled run has only the fall."""
+    checks = []
+    if "rise" in run.times:
+        checks += [("x_before", 0, LEVEL, "before the pin rises"), ("x_risen", 1, SETTLED, "at the end of the rise window")]
     if "fall" in run.times:
         checks += [("x_held", 1, LEVEL, "after the side inputs fall"), ("x_fallen", 0, SETTLED, "at the end of the fall window")]
     for quantity, rail, margin, moment in checks:
@@ -126,8 +176,9 @@ def slowest(table, i, j, value):
     table[i][j] = value if current is None else max(current, value)
 
 
-def tables(gate, grid, arc_runs, values, vdd, where):
-    """Per pin, the four timing tables in ns, each the slowest over its side states."""
+def tables(gate, grid, arc_runs, values, vdd, where, settled=()):
+    """Per pin, the four timing tables in ns, each the slowest over its side states, and each fall table the
+    slower of the fall after the arc run's history and the settled fall."""
     found = {}
     shape = (len(grid.slews_ns), len(grid.loads_pf))
     for pin in gate.inputs:
@@ -144,6 +195,11 @@ def tables(gate, grid, arc_runs, values, vdd, where):
             if "fall" in run.times:
                 slowest(table["cell_fall"], i, j, positive(run, values, "fall_delay", where) * 1e9)
                 slowest(table["fall_transition"], i, j, positive(run, values, "fall_slew", where) * 1e9)
+        for run in (run for run in settled if run.pin == pin):
+            check_levels(run, values, vdd, where)
+            i, j = run.slew, run.load
+            slowest(table["cell_fall"], i, j, positive(run, values, "fall_delay", where) * 1e9)
+            slowest(table["fall_transition"], i, j, positive(run, values, "fall_slew", where) * 1e9)
         empty = [key for key, rows in table.items() if any(value is None for row in rows for value in row)]
         if empty:
             raise CharacteriseError(f"{where}: pin {pin} has no run for part of {', '.join(empty)}")

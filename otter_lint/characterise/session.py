@@ -109,10 +109,11 @@ class Plan:
     arcs: list
     quiet: list
     leak: list
+    settled: list
 
     @property
     def runs(self):
-        return self.arcs + self.quiet + self.leak
+        return self.arcs + self.settled + self.quiet + self.leak
 
 
 def plan(cell, corner, grid, header_path, netlist_path, folder):
@@ -149,15 +150,16 @@ def plan(cell, corner, grid, header_path, netlist_path, folder):
     arcs = delay.runs(gate, grid, vdd)
     for run in arcs:
         energy.add_arc_measures(run)
+    settled = delay.settled_runs(gate, grid, vdd)
     quiet = energy.quiet_runs(gate, grid)
     leak = leakage.runs(gate, vdd)
     title = f"{cell} characterisation at {corner.name}, grid {grid.size}"
     try:
         text = bench.deck(title, Path(header_path).resolve(), probe.resolve(), cell, ports, gate.inputs, vdd,
-                          arcs + quiet + leak, inner)
+                          arcs + settled + quiet + leak, inner)
     except bench.BenchError as error:
         raise CharacteriseError(f"{cell}: {error}") from None
-    return Plan(cell, gate, corner, text, arcs, quiet, leak)
+    return Plan(cell, gate, corner, text, arcs, quiet, leak, settled)
 
 
 def reduce(plan, grid, values, where):
@@ -165,7 +167,7 @@ def reduce(plan, grid, values, where):
     gate, vdd = plan.gate, plan.corner.vdd
     states = leakage.states(gate, plan.leak, values, vdd, where)
     by_state = {(vector, state): power for vector, state, power in states}
-    timing = delay.tables(gate, grid, plan.arcs, values, vdd, where)
+    timing = delay.tables(gate, grid, plan.arcs, values, vdd, where, plan.settled)
     power = energy.arc_tables(gate, grid, plan.arcs, values, vdd, by_state, where)
     inputs_power = energy.input_tables(gate, grid, plan.quiet, values, vdd, by_state, where)
     pins = capacitance.pins(gate, grid, plan.quiet, values, vdd, where)

@@ -1,4 +1,4 @@
-# otter_ncl__th34w2_1 two-row recipe whose upper rows each begin and end on one node (n3 and pb), kept as a placement case
+# otter_ncl__th34w2_1 two-row recipe whose upper rows each begin and end on one node (n3 and pb), kept as a placement case on the schematic with A'X' + B'C'D' next to xb
 cell = "otter_ncl__th34w2_1"
 site = "otter7t2"
 

@@ -106,85 +106,97 @@ MACRO otter_ncl__th34w2_1
     ANTENNADIFFAREA 0.216000 ;
     PORT
       LAYER li1 ;
+        RECT 0.375 3.825 0.605 3.995 ;
         RECT 0.605 0.785 0.775 1.115 ;
         RECT 0.605 3.645 0.775 3.995 ;
-        RECT 0.775 3.825 1.005 3.995 ;
-        RECT 0.835 3.995 1.005 4.495 ;
-        RECT 3.595 2.645 3.995 2.975 ;
+        RECT 3.595 2.645 3.765 3.145 ;
+        RECT 3.595 3.145 3.995 3.315 ;
         RECT 3.595 4.165 3.995 4.495 ;
-        RECT 3.825 2.975 3.995 4.165 ;
+        RECT 3.825 3.315 3.995 4.165 ;
       LAYER mcon ;
-        RECT 0.835 4.165 1.005 4.335 ;
+        RECT 0.375 3.825 0.545 3.995 ;
         RECT 3.595 4.165 3.765 4.335 ;
       LAYER met1 ;
-        RECT 0.775 4.135 1.065 4.180 ;
-        RECT 0.775 4.180 3.535 4.320 ;
-        RECT 0.775 4.320 1.065 4.365 ;
+        RECT 0.315 3.795 0.605 4.025 ;
+        RECT 0.390 4.025 0.530 4.180 ;
+        RECT 0.390 4.180 3.535 4.320 ;
         RECT 3.535 4.135 3.825 4.365 ;
     END
   END X
   OBS
     LAYER li1 ;
       RECT 0.375 0.265 0.545 0.595 ;
-      RECT 0.375 1.445 0.775 1.785 ;
-      RECT 0.375 1.785 0.835 2.115 ;
-      RECT 0.375 2.645 0.545 2.975 ;
+      RECT 0.375 1.785 0.545 2.975 ;
       RECT 0.835 0.265 1.005 0.595 ;
       RECT 0.835 1.785 1.005 2.975 ;
       RECT 1.295 0.265 1.465 0.595 ;
-      RECT 1.295 1.785 2.845 2.115 ;
+      RECT 1.295 1.785 1.525 2.115 ;
       RECT 1.295 2.645 1.465 2.975 ;
-      RECT 1.295 4.165 2.155 4.495 ;
-      RECT 1.985 3.825 2.155 4.165 ;
-      RECT 2.155 3.825 3.365 3.995 ;
-      RECT 2.215 0.265 2.385 0.935 ;
+      RECT 1.295 4.165 1.985 4.495 ;
+      RECT 1.525 1.445 1.695 2.115 ;
+      RECT 1.985 3.825 3.365 3.995 ;
+      RECT 1.985 3.995 2.155 4.495 ;
+      RECT 2.215 0.265 2.385 0.765 ;
+      RECT 2.215 0.765 2.615 0.935 ;
       RECT 2.215 2.645 2.385 2.975 ;
-      RECT 2.385 0.765 3.075 0.935 ;
-      RECT 2.445 1.105 2.615 1.785 ;
-      RECT 2.675 2.115 2.845 2.975 ;
+      RECT 2.445 0.935 2.615 1.275 ;
+      RECT 2.445 3.485 2.615 3.825 ;
+      RECT 2.675 1.785 2.845 2.975 ;
       RECT 3.135 1.785 3.305 2.115 ;
-      RECT 3.365 3.145 3.535 3.995 ;
+      RECT 3.365 3.645 3.535 3.995 ;
     LAYER mcon ;
       RECT 0.375 0.425 0.545 0.595 ;
       RECT 0.375 1.785 0.545 1.955 ;
-      RECT 0.375 2.805 0.545 2.975 ;
       RECT 0.835 0.425 1.005 0.595 ;
+      RECT 0.835 1.785 1.005 1.955 ;
+      RECT 0.835 2.805 1.005 2.975 ;
       RECT 1.295 0.425 1.465 0.595 ;
       RECT 1.295 2.805 1.465 2.975 ;
+      RECT 1.525 1.445 1.695 1.615 ;
+      RECT 2.215 0.425 2.385 0.595 ;
       RECT 2.215 2.805 2.385 2.975 ;
       RECT 2.445 1.105 2.615 1.275 ;
+      RECT 2.445 3.485 2.615 3.655 ;
+      RECT 2.675 1.785 2.845 1.955 ;
       RECT 2.675 2.805 2.845 2.975 ;
-      RECT 2.905 0.765 3.075 0.935 ;
       RECT 3.135 1.785 3.305 1.955 ;
-      RECT 3.365 3.145 3.535 3.315 ;
     LAYER met1 ;
       RECT 0.315 0.395 0.605 0.625 ;
-      RECT 0.315 1.755 0.605 1.800 ;
-      RECT 0.315 1.800 3.075 1.940 ;
-      RECT 0.315 1.940 0.605 1.985 ;
-      RECT 0.315 2.775 0.605 2.820 ;
-      RECT 0.315 2.820 2.155 2.960 ;
-      RECT 0.315 2.960 0.605 3.005 ;
-      RECT 0.390 0.625 0.530 1.460 ;
-      RECT 0.390 1.460 2.920 1.600 ;
+      RECT 0.315 1.755 0.605 1.985 ;
+      RECT 0.390 0.625 0.530 1.120 ;
+      RECT 0.390 1.120 2.385 1.260 ;
+      RECT 0.390 1.460 1.465 1.600 ;
+      RECT 0.390 1.600 0.530 1.755 ;
       RECT 0.775 0.395 1.065 0.625 ;
-      RECT 0.850 0.625 0.990 1.120 ;
-      RECT 0.850 1.120 2.385 1.260 ;
-      RECT 1.235 0.395 1.525 0.625 ;
+      RECT 0.775 1.755 1.065 1.800 ;
+      RECT 0.775 1.800 1.065 1.985 ;
+      RECT 0.775 2.775 1.065 3.005 ;
+      RECT 0.850 0.625 0.990 0.920 ;
+      RECT 0.850 3.005 0.990 3.300 ;
+      RECT 0.990 0.780 3.060 0.920 ;
+      RECT 0.990 3.160 2.460 3.300 ;
+      RECT 1.065 1.800 2.230 1.940 ;
+      RECT 1.235 0.395 1.525 0.440 ;
+      RECT 1.235 0.440 2.155 0.580 ;
+      RECT 1.235 0.580 1.525 0.625 ;
       RECT 1.235 2.775 1.525 2.820 ;
+      RECT 1.235 2.820 2.615 2.960 ;
       RECT 1.235 2.960 1.525 3.005 ;
-      RECT 1.310 0.625 1.450 0.780 ;
-      RECT 1.310 0.780 2.845 0.920 ;
-      RECT 2.155 2.775 2.445 3.005 ;
+      RECT 1.465 1.415 1.755 1.645 ;
+      RECT 2.155 0.395 2.445 0.625 ;
+      RECT 2.155 2.775 2.445 2.820 ;
+      RECT 2.155 2.960 2.445 3.005 ;
+      RECT 2.230 1.460 2.370 1.940 ;
+      RECT 2.370 1.460 2.920 1.600 ;
       RECT 2.385 1.075 2.675 1.305 ;
-      RECT 2.615 2.775 2.905 2.960 ;
-      RECT 2.615 2.960 2.905 3.005 ;
-      RECT 2.845 0.735 3.135 0.965 ;
-      RECT 2.905 2.820 3.380 2.960 ;
-      RECT 2.920 0.965 3.060 1.600 ;
+      RECT 2.385 3.455 2.675 3.685 ;
+      RECT 2.460 3.160 2.600 3.455 ;
+      RECT 2.615 1.755 2.905 1.800 ;
+      RECT 2.615 1.800 3.075 1.940 ;
+      RECT 2.615 1.940 2.905 1.985 ;
+      RECT 2.615 2.775 2.905 3.005 ;
+      RECT 2.920 0.920 3.060 1.600 ;
       RECT 3.075 1.755 3.365 1.985 ;
-      RECT 3.305 3.115 3.595 3.345 ;
-      RECT 3.380 2.820 3.520 3.115 ;
   END
 END otter_ncl__th34w2_1
 END LIBRARY

@@ -64,7 +64,7 @@ module otter_ncl__th22_1 (
 
     specify
         (A => X) = (0.221, 0.314);
-        (B => X) = (0.225, 0.324);
+        (B => X) = (0.225, 0.328);
     endspecify
 
 endmodule

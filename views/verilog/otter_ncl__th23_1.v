@@ -77,8 +77,8 @@ module otter_ncl__th23_1 (
     otter_ncl__udp_th23 hysteresis0 (X, A, B, C);
 
     specify
-        (A => X) = (0.274, 0.584);
-        (B => X) = (0.285, 0.632);
+        (A => X) = (0.274, 0.627);
+        (B => X) = (0.285, 0.685);
         (C => X) = (0.284, 0.544);
     endspecify
 

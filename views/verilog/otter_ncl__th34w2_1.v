@@ -99,10 +99,10 @@ module otter_ncl__th34w2_1 (
     otter_ncl__udp_th34w2 hysteresis0 (X, A, B, C, D);
 
     specify
-        (A => X) = (0.273, 0.851);
-        (B => X) = (0.330, 0.761);
-        (C => X) = (0.332, 0.799);
-        (D => X) = (0.341, 0.830);
+        (A => X) = (0.295, 0.760);
+        (B => X) = (0.341, 0.882);
+        (C => X) = (0.343, 0.890);
+        (D => X) = (0.350, 0.918);
     endspecify
 
 endmodule

@@ -139,14 +139,25 @@ is low and A+B+C+D when X is high.
 | AX | `MNSA`, `MNSX` in series | `xb`, VGND |
 | BCD | `MNSB`, `MNSC`, `MNSD` in series | `xb`, VGND |
 | B'+C'+D' | `MPPB`, `MPPC`, `MPPD` in parallel | VPWR, `m1` |
-| A'+X' | `MPPA`, `MPPX` in parallel | `m1`, `m2` |
-| A'X' + B'C'D' | `MPSA`, `MPSX` in series, beside `MPSB`, `MPSC`, `MPSD` in series | `m2`, `xb` |
+| A'X' + B'C'D' | `MPSA`, `MPSX` in series, beside `MPSD`, `MPSC`, `MPSB` in series | `m1`, `m2` |
+| A'+X' | `MPPA`, `MPPX` in parallel | `m2`, `xb` |
 | output inverter | `MNO`, `MPO` | `xb`, X |
 
-When every input is low, `xb` of TH34w2 is pulled high through five pfets in series (`MPPB`, `MPPA`, `MPSB`,
-`MPSC`, `MPSD` or an equivalent path), and `xb` of TH23 through four (`MPPA`, `MPSB`, `MPSA`, `MPPC` or an
+When every input is low, `xb` of TH34w2 is pulled high through five pfets in series (`MPPB`, `MPSD`, `MPSC`,
+`MPSB`, `MPPA` or an equivalent path), and `xb` of TH23 through four (`MPPA`, `MPSB`, `MPSA`, `MPPC` or an
 equivalent path), against three in a four-network reset of TH23, so the NULL wave is slower through these
-gates. The leakage study (`doc/leakage.md`) chose each gate's form by its measured NULL leakage, delay and
+gates.
+
+The order of the series parts of a pull-up sets how the fall of X depends on what came before it. While the
+last input is still high and the others are low, X holds `xb` low, and every pull-up node that an on pfet joins
+to `xb`, with the off part of the pull-up above it, sinks toward `xb` for hundreds of nanoseconds. `xb` must
+charge those nodes back when the last input falls, so the fall is slower the longer the wait. The part that the
+last input turns off should therefore lie next to `xb`, but it differs from input to input: in TH34w2 it is
+A'+X' when A is last and A'X' + B'C'D' when B, C or D is last, and in TH23 it is A'B' + C'X' when A or B is
+last and C'+X' when C is last. TH34w2 puts A'+X' next to `xb`, so nothing hangs on `xb` when A, the weighted
+input, falls last, and `m2` with the nodes of the B'C'D' stack below the last input hang when B, C or D falls
+last. TH23 keeps C'+X' next to `xb`, so `m2` hangs when A or B falls last. The fall tables hold the slowest of
+these cases (see "Arcs"). The leakage study (`doc/leakage.md`) chose each gate's form by its measured NULL leakage, delay and
 area.
 
 At NULL, X is low and `xb` is high. Leakage then flows through the off pfet of the output inverter and through
@@ -161,13 +172,13 @@ column orders tried for TH34w2 needed six to nine nets across one cut. TH34w2 is
 
 | half | nfet row | pfet row |
 |---|---|---|
-| lower (y = 0 to 2.38) | (A+X)(B+C+D) | A'X' + B'C'D' |
-| upper (y = 2.38 to 4.76, mirrored) | AX, BCD and `MNO` | B'+C'+D', A'+X' and `MPO` |
+| lower (y = 0 to 2.38) | (A+X)(B+C+D) | A'+X' and the B'C'D' stack of A'X' + B'C'D' |
+| upper (y = 2.38 to 4.76, mirrored) | AX, BCD and `MNO` | the A'X' stack of A'X' + B'C'D', B'+C'+D' and `MPO` |
 
 The gate columns of X, A, B, C and D lie at the same x in both halves, and each runs as one poly line through
-both halves, so the inputs and the fed-back X need no wire across the middle rail. Two nets cross on li1 under
-the VPWR rail, `m2` and `xb`. li1 can cross only at a column where the pfet rows of both halves hold no contact
-of another net, so each half has a space column at the same place, which frees a column for `xb`.
+both halves, so the inputs and the fed-back X need no wire across the middle rail. `m1`, `m2` and `xb` join
+the two halves across the VPWR rail on li1. li1 can cross only at a column where the pfet rows of both halves
+hold no contact of another net, so each half has a space column at the same place.
 
 The order was chosen by a search run on 2026-12-20 with the generator's own placer and router. It kept the
 nfet parts (A+X)(B+C+D) and AX with BCD in different halves, gave each half one of the pfet parts
@@ -178,7 +189,9 @@ routed, every one at 9 sites. A second search, on the same day and with the same
 the gate columns in the order X, A, B, C, D in both halves and the output inverter at the end of the upper
 half, and put the space column at each of the four inner places. All four were legal placements, and three
 routed. The recipe takes the one whose nfet drains on `xb` share their diffusion in pairs (`MNPX` with
-`MNPA`, and `MNSA` with `MNSB`), with the space column between the C and D columns. `xb` sits at VPWR at NULL,
+`MNPA`, and `MNSA` with `MNSB`), with the space column between the C and D columns. On 2026-12-21 the pull-up
+was put in its present order, with A'+X' next to `xb`: the pfets moved between the halves, each pfet row kept
+its gate columns, and the nfet rows did not change, and the cell routed at 9 sites on the first try. `xb` sits at VPWR at NULL,
 so each of its nfet drains leaks into the substrate, and this order cut TH34w2's NULL leakage at ss 100 C by
 22 %, from 7.96 to 6.17 pW with every device at L 0.15 um (`doc/leakage.md`). Neither search script is kept
 in the project.
@@ -217,12 +230,12 @@ cell = "otter_ncl__th34w2_1"
 site = "otter7t2"
 
 [lower]
-nfet = ["MNPX", "-", "MNPA", "MNPB", "MNPC", "MNPD"]
-pfet = ["MPSX", "-", "MPSA", "MPSB", "MPSC", "MPSD"]
+nfet = ["MNPX", "MNPA", "MNPB", "MNPC", "-", "MNPD", "-"]
+pfet = ["MPPX", "MPPA", "MPSB", "MPSC", "-", "MPSD", "-"]
 
 [upper]
-nfet = ["MNSX", "-", "MNSA", "MNSB", "MNSC", "MNSD", "MNO"]
-pfet = ["MPPX", "-", "MPPA", "MPPB", "MPPC", "MPPD", "MPO"]
+nfet = ["MNSX", "MNSA", "MNSB", "MNSC", "-", "MNSD", "MNO"]
+pfet = ["MPSX", "MPSA", "MPPB", "MPPC", "-", "MPPD", "MPO"]
 ```
 
 | entry | meaning |
@@ -772,8 +785,20 @@ X has one timing group for each input, positive unate, with `cell_rise`, `rise_t
 `fall_transition`. X rises when an input completes the set condition, which it can do from several levels of
 the other inputs. The rise tables hold, at every grid point, the slowest of these side states, because a
 timer takes the table for any of them. X falls when the last input falls, so the fall tables are measured with
-every other input low. A cell without hysteresis, such as the kit counterparts below, falls from the same side
-states from which it rises, and its fall tables hold the slowest of those.
+every other input low. A timer applies a fall table to every such fall, whatever came before it, so each fall
+table holds, at every grid point, the slower of two runs:
+
+| run | how the gate reaches the fall | what it covers |
+|---|---|---|
+| after the rise | the rise run's side inputs fall with X held high, and the pin falls 1 ns later | a fall soon after the others, from a history that reaches DATA |
+| settled | the inputs start at the held state (the pin high, the others low), `xb` is held low through the operating point and let go, and the pin falls 1 ns after that | an endless wait: every pull-up node that hangs on `xb` starts where the wait leaves it |
+
+The settled run is the slow one wherever a pull-up node hangs on `xb` (see "Threshold gate circuit"), because
+such a node sinks for hundreds of nanoseconds and keeps sinking past 1 us. The spread between the two runs is
+then wider than the 5 % that the statement of work allows: at the bench's grid point the fall after a 1 ns
+wait is up to 8.3 % of the table faster than the table (bench `fall_CELL` under "Benches", and `signoff/pending`). A cell
+without hysteresis, such as the kit counterparts below, falls from the same side states from which it rises,
+and its fall tables hold the slowest of those; it has no settled run.
 
 | gate | side states for the rise of each input |
 |---|---|
@@ -837,18 +862,20 @@ can read their size from either view.
 
 ### Results
 
-The figures below are from the views in `views/lib/`, written by `make characterise` on the change that added
-the 5 ps step, before it was committed, and held to the views that CI builds by signoff's `rebuilt` check. The
-delays are the slowest input's at the Verilog grid point.
+The figures below are from the views in `views/lib/`, written by `make characterise` on 2026-12-21 on the
+change that added the settled fall run and put TH34w2's A'+X' next to `xb`, before it was committed, and held
+to the views that CI builds by signoff's `rebuilt` check. The delays are the slowest input's at the Verilog
+grid point. TH34w2's NULL figure at tt is 4 % above the one before that change, 0.02281 pW, with the nfets
+and their diffusion unchanged; the `dc_th34w2` bench's own operating point in the same build gives 0.02292 pW.
 
 | cell | corner | leakage states | NULL (pW) | highest state (pW) | `cell_leakage_power` (pW) | input capacitance (fF) | rise (ps) | fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| `otter_ncl__th22_1` | tt_025C_1v80 | 6 | 0.02036 | 0.1068 | 0.06252 | 2.48 to 3.02 | 225 | 324 |
-| `otter_ncl__th23_1` | tt_025C_1v80 | 11 | 0.02203 | 0.1068 | 0.07018 | 2.49 to 2.67 | 285 | 632 |
-| `otter_ncl__th34w2_1` | tt_025C_1v80 | 23 | 0.02281 | 0.1049 | 0.07078 | 2.39 to 2.62 | 341 | 851 |
-| `otter_ncl__th22_1` | ss_100C_1v60 | 6 | 3.303 | 5.066 | 3.966 | 2.36 to 2.86 | 476 | 706 |
-| `otter_ncl__th23_1` | ss_100C_1v60 | 11 | 4.578 | 9.847 | 5.939 | 2.38 to 2.52 | 599 | 1402 |
-| `otter_ncl__th34w2_1` | ss_100C_1v60 | 23 | 4.579 | 14.68 | 6.082 | 2.27 to 2.46 | 756 | 1933 |
+| `otter_ncl__th22_1` | tt_025C_1v80 | 6 | 0.02036 | 0.1068 | 0.06252 | 2.48 to 3.02 | 225 | 328 |
+| `otter_ncl__th23_1` | tt_025C_1v80 | 11 | 0.02203 | 0.1068 | 0.07018 | 2.49 to 2.67 | 285 | 685 |
+| `otter_ncl__th34w2_1` | tt_025C_1v80 | 23 | 0.02372 | 0.1082 | 0.07175 | 2.40 to 2.61 | 350 | 918 |
+| `otter_ncl__th22_1` | ss_100C_1v60 | 6 | 3.303 | 5.066 | 3.966 | 2.36 to 2.86 | 476 | 713 |
+| `otter_ncl__th23_1` | ss_100C_1v60 | 11 | 4.578 | 9.847 | 5.939 | 2.38 to 2.52 | 599 | 1518 |
+| `otter_ncl__th34w2_1` | ss_100C_1v60 | 23 | 4.580 | 12.74 | 6.407 | 2.28 to 2.46 | 779 | 2085 |
 
 The fall is the slow edge, because the reset network is a series stack of hvt pfets, one for each input.
 
@@ -863,6 +890,8 @@ capacitances, three leakage states and each pin's rise plus fall energy, and `li
 | each `specify` delay | `tests/test_verilog_timing.py` | exactly the table entry that the file names, for every arc, rise and fall |
 | held-state leakage of TH22 at both values of IQ | `tests/test_characterise_second.py` | an operating point of both states with every node set, at tt and ss, within 2 % |
 | energy of TH22's input A, B and IQ low | `tests/test_characterise_second.py` | a hand calculation of the charge that A couples into the supply-tied nodes, within 35 %, with the sign of each edge |
+| the fall tables, the slower of the fall after the rise and the settled fall | `tests/test_characterise.py` | unequal falls in both orders, the settled run's held start and release of `xb`, and a settled run that loses X, which must fail the cell |
+| the fall bench's delay | `tests/test_fall_bench.py` | a deck written by hand, with a 2 ps step and trapezoidal integration, for TH22's A after B+ A+ B- and a 1 ns wait on the schematic at tt: 162.4 ps against 162.5 ps, within 1 % |
 | limits, the slowest side state, failed runs | `tests/test_characterise.py` | a case just past each limit, unequal side states in both orders, and garbled or missing ngspice output, which must fail the cell |
 | cells without hysteresis | `tests/test_characterise_kit.py` | the kit's own function of X for and2_1, and3_1 and maj3_1, the slowest fall side and the largest fall energy in both orders, a deck with no inner node, a Liberty written again by `--from-models` equal to the first, and `--from-models` refused on a model that is missing, garbled, of another cell or corner, or short of a figure that the Liberty needs |
 | NULL leakage of every gate | `dc_CELL`, a signoff bench | its own DC operating point, within 10 % (see "Benches") |
@@ -1043,6 +1072,44 @@ subcircuit instance as the kit's combined models define it, and take their windo
 Liberty in `views/lib/`. Every case passed in the `unit` stage of `.ci/run` on a clean clone of main at commit
 e777546. In the `signoff` stage of the same run every bench gave 0 mismatches at both corners. The README's
 budget gives each run's time, window and slowest settling.
+
+### Fall histories
+
+The benches `fall_th22`, `fall_th23` and `fall_th34w2` (`otter_lint/bench/fall.py`) hold each fall table to
+falls that a timer will meet. For each input, at the second slew and the lightest load of the corner's
+Liberty (53.1 ps and 0.5 fF), the bench simulates the fall after three NULL-DATA-NULL histories and three
+waits, in one ngspice session on the netlist that signoff extracted, with the characteriser's 5 ps step, and
+holds each delay to the `cell_fall` entry there.
+
+| history | edges, 5 ns apart, before the wait (TH34w2, input A) |
+|---|---|
+| the characteriser's | the first side state of the rise, the pin, then the side falls: D+ A+ D- |
+| the others first | every other input rises in input order, then the pin, then they fall in order: B+ C+ D+ A+ B- C- D- |
+| the others reversed | the same in reverse order: D+ C+ B+ A+ D- C- B- |
+
+The wait runs from the last other input's fall to the pin's fall: 1, 10 and 300 ns. A case misses when the table
+is more than 5 % of itself and more than 2 ps from the simulation.
+
+| figure | meaning | limit |
+|---|---|---|
+| `cases` | cases simulated: each input, history and wait (6, 27 and 36) | exactly that |
+| `misses` | cases that the table misses | at most 0 |
+| `worst_error_pct` | the table minus the simulation farthest from it, in percent of the table | printed only |
+| `most_above_pct`, `most_below_pct` | the largest and the least of the table minus the simulation, in percent of the table | printed only |
+
+Results in the `signoff` stage of `make signoff` on 2026-12-21 on the change that added the bench's rows and
+the settled fall run, before it was committed (the TH22 and TH23 cells as committed before it, TH34w2 with
+A'+X' next to `xb`):
+
+| bench | tt_025C_1v80: misses, table minus simulation | ss_100C_1v60: misses, table minus simulation |
+|---|---|---|
+| `fall_th22` | 0 of 6, +0.0 to +1.2 % | 0 of 6, +0.0 to +1.1 % |
+| `fall_th23` | 12 of 27, +0.0 to +8.3 % | 9 of 27, +0.0 to +8.2 % |
+| `fall_th34w2` | 7 of 36, +0.0 to +7.8 % | 4 of 36, -0.0 to +7.7 % |
+
+No case is slower than its table by as much as 0.1 %. Every miss is a fall 1 ns or 10 ns after the others
+fell, when the nodes that hang on `xb` have not yet sunk far: TH23's A and B, and TH34w2's C and D. TH34w2's A
+is within 0.1 % of its table in every case. Both rows stand in `signoff/pending`.
 
 ## Benches to come
 
