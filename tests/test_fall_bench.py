@@ -200,8 +200,8 @@ print d
 
 
 def test_fall_delay_agrees_with_a_second_deck(tmp_path):
-    """The bench's fall of TH22 A after B+ A+ B- and a 1 ns wait, against a deck written by hand with a
-    2 ps step and trapezoidal integration, on the schematic at tt."""
+    """The bench's fall of TH22 A after B+ A+ B- and a 1 ns wait, against a second deck from this file's own
+    template, with its own PWL sources, a 2 ps step and trapezoidal integration, on the schematic at tt."""
     signoff = session_parts(tmp_path)
     gate = gates.for_cell(TH22)
     ports, _ = netlist.flat(signoff.netlist, TH22)
@@ -215,7 +215,7 @@ def test_fall_delay_agrees_with_a_second_deck(tmp_path):
     first = runner.run(text, tmp_path / "first", "fall", fall.bench.expected([run]))
     bench_ps = first.values["h0_fall_delay"] * 1e12
 
-    # Write the same edges by hand
+    # Put the same edges into the template
     b_rise, a_rise, b_fall = (moment for moment, _ in (run.waves["B"].points[1], run.waves["A"].points[1],
                                                        run.waves["B"].points[3]))
     a_fall = run.times["fall"]

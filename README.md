@@ -130,7 +130,7 @@ them, for example `.venv/bin/otter-lint layout otter_ncl__th22_1`.
 
 | folder | contains |
 |---|---|
-| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the Liberty reader (`libfile.py`), the hold and NULL leakage bench (`bench/dc.py`), the NULL-DATA-NULL bench (`bench/ndn.py`), the leakage study (`study/`) and the kit comparison report (`report/`) |
+| `otter_lint/` | the Python package: command line, stage timer, template loader, kit files, the threshold gates read from each cell's `definition.json` (`gates.py`), the layout generator (`layout/`), the QA checks and the kit study (`qa/`), the block testbench runner (`blocksim.py`), the ngspice runner, netlist reader and corner table (`spice/`), the characteriser with its Liberty and Verilog writers (`characterise/`), the Liberty reader (`libfile.py`), the hold and NULL leakage bench (`bench/dc.py`), the NULL-DATA-NULL bench (`bench/ndn.py`), the fall history bench (`bench/fall.py`), the leakage study (`study/`) and the kit comparison report (`report/`) |
 | `library/` | `template.toml` with the row's rules, `cells/FAMILY/` for each cell family with its schematic, generator recipe, Verilog model and `definition.json`, and `kit/FAMILY/definition.json` for the kit counterparts that the characteriser runs |
 | `signoff/` | the sign-off configuration `otter_ncl.toml`, the kit counterparts' configuration `kit_models.toml`, the locked limits, the kit study's configuration `hd.toml` and the open items in `pending` |
 | `block/` | the routed block `fa`: structural Verilog, OpenROAD scripts in `flow/`, the KLayout stream script and its layer map, and the testbench |
