@@ -126,10 +126,14 @@ def settled_runs(gate, grid, vdd):
     return found
 
 
+def levels(run, vdd):
+    """The delay and slew thresholds in volts, the run's times in seconds, and the pin's node."""
+    thresholds = grids.DELAY_THRESHOLD * vdd, grids.SLEW_LOWER * vdd, grids.SLEW_UPPER * vdd
+    return thresholds, {key: seconds(value) for key, value in run.times.items()}, f"v({node(run.pin)})"
+
+
 def add_measures(run, vdd):
-    half, low, high = grids.DELAY_THRESHOLD * vdd, grids.SLEW_LOWER * vdd, grids.SLEW_UPPER * vdd
-    times = {key: seconds(value) for key, value in run.times.items()}
-    pin = f"v({node(run.pin)})"
+    (half, low, high), times, pin = levels(run, vdd)
     run.measure("x_before", f"find v(x) at={times['rise']}")
     run.measure("rise_delay", f"trig {pin} val={half:.6g} td={times['rise']} rise=1 targ v(x) val={half:.6g} td={times['rise']} rise=1")
     run.measure("rise_slew", f"trig v(x) val={low:.6g} td={times['rise']} rise=1 targ v(x) val={high:.6g} td={times['rise']} rise=1")
@@ -139,9 +143,7 @@ def add_measures(run, vdd):
 
 
 def add_fall_measures(run, vdd):
-    half, low, high = grids.DELAY_THRESHOLD * vdd, grids.SLEW_LOWER * vdd, grids.SLEW_UPPER * vdd
-    times = {key: seconds(value) for key, value in run.times.items()}
-    pin = f"v({node(run.pin)})"
+    (half, low, high), times, pin = levels(run, vdd)
     run.measure("x_held", f"find v(x) at={times['fall']}")
     run.measure("fall_delay", f"trig {pin} val={half:.6g} td={times['fall']} fall=1 targ v(x) val={half:.6g} td={times['fall']} fall=1")
     run.measure("fall_slew", f"trig v(x) val={high:.6g} td={times['fall']} fall=1 targ v(x) val={low:.6g} td={times['fall']} fall=1")

@@ -864,7 +864,7 @@ can read their size from either view.
 
 The figures below are from the views in `views/lib/`, written by `make characterise` on 2026-12-21 on the
 change that added the settled fall run and put TH34w2's A'+X' next to `xb`, before it was committed, and held
-to the views that CI builds by signoff's `rebuilt` check. The delays are the slowest input's at the Verilog
+to the views that CI builds by signoff's `rebuilt` check, which passed in the run at 329f7aa. The delays are the slowest input's at the Verilog
 grid point. TH34w2's NULL figure at tt is 4 % above the one before that change, 0.02281 pW, with the nfets
 and their diffusion unchanged; the `dc_th34w2` bench's own operating point in the same build gives 0.02292 pW.
 
@@ -1097,15 +1097,13 @@ is more than 5 % of itself and more than 2 ps from the simulation.
 | `worst_error_pct` | the table minus the simulation farthest from it, in percent of the table | printed only |
 | `most_above_pct`, `most_below_pct` | the largest and the least of the table minus the simulation, in percent of the table | printed only |
 
-Results in the `signoff` stage of `make signoff` on 2026-12-21 on the change that added the bench's rows and
-the settled fall run, before it was committed (the TH22 and TH23 cells as committed before it, TH34w2 with
-A'+X' next to `xb`):
+Results in the `signoff` stage of `.ci/run` on a clean clone of main at commit 329f7aa on 2026-12-21:
 
 | bench | tt_025C_1v80: misses, table minus simulation | ss_100C_1v60: misses, table minus simulation |
 |---|---|---|
-| `fall_th22` | 0 of 6, +0.0 to +1.2 % | 0 of 6, +0.0 to +1.1 % |
-| `fall_th23` | 12 of 27, +0.0 to +8.3 % | 9 of 27, +0.0 to +8.2 % |
-| `fall_th34w2` | 7 of 36, +0.0 to +7.8 % | 4 of 36, -0.0 to +7.7 % |
+| `fall_th22` | 0 of 6, -0.0 to +1.2 % | 0 of 6, -0.0 to +1.1 % |
+| `fall_th23` | 12 of 27, +0.0 to +8.3 % | 9 of 27, -0.0 to +8.2 % |
+| `fall_th34w2` | 7 of 36, -0.0 to +7.8 % | 4 of 36, -0.0 to +7.7 % |
 
 No case is slower than its table by as much as 0.1 %. Every miss is a fall 1 ns or 10 ns after the others
 fell, when the nodes that hang on `xb` have not yet sunk far: TH23's A and B, and TH34w2's C and D. TH34w2's A
