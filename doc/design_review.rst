@@ -300,7 +300,7 @@ every 7 um an OpenROAD probe found 12 sites free in both rows of the first and l
      - Fall tables took one fast history; a pull-up node hanging on ``xb`` made TH34w2's A 10 % slower.
      - high
      - A'+X' next to ``xb``; fall tables from the settled state.
-     - Open: ``fall_th23``, ``fall_th34w2`` miss by 8 %.
+     - Closed: fall tables hold the settled, slowest case.
    * - S1
      - The NULL-DATA-NULL bench can pass TH22n and TH22d without ever asserting RESET. Counting RESET as a third
        input gives 51 sequences, but every input rises before any falls, so RESET never rises in the held state

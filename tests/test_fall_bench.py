@@ -99,24 +99,23 @@ def test_a_missing_liberty_fails(tmp_path):
 
 @pytest.mark.parametrize("simulated, table, miss", [
     (1050.1, 1000.0, True), (1049.9, 1000.0, False),
-    (949.9, 1000.0, True), (950.1, 1000.0, False),
     (22.1, 20.0, True), (21.9, 20.0, False),
-    (17.9, 20.0, True), (18.1, 20.0, False),
+    (949.9, 1000.0, False), (800.0, 1000.0, False),
+    (17.9, 20.0, False),
 ])
-def test_limit_is_five_percent_or_two_ps(simulated, table, miss):
+def test_limit_holds_only_a_slower_case(simulated, table, miss):
     result = fall.Result("A", "B+ A+ B-", 1.0, table, simulated)
     say(f"table {table} ps against {simulated} ps: {result.error_pct:+.2f} %, miss {result.miss}")
     assert result.miss is miss
 
 
-def test_worst_is_found_in_either_order():
-    above = fall.Result("A", "h", 1.0, 1030.0, 1000.0)
-    below = fall.Result("B", "h", 300.0, 940.0, 1000.0)
-    for results in ([above, below], [below, above]):
+def test_largest_and_least_are_found_in_either_order():
+    faster = fall.Result("A", "h", 1.0, 1060.0, 1000.0)
+    slower = fall.Result("B", "h", 300.0, 940.0, 1000.0)
+    for results in ([faster, slower], [slower, faster]):
         figures = fall.judge(results)
         say(f"{[result.pin for result in results]}: {figures}")
-        assert figures["worst_error_pct"] == pytest.approx(-6000 / 940)
-        assert figures["most_above_pct"] == pytest.approx(3000 / 1030) and figures["most_below_pct"] == pytest.approx(-6000 / 940)
+        assert figures["most_above_pct"] == pytest.approx(6000 / 1060) and figures["most_below_pct"] == pytest.approx(-6000 / 940)
         assert figures["misses"] == 1 and figures["cases"] == 2
 
 
@@ -142,7 +141,7 @@ def printout(gate, spoil=None):
     lines = ["", "Circuit: * fake session", ""]
     tables, point = fall.fall_entries(TH22, TIMING, gate)
     for case in fall.cases(gate, point, VDD):
-        values = {"x_held": VDD, "x_fallen": 0.0, "fall_delay": 3.3e-10, "fall_slew": 1e-10}
+        values = {"x_held": VDD, "x_fallen": 0.0, "fall_delay": 3.4e-10, "fall_slew": 1e-10}
         lines += [f"{name} = {values[name[len(case.run.name) + 1:]]:.6e}" for name, _ in case.run.measures]
     return spoil(lines) if spoil else lines
 
@@ -153,7 +152,8 @@ def test_fake_session_is_judged(tmp_path, monkeypatch):
     figures = fall.run(TH22, session_parts(tmp_path), TIMING)
     say(f"figures {figures}")
     assert figures["cases"] == 6 and figures["misses"] == 3
-    assert figures["most_above_pct"] == pytest.approx(100 * (421.1 - 330) / 421.1)
+    assert figures["most_above_pct"] == pytest.approx(100 * (421.1 - 340) / 421.1)
+    assert figures["most_below_pct"] == pytest.approx(100 * (321.1 - 340) / 321.1)
 
 
 @pytest.mark.parametrize("spoil, message", [

@@ -187,8 +187,8 @@ all, 1,259 s of it in the two characterisation stages and 430.5 s in `signoff`; 
 this machine, and the reason was not looked into. On 2 cores the characterisation would take about 660 s.
 The `study-hd` stage grew from 20.0 s in the run at e777546 to 93.0 s in the run at 983ac75, because signoff
 now runs on 34 kit cells instead of 10 and OpenROAD's pin access runs on them too.
-`make study-leakage` is not part of CI. It took 179 s of wall time and 1,046 s of CPU time with
-`STUDY_JOBS=7` at commit 1ce5e13.
+`make study-leakage` is not part of CI. With `STUDY_JOBS=7` it took 179 s of wall time and 1,046 s of CPU time
+at commit 1ce5e13, and 205.8 s and 1,213.1 s on a clean clone at commit 520d2e7.
 
 The otter-lint checks on all 437 kit cells must stay under 10 s on one core. `make bench-qa` pins them to one
 core with `taskset -c 0` and times them with the kit read included. Three runs on the CI clone at commit

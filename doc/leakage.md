@@ -19,8 +19,11 @@ gate, so `xb` has one n diffusion in TH22 and two in TH23 and TH34w2, each betwe
 
 ## Results
 
-Unless a row says otherwise, the figures on this page come from one run of `make study-leakage STUDY_JOBS=7`
-at commit 1ce5e13 on 2026-12-20, which took 179 s with 7 ngspice sessions at once. It measures the netlists that
+Unless a row says otherwise, the figures of TH22, TH23 and the kit cells on this page come from one run of
+`make study-leakage STUDY_JOBS=7` at commit 1ce5e13 on 2026-12-20, which took 179 s with 7 ngspice sessions at
+once. Those of TH34w2 come from the same command on a clean clone of main at commit 520d2e7 on 2026-12-21 (205 s),
+on the present pull-up order with A'+X' next to `xb`; that run gave the same NULL leakage, delays and energies
+for TH22 and TH23 as the tables below, to the digits shown. Each run measures the netlists that
 `signoff extract` wrote from the cells as drawn, with the kit's combined models, gmin 1e-18 from
 `signoff/otter_ncl.toml`, and ngspice in the HSPICE mode that signoff uses. The kit cells are extracted and
 measured in the same run by the same benches.
@@ -63,9 +66,9 @@ leakage over that window.
 | TH23 | tt 25 C | 302 | 612 | 31.1 | 18.3 | 167 | 385 | 22.8 | 18.9 |
 | TH23 | tt 100 C | 318 | 604 | 31.7 | 19.2 | 171 | 369 | 23.0 | 19.9 |
 | TH23 | ss 100 C | 637 | 1372 | 24.3 | 14.5 | 276 | 656 | 18.3 | 15.1 |
-| TH34w2 | tt 25 C | 294 | 890 | 27.8 | 22.6 | | | | |
-| TH34w2 | tt 100 C | 303 | 879 | 27.8 | 23.9 | | | | |
-| TH34w2 | ss 100 C | 616 | 2031 | 21.8 | 17.9 | | | | |
+| TH34w2 | tt 25 C | 324 | 782 | 31.9 | 20.3 | | | | |
+| TH34w2 | tt 100 C | 340 | 757 | 32.2 | 21.3 | | | | |
+| TH34w2 | ss 100 C | 685 | 1828 | 25.0 | 16.4 | | | | |
 
 | gate | area (um2) | kit cell | kit area (um2) | ratio |
 |---|---|---|---|---|
@@ -76,7 +79,7 @@ leakage over that window.
 The gates are slower than their kit cells at every corner: TH22 by 1.9 to 3.0 times and TH23 by 1.6 to 2.3
 times, with the widest gap at ss 100 C. Both kit cells drive X from a 1 um pfet and a 0.65 um nfet, where every
 otter_ncl device is 0.36 um wide, and the gates' nfets off at NULL are longer. The NULL wave of TH34w2 is the
-slowest figure here (2.0 ns at ss 100 C), through five pfets in series. The gates also draw up to 1.44 times the
+slowest figure here (1.8 ns at ss 100 C), through five pfets in series. The gates also draw up to 1.44 times the
 kit cells' energy an edge, and take 1.40 and 1.42 times their area (the areas are LEF sizes).
 
 ### Leakage by device
@@ -158,17 +161,17 @@ that pass show the margins.
 | TH23 | `MNPA`, `MNPB` | 1.039 | 1.012 | chosen |
 | TH23 | `MNSA`, `MNSX` | 1.032 | 1.011 | chosen |
 | TH23 | `MPO` | chosen | 3.49 | 4.32 |
-| TH34w2 | `MNPX`, `MNPA` | 1.118 | 1.044, 1.041 | chosen |
-| TH34w2 | `MNSA`, `MNSB` | 1.051, 1.050 | 1.019, 1.018 | chosen |
-| TH34w2 | `MNSX` | 1.028 | 1.008 | chosen |
-| TH34w2 | `MNPB`, `MNPC`, `MNPD` | 1.026 | 1.005 | chosen |
-| TH34w2 | `MNSC` | 1.014 | 1.003 | chosen |
-| TH34w2 | `MNSD` | 1.001 | chosen | 0.997 |
-| TH34w2 | `MPO` | chosen | 3.41 | 4.22 |
+| TH34w2 | `MNPX`, `MNPA` | 1.119, 1.117 | 1.043, 1.039 | chosen |
+| TH34w2 | `MNSA`, `MNSB` | 1.050, 1.049 | 1.017 | chosen |
+| TH34w2 | `MNSX` | 1.027 | 1.006 | chosen |
+| TH34w2 | `MNPB`, `MNPC`, `MNPD` | 1.024 | 1.004 | chosen |
+| TH34w2 | `MNSC` | 1.012 | 1.002 | chosen |
+| TH34w2 | `MNSD` | 0.999 | chosen | 0.995 |
+| TH34w2 | `MPO` | chosen | 3.40 | 4.21 |
 
 Each nfet with its drain on `xb` gains 5 to 12 % in the mean from L 0.17 um against 0.15 um, and each nfet on
-VGND 0.1 to 4 %. `MNSD` at the foot of TH34w2's BCD stack is the one tie: 0.17 um leaks 0.3 % less than the
-0.16 um drawn. The descent also ran from L 0.15 um on every swept device of the drawn gates (the cells rebuilt
+VGND 0.1 to 4 %. `MNSD` at the foot of TH34w2's BCD stack is the one tie: 0.17 um leaks 0.5 % less than the
+0.16 um drawn, and the descent kept it. The descent also ran from L 0.15 um on every swept device of the drawn gates (the cells rebuilt
 at L 0.15 um and extracted, in a run at commit 552b732 with `--out build/study/forms/drawn015`). It reached
 the same lengths in TH23. In TH22 it stopped at 0.16 um on `MNHA` and `MNHB`, and in TH34w2 at 0.15 um on
 `MNSD`, each within the tie. With the estimated areas those lengths leak 4.2 % more than the library's TH22 at
@@ -234,7 +237,7 @@ added.
 |---|---|---|---|
 | TH22 | 0.0200 / 0.0298 (+48.9 %) | 8.49 / 8.50 (+0.1 %) | 3.30 / 3.31 (+0.2 %) |
 | TH23 | 0.0212 / 0.0378 (+78.6 %) | 10.6 / 10.6 (+0.2 %) | 4.58 / 4.59 (+0.3 %) |
-| TH34w2 | 0.0231 / 0.0396 (+71.5 %) | 10.9 / 10.9 (+0.1 %) | 4.58 / 4.59 (+0.3 %) |
+| TH34w2 | 0.0231 / 0.0394 (+70.6 %) | 10.9 / 10.9 (+0.1 %) | 4.58 / 4.59 (+0.3 %) |
 | and2_1 | 2.71 / 2.72 (+0.2 %) | 19.9 / 19.9 (+0.0 %) | 6.28 / 6.29 (+0.1 %) |
 | maj3_1 | 2.72 / 2.74 (+0.5 %) | 22.9 / 22.9 (+0.1 %) | 7.17 / 7.18 (+0.1 %) |
 
@@ -251,7 +254,7 @@ supply across it). The study fails when they differ by more than 10 %.
 |---|---|---|---|
 | TH22 | 0.0201 / 0.0200 (+0.31 %) | 8.49 / 8.49 (+0.00 %) | 3.30 / 3.30 (-0.01 %) |
 | TH23 | 0.0220 / 0.0212 (+3.89 %) | 10.6 / 10.6 (+0.01 %) | 4.58 / 4.58 (-0.02 %) |
-| TH34w2 | 0.0231 / 0.0231 (+0.22 %) | 10.9 / 10.9 (-0.00 %) | 4.58 / 4.58 (-0.02 %) |
+| TH34w2 | 0.0231 / 0.0231 (+0.22 %) | 10.9 / 10.9 (+0.00 %) | 4.58 / 4.58 (-0.02 %) |
 | and2_1 | 2.71 / 2.71 (-0.01 %) | 19.9 / 19.9 (-0.00 %) | 6.28 / 6.28 (-0.00 %) |
 | maj3_1 | 2.72 / 2.72 (+0.01 %) | 22.9 / 22.9 (+0.00 %) | 7.17 / 7.17 (-0.01 %) |
 
