@@ -147,44 +147,45 @@ The `venv` stage prints its own line too, and in CI it includes the download of 
 
 | stage | runs | wall | core |
 |---|---|---|---|
-| `venv` | creating `.venv` and installing the pinned packages | 38.4 s | 37.7 s |
-| `unit` | the unit tests, among them short ngspice runs of the benches, the study and the characteriser, the NULL-DATA-NULL bench on the cut TH34w2 schematic at tt and ss, one OpenROAD pin access run, and the QA checks on the kit in the study's tests | 407.0 s | 495.8 s |
-| `layout` | the layout generator on every cell, and the site LEF | 19.4 s | 20.9 s |
-| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 1.4 s | 2.0 s |
-| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 10.0 s | 10.6 s |
+| `venv` | creating `.venv` and installing the pinned packages | 36.4 s | 35.8 s |
+| `unit` | the unit tests, among them short ngspice runs of the benches, the study and the characteriser, the NULL-DATA-NULL bench on the cut TH34w2 schematic at tt and ss, one OpenROAD pin access run, and the QA checks on the kit in the study's tests | 255.6 s | 322.2 s |
+| `layout` | the layout generator on every cell, and the site LEF | 11.4 s | 13.3 s |
+| `qa` | `otter-lint check`, the grid, wells and pin access checks on every otter_ncl cell | 0.9 s | 1.8 s |
+| `qa-openroad` | `otter-lint openroad-access`, OpenROAD's pin access on one instance of each cell, compared with the check | 5.7 s | 6.6 s |
 | `block-floorplan` | OpenROAD floorplan, tracks and pins of `block/fa` | 0.2 s | 0.2 s |
-| `block-tapcell` | tap cells | 0.3 s | 0.2 s |
-| `block-pdn` | power grid | 0.3 s | 0.3 s |
-| `block-place` | placement and `check_power_grid` | 0.3 s | 0.3 s |
-| `block-fill` | fillers | 0.3 s | 0.3 s |
-| `block-route` | global and detailed route on two threads, and `check_antennas` | 11.7 s | 18.7 s |
-| `block-final` | ODB, DEF and routed netlist | 0.3 s | 0.3 s |
+| `block-tapcell` | tap cells | 0.2 s | 0.2 s |
+| `block-pdn` | power grid | 0.2 s | 0.2 s |
+| `block-place` | placement and `check_power_grid` | 0.2 s | 0.2 s |
+| `block-fill` | fillers | 0.2 s | 0.2 s |
+| `block-route` | global and detailed route on two threads, and `check_antennas` | 7.1 s | 11.6 s |
+| `block-final` | ODB, DEF and routed netlist | 0.2 s | 0.2 s |
 | `block-planted` | the two-row cell moved onto a VPWR edge, which must stop the flow | 0.2 s | 0.2 s |
-| `block-stream` | GDS of the block with KLayout | 0.3 s | 0.3 s |
-| `block-sim` | the testbench on the routed netlist | 0.2 s | 0.2 s |
-| `kit-extract` | `signoff extract signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 | 2.3 s | 4.5 s |
-| `extract` | `signoff extract` of every otter_ncl cell | 2.1 s | 6.0 s |
-| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss with the settled fall runs, six ngspice sessions on 8 cores | 302.3 s | 993.6 s |
+| `block-stream` | GDS of the block with KLayout | 0.2 s | 0.2 s |
+| `block-sim` | the testbench on the routed netlist | 0.1 s | 0.1 s |
+| `kit-extract` | `signoff extract signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 | 1.6 s | 3.6 s |
+| `extract` | `signoff extract` of every otter_ncl cell | 1.5 s | 4.8 s |
+| `characterise` | `otter-lint characterise`, TH22, TH23 and TH34w2 at tt and ss with the settled fall runs, six ngspice sessions on 8 cores | 275.2 s | 886.7 s |
 | `verilog` | the Verilog timing models from the tt Liberty | 1.2 s | 2.1 s |
-| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 108.4 s | 331.9 s |
-| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, then signoff's `drc`, `lef` and `abutment` (55.2 s) and OpenROAD's pin access (34.9 s on one thread) on the 34 cells of `signoff/hd.toml` | 94.1 s | 139.9 s |
-| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with the hold, leakage, NULL-DATA-NULL and fall history benches and eight faults | 228.6 s | 959.7 s |
-| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 7.9 s | 17.6 s |
-| `kit-comparison` | the comparison report from both Liberty files of each corner | 2.0 s | 2.9 s |
+| `kit-characterise` | `otter-lint characterise --config signoff/kit_models.toml`, and2_1, and3_1 and maj3_1 at tt and ss, six sessions | 93.8 s | 301.5 s |
+| `study-hd` | `otter-lint study`: the grid, wells and pin access checks on 437 kit cells, then signoff's `drc`, `lef` and `abutment` (50.3 s) and OpenROAD's pin access (26.7 s on one thread) on the 34 cells of `signoff/hd.toml` | 79.8 s | 119.4 s |
+| `signoff` | `signoff run signoff/otter_ncl.toml -v`, with the hold, leakage, NULL-DATA-NULL and fall history benches and eight faults | 195.7 s | 810.0 s |
+| `signoff-kit` | `signoff run signoff/kit_models.toml -v` | 6.3 s | 15.1 s |
+| `kit-comparison` | the comparison report from both Liberty files of each corner | 2.1 s | 2.9 s |
 | `pending` | printing `signoff/pending` | 0.0 s | 0.0 s |
 
-These figures come from `.ci/run` on a clean clone of main at commit 329f7aa on 2026-12-21, on an 8-core
+These figures come from `.ci/run` on a clean clone of main at commit 2d56434 on 2026-12-21, on an 8-core
 machine, with TH22, TH23, TH34w2, the tap cell, the fill cell, the routed block, the hold, leakage,
 NULL-DATA-NULL and fall history benches, the QA checks, the OpenROAD pin access comparison, the kit study, the
-characteriser and the kit counterparts. The stages add up to 1,239 s of wall time and 3,046 s (50.8 minutes) of
-CPU time, and the run ended with SIGNOFF OPEN for `signoff/otter_ncl.toml` (its `spec` check open on the two
-fall rows of `signoff/pending`) and SIGNOFF PASS for `signoff/kit_models.toml`. The run has not been timed on 2
-cores, but its CPU time is 51 % of the 100 core-minutes. The two characterisation stages take 1,326 s of it,
-because every transient of an arc or a toggle runs at a time step of 5 ps (the guide's "Grid and thresholds").
+characteriser and the kit counterparts. The stages add up to 976 s of wall time and 2,539 s (42.3 minutes) of
+CPU time, and the run ended with SIGNOFF PASS for `signoff/otter_ncl.toml` and for `signoff/kit_models.toml`.
+The rows of `signoff/pending` are the parts of the specification not built yet, so no release is cut. The run
+has not been timed on 2 cores, but its CPU time is 42 % of the 100 core-minutes. The two characterisation
+stages take 1,188 s of it, because every transient of an arc or a toggle runs at a time step of 5 ps (the
+guide's "Grid and thresholds").
 The run at commit 983ac75, before the settled fall runs and the fall history benches, took 2,421 s of CPU in
 all, 1,259 s of it in the two characterisation stages and 430.5 s in `signoff`; the same characteriser took
 933 s of CPU in the run at commit aa11c04, so the CPU time of one stage can differ by a third between runs on
-this machine, and the reason was not looked into. On 2 cores the characterisation would take about 660 s.
+this machine, and the reason was not looked into. On 2 cores the characterisation would take about 590 s.
 The `study-hd` stage grew from 20.0 s in the run at e777546 to 93.0 s in the run at 983ac75, because signoff
 now runs on 34 kit cells instead of 10 and OpenROAD's pin access runs on them too.
 `make study-leakage` is not part of CI. With `STUDY_JOBS=7` it took 179 s of wall time and 1,046 s of CPU time
@@ -197,21 +198,21 @@ core with `taskset -c 0` and times them with the kit read included. Three runs o
 2.19 s to 2.74 s.
 
 The NULL-DATA-NULL benches run inside the `signoff` stage, one ngspice session for each gate and corner. The
-table gives each run's time as the bench printed it in the CI run at 329f7aa, and the slowest settling of X after
-an edge against the window. `ndn_th34w2` at tt took 81.3 s, against 98.5 s at ss in the run at 983ac75 and 80.1 s
+table gives each run's time as the bench printed it in the CI run at 2d56434, and the slowest settling of X after
+an edge against the window. `ndn_th34w2` at tt took 69.2 s, against 98.5 s at ss in the run at 983ac75 and 80.1 s
 for 312,943 time points in the run at e777546, so `signoff/otter_ncl.toml` gives it `minutes = 3`, which still
 leaves room for a machine 1.8 times as slow. The other two are given 1 minute each. The unit stage runs the same
 bench on the cut TH34w2 schematic at tt and ss side by side and on the TH22 and TH23 schematics at tt, and it
-grew from 152.5 s of wall time in the run at commit aa11c04 to 407.0 s.
+grew from 152.5 s of wall time in the run at commit aa11c04 to 255.6 s.
 
 | bench | corner | time | ngspice CPU | time points | window | slowest settling |
 |---|---|---|---|---|---|---|
-| `ndn_th22` | tt_025C_1v80 | 0.7 s | 0.4 s | 1,178 | 2.2 ns | 0.424 ns |
-| `ndn_th22` | ss_100C_1v60 | 0.8 s | 0.6 s | 1,178 | 2.2 ns | 0.857 ns |
-| `ndn_th23` | tt_025C_1v80 | 3.9 s | 3.6 s | 15,178 | 3.9 ns | 0.790 ns |
-| `ndn_th23` | ss_100C_1v60 | 3.9 s | 3.6 s | 15,178 | 3.9 ns | 1.663 ns |
-| `ndn_th34w2` | tt_025C_1v80 | 81.3 s | 80.1 s | 317,890 | 5.1 ns | 1.034 ns |
-| `ndn_th34w2` | ss_100C_1v60 | 71.8 s | 70.5 s | 317,890 | 5.1 ns | 2.252 ns |
+| `ndn_th22` | tt_025C_1v80 | 0.6 s | 0.3 s | 1,178 | 2.2 ns | 0.424 ns |
+| `ndn_th22` | ss_100C_1v60 | 0.5 s | 0.4 s | 1,178 | 2.2 ns | 0.857 ns |
+| `ndn_th23` | tt_025C_1v80 | 3.0 s | 2.8 s | 15,178 | 3.9 ns | 0.790 ns |
+| `ndn_th23` | ss_100C_1v60 | 3.0 s | 2.9 s | 15,178 | 3.9 ns | 1.663 ns |
+| `ndn_th34w2` | tt_025C_1v80 | 69.2 s | 68.1 s | 317,890 | 5.1 ns | 1.034 ns |
+| `ndn_th34w2` | ss_100C_1v60 | 65.3 s | 64.6 s | 317,890 | 5.1 ns | 2.252 ns |
 
 The fall history benches run in the same stage, one ngspice session for each gate and corner, each case at the
 characteriser's 5 ps step through waits of up to 300 ns. `signoff/otter_ncl.toml` gives them 5, 10 and 15
@@ -219,9 +220,9 @@ minutes, over four times the ngspice time of the same run:
 
 | bench | tt_025C_1v80 ngspice CPU | ss_100C_1v60 ngspice CPU | cases |
 |---|---|---|---|
-| `fall_th22` | 16.2 s | 16.3 s | 6 |
-| `fall_th23` | 97.9 s | 97.7 s | 27 |
-| `fall_th34w2` | 171.1 s | 177.7 s | 36 |
+| `fall_th22` | 12.5 s | 13.4 s | 6 |
+| `fall_th23` | 85.4 s | 90.9 s | 27 |
+| `fall_th34w2` | 148.3 s | 152.5 s | 36 |
 
 The characteriser's time grows with its grid. Each session loads the models once (about 4.5 s) and then
 spends about 0.3 s of CPU on each run, which is one transient of an arc at one grid point, of an input

@@ -1097,17 +1097,18 @@ case passes.
 | `misses` | cases slower than the table by more than the limit | at most 0 |
 | `most_above_pct`, `most_below_pct` | the largest and the least of the table minus the simulation, in percent of the table; above zero the case is faster than its table | printed only |
 
-Results in the `signoff` stage of `.ci/run` on a clean clone of main at commit 329f7aa on 2026-12-21:
+Results in the `signoff` stage of `.ci/run` on a clean clone of main at commit 2d56434 on 2026-12-21:
 
 | bench | tt_025C_1v80: misses, table minus simulation | ss_100C_1v60: misses, table minus simulation |
 |---|---|---|
 | `fall_th22` | 0 of 6, -0.0 to +1.2 % | 0 of 6, -0.0 to +1.1 % |
-| `fall_th23` | 12 of 27, +0.0 to +8.3 % | 9 of 27, -0.0 to +8.2 % |
-| `fall_th34w2` | 7 of 36, -0.0 to +7.8 % | 4 of 36, -0.0 to +7.7 % |
+| `fall_th23` | 0 of 27, +0.0 to +8.3 % | 0 of 27, -0.0 to +8.2 % |
+| `fall_th34w2` | 0 of 36, -0.0 to +7.8 % | 0 of 36, -0.0 to +7.7 % |
 
-No case is slower than its table by as much as 0.1 %. Every miss is a fall 1 ns or 10 ns after the others
-fell, when the nodes that hang on `xb` have not yet sunk far: TH23's A and B, and TH34w2's C and D. TH34w2's A
-is within 0.1 % of its table in every case. Both rows stand in `signoff/pending`.
+No case is slower than its table by as much as 0.1 %: the slowest, TH34w2 at ss, is 0.02 % slower. The falls
+1 ns or 10 ns after the others fell are the fast ones, because the nodes that hang on `xb` have not yet sunk
+far: TH23's A and B, and TH34w2's C and D, run more than 5 % faster than their tables in 12 of 27 and 7 of 36
+cases at tt and in 9 and 4 at ss. TH34w2's A is within 0.1 % of its table in every case.
 
 ## Benches to come
 
