@@ -274,9 +274,20 @@ def test_th23_has_two_sides_for_a():
     assert sorted(sides) == [(0, 0, 1), (0, 1, 0)]
 
 
+def th23_settled(values, delay_step, slew_step):
+    """The settled fall runs of th23_arcs' grid, their delay and slew the steps in ns from the arc runs' fall."""
+    settled = delay.settled_runs(TH23, grids.trimmed(2, 2), VDD)
+    for run in settled:
+        fall_delay, fall_slew = fall_ns(run.slew, run.load)
+        values |= {f"{run.name}_x_held": VDD, f"{run.name}_x_fallen": 0.0,
+                   f"{run.name}_fall_delay": (fall_delay + delay_step) * 1e-9, f"{run.name}_fall_slew": (fall_slew + slew_step) * 1e-9}
+    return settled
+
+
 def test_delay_takes_the_slowest_side():
     grid, arcs, values = th23_arcs()
-    tables = delay.tables(TH23, grid, arcs, values, VDD, WHERE)
+    settled = th23_settled(values, -0.05, -0.01)
+    tables = delay.tables(TH23, grid, arcs, values, VDD, WHERE, settled)
     for pin in TH23.inputs:
         for i, j in grid.points():
             mine = [run for run in arcs if run.pin == pin and (run.slew, run.load) == (i, j)]
@@ -287,7 +298,7 @@ def test_delay_takes_the_slowest_side():
             assert tables[pin]["cell_rise"][i][j] == pytest.approx(max(delays), rel=1e-12)
             assert tables[pin]["rise_transition"][i][j] == pytest.approx(max(slews), rel=1e-12)
 
-            # Check the fall against the one run that has a fall phase
+            # Check the fall against the one arc run that has a fall phase, slower than the settled run here
             falling = [run for run in mine if "fall" in run.times]
             assert len(falling) == 1
             fall_delay, fall_slew = fall_ns(i, j)
@@ -318,12 +329,8 @@ def test_no_settled_runs_without_hysteresis():
 @pytest.mark.parametrize("settled_slower", [True, False])
 def test_fall_takes_the_slower_of_history_and_settled_state(settled_slower):
     grid, arcs, values = th23_arcs()
-    settled = delay.settled_runs(TH23, grid, VDD)
-    for run in settled:
-        fall_delay, fall_slew = fall_ns(run.slew, run.load)
-        step = 0.05 if settled_slower else -0.05
-        values |= {f"{run.name}_x_held": VDD, f"{run.name}_x_fallen": 0.0,
-                   f"{run.name}_fall_delay": (fall_delay + step) * 1e-9, f"{run.name}_fall_slew": (fall_slew - step / 5) * 1e-9}
+    step = 0.05 if settled_slower else -0.05
+    settled = th23_settled(values, step, -step / 5)
     tables = delay.tables(TH23, grid, arcs, values, VDD, WHERE, settled)
     for pin in TH23.inputs:
         for i, j in grid.points():
@@ -334,6 +341,16 @@ def test_fall_takes_the_slower_of_history_and_settled_state(settled_slower):
                   f"fall_transition {tables[pin]['fall_transition'][i][j]:.4f}")
             assert tables[pin]["cell_fall"][i][j] == pytest.approx(expected_delay, rel=1e-12)
             assert tables[pin]["fall_transition"][i][j] == pytest.approx(expected_slew, rel=1e-12)
+
+
+@pytest.mark.parametrize("keep", [0, -1])
+def test_a_gate_with_hysteresis_without_a_settled_run_fails(keep):
+    grid, arcs, values = th23_arcs()
+    settled = th23_settled(values, 0.05, 0.01)
+    short = settled[:keep] if keep else []
+    print(f"TH23 with {len(short)} of {len(settled)} settled runs")
+    with pytest.raises(CharacteriseError, match="no settled fall run"):
+        delay.tables(TH23, grid, arcs, values, VDD, WHERE, short)
 
 
 def test_settled_run_that_loses_x_fails():

@@ -197,6 +197,11 @@ def tables(gate, grid, arc_runs, values, vdd, where, settled=()):
             if "fall" in run.times:
                 slowest(table["cell_fall"], i, j, positive(run, values, "fall_delay", where) * 1e9)
                 slowest(table["fall_transition"], i, j, positive(run, values, "fall_slew", where) * 1e9)
+        # Require the settled fall at every point of a gate with hysteresis
+        held = {(run.slew, run.load) for run in settled if run.pin == pin}
+        if gate.hysteresis and held != set(grid.points()):
+            raise CharacteriseError(f"{where}: pin {pin} has no settled fall run at {len(set(grid.points()) - held)} "
+                                    f"grid points")
         for run in (run for run in settled if run.pin == pin):
             check_levels(run, values, vdd, where)
             i, j = run.slew, run.load

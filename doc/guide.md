@@ -889,7 +889,7 @@ capacitances, three leakage states and each pin's rise plus fall energy, and `li
 | each `specify` delay | `tests/test_verilog_timing.py` | exactly the table entry that the file names, for every arc, rise and fall |
 | held-state leakage of TH22 at both values of IQ | `tests/test_characterise_second.py` | an operating point of both states with every node set, at tt and ss, within 2 % |
 | energy of TH22's input A, B and IQ low | `tests/test_characterise_second.py` | a hand calculation of the charge that A couples into the supply-tied nodes, within 35 %, with the sign of each edge |
-| the fall tables, the slower of the fall after the rise and the settled fall | `tests/test_characterise.py` | unequal falls in both orders, the settled run's held start and release of `xb`, and a settled run that loses X, which must fail the cell |
+| the fall tables, the slower of the fall after the rise and the settled fall | `tests/test_characterise.py` | unequal falls in both orders, the settled run's held start and release of `xb`, and a settled run that loses X or a gate with hysteresis short of one settled run, each of which must fail the cell |
 | the fall bench's delay | `tests/test_fall_bench.py` | a second deck from the test's own template, with a 2 ps step and trapezoidal integration, for TH22's A after B+ A+ B- and a 1 ns wait on the schematic at tt: 162.4 ps against 162.5 ps, within 1 % |
 | limits, the slowest side state, failed runs | `tests/test_characterise.py` | a case just past each limit, unequal side states in both orders, and garbled or missing ngspice output, which must fail the cell |
 | cells without hysteresis | `tests/test_characterise_kit.py` | the kit's own function of X for and2_1, and3_1 and maj3_1, the slowest fall side and the largest fall energy in both orders, a deck with no inner node, a Liberty written again by `--from-models` equal to the first, and `--from-models` refused on a model that is missing, garbled, of another cell or corner, or short of a figure that the Liberty needs |
